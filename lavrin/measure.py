@@ -1,0 +1,360 @@
+"""Bitstream measurements of the lavrin modulator.
+
+- read_wave: an ngspice `wrdata` file (`set wr_singlescale`, `set wr_vecnames`).
+- sample_stream: decisions d_k and first-integrator states x1_k from a waveform.
+- write_stream / read_stream: the project's bitstream file, format v1:
+      # lavrin bitstream v1 clocks=N
+      k d x1            (N lines; k = 0..N-1, d = +1 or -1, x1 in volts)
+- corrected_mean: m = sum(d)/n + K (x1(end) - x1(start))/n.
+- sndr_db: Hann-windowed FFT SNDR in a band.
+- worst_case: worst corner of a set of results, independent of their order.
+
+Every malformed, missing or short input raises MeasureError naming the file; no
+error is ever turned into a number.
+
+CLI (exit status 1 and a message naming the file on any error):
+  python3 -m lavrin.measure corrected WAVE --period P --first-rise T0 --vdd V
+          [--discard 64] [--n 512] [--K k]               -> prints `m = <value>`
+  python3 -m lavrin.measure stream WAVE --period P --first-rise T0 --vdd V
+          --clocks N --out FILE                           -> writes the bitstream file
+  python3 -m lavrin.measure sndr STREAMFILE [--fs 12.8e6] [--band 25e3]
+          [--fsig F]                                      -> prints `sndr_db = <value>`
+"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+# Design values (lead's fixed numbers, docs: architecture.md).
+C1 = 24e-12          # F per side
+I_DAC = 4.5e-6       # A per side
+T_CLK = 78.125e-9    # s, fs = 12.8 MHz
+PULSE = 0.872        # DAC pulse length in clock periods (RZ)
+
+STREAM_HEADER = "# lavrin bitstream v1 clocks="
+
+
+class MeasureError(Exception):
+    """Any measurement input that cannot give a trustworthy number."""
+
+
+def k_design():
+    """K = C1 / (2 I_DAC 0.872 T): inverse of the x1 change of one DAC pulse (1/V)."""
+    return C1 / (2.0 * I_DAC * PULSE * T_CLK)
+
+
+# ----------------------------------------------------------------------------- waves
+
+def read_wave(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    First line: column names (first is time); then rows of floats.
+    Returns a dict name -> numpy array; a vector `v(x)` is also available as `x`.
+    """
+    try:
+        with open(path, "r") as fh:
+            lines = fh.read().splitlines()
+    except OSError as exc:
+        raise MeasureError(f"{path}: cannot read: {exc.strerror}") from None
+    if not lines or not lines[0].split():
+        raise MeasureError(f"{path}: line 1: empty file, no column names")
+    names = lines[0].split()
+    try:
+        float(names[0])
+        raise MeasureError(f"{path}: line 1: no column names (written without wr_vecnames?)")
+    except ValueError:
+        pass
+    ncol = len(names)
+    rows = []
+    for i, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != ncol:
+            raise MeasureError(f"{path}: line {i}: {len(fields)} fields, expected {ncol}")
+        try:
+            rows.append([float(f) for f in fields])
+        except ValueError:
+            raise MeasureError(f"{path}: line {i}: non-numeric field") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value in data")
+    t = data[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{path}: time column is not increasing")
+    wave = {"_path": str(path)}
+    for j, name in enumerate(names):
+        key = name.lower()
+        wave[key] = data[:, j]
+        if key.startswith("v(") and key.endswith(")"):
+            wave.setdefault(key[2:-1], data[:, j])
+    wave["time"] = t
+    return wave
+
+
+def _vector(wave, name):
+    path = wave.get("_path", "<wave>")
+    for key in (name, f"v({name})"):
+        if key in wave:
+            return wave[key]
+    cols = [k for k in wave if not k.startswith("_")]
+    raise MeasureError(f"{path}: no vector '{name}' (columns: {', '.join(cols)})")
+
+
+def sample_stream(wave, period, first_rise, vdd, n_clocks):
+    """Sample clock k (rise at first_rise + k period) from a waveform.
+
+    d_k  = +1/-1 from vector d at rise + period/2, threshold vdd/2; a value within
+           0.1 vdd of the threshold is metastable and raises MeasureError.
+    x1_k = vector x1 at rise + 1 ns (linear interpolation).
+    Returns (d int array, x1 float array).
+    """
+    path = wave.get("_path", "<wave>")
+    t = _vector(wave, "time")
+    dv = _vector(wave, "d")
+    x1v = _vector(wave, "x1")
+    if n_clocks < 1:
+        raise MeasureError(f"{path}: n_clocks must be at least 1")
+    k = np.arange(n_clocks)
+    rise = first_rise + k * period
+    t_d = rise + period / 2.0
+    t_x = rise + 1e-9
+    last = max(t_d[-1], t_x[-1])
+    if last > t[-1] or min(t_d[0], t_x[0]) < t[0]:
+        raise MeasureError(
+            f"{path}: waveform covers {t[0]:.4g}..{t[-1]:.4g} s, needs up to {last:.4g} s "
+            f"({n_clocks} clocks)")
+    dval = np.interp(t_d, t, dv)
+    thr = vdd / 2.0
+    bad = np.nonzero(np.abs(dval - thr) < 0.1 * vdd)[0]
+    if bad.size:
+        i = bad[0]
+        raise MeasureError(
+            f"{path}: clock {i}: d = {dval[i]:.4g} V at t = {t_d[i]:.6g} s is within 10% of "
+            f"vdd of the threshold (metastable or not settled)")
+    d = np.where(dval > thr, 1, -1).astype(int)
+    x1 = np.interp(t_x, t, x1v)
+    return d, x1
+
+
+# ----------------------------------------------------------------------------- stream file
+
+def write_stream(path, d, x1):
+    """Write a bitstream file, format v1."""
+    d = np.asarray(d)
+    x1 = np.asarray(x1, dtype=float)
+    if d.shape != x1.shape or d.ndim != 1:
+        raise MeasureError(f"{path}: d and x1 must be 1-D arrays of equal length")
+    if not np.all((d == 1) | (d == -1)):
+        raise MeasureError(f"{path}: d must be +1 or -1")
+    with open(path, "w") as fh:
+        fh.write(f"{STREAM_HEADER}{len(d)}\n")
+        for k in range(len(d)):
+            fh.write(f"{k} {int(d[k]):+d} {x1[k]:.9e}\n")
+
+
+def read_stream(path):
+    """Read a bitstream file, format v1. Returns (d int array, x1 float array)."""
+    try:
+        with open(path, "r") as fh:
+            text = fh.read()
+    except OSError as exc:
+        raise MeasureError(f"{path}: cannot read: {exc.strerror}") from None
+    if text and not text.endswith("\n"):
+        # A last line without its newline is a truncated write.
+        nlines = text.count("\n") + 1
+        raise MeasureError(f"{path}: line {nlines}: truncated last line (no newline)")
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith(STREAM_HEADER):
+        raise MeasureError(f"{path}: line 1: header is not '{STREAM_HEADER}N'")
+    try:
+        n = int(lines[0][len(STREAM_HEADER):].strip())
+    except ValueError:
+        raise MeasureError(f"{path}: line 1: clock count is not an integer") from None
+    if n < 1:
+        raise MeasureError(f"{path}: line 1: clock count {n} < 1")
+    body = lines[1:]
+    if len(body) != n:
+        raise MeasureError(f"{path}: line {len(lines)}: {len(body)} data lines, header says {n}")
+    d = np.empty(n, dtype=int)
+    x1 = np.empty(n, dtype=float)
+    for i, line in enumerate(body):
+        lineno = i + 2
+        fields = line.split()
+        if len(fields) != 3:
+            raise MeasureError(f"{path}: line {lineno}: {len(fields)} fields, expected 3 (k d x1)")
+        try:
+            k = int(fields[0])
+            dk = int(fields[1])
+            xk = float(fields[2])
+        except ValueError:
+            raise MeasureError(f"{path}: line {lineno}: non-numeric field") from None
+        if k != i:
+            raise MeasureError(f"{path}: line {lineno}: clock index {k}, expected {i}")
+        if dk not in (1, -1):
+            raise MeasureError(f"{path}: line {lineno}: d = {dk}, must be +1 or -1")
+        if not math.isfinite(xk):
+            raise MeasureError(f"{path}: line {lineno}: x1 is not finite")
+        d[i] = dk
+        x1[i] = xk
+    return d, x1
+
+
+# ----------------------------------------------------------------------------- figures
+
+def corrected_mean(d, x1, K, discard=64, n=512):
+    """m = sum(d[discard:discard+n])/n + K (x1[discard+n] - x1[discard])/n.
+
+    The second term adds back the charge left on C1 (in DAC pulses) over the window.
+    Needs len(d), len(x1) >= discard + n + 1.
+    """
+    d = np.asarray(d, dtype=float)
+    x1 = np.asarray(x1, dtype=float)
+    need = discard + n + 1
+    if n < 1 or discard < 0:
+        raise MeasureError(f"corrected_mean: bad window discard={discard} n={n}")
+    if len(d) < need or len(x1) < need:
+        raise MeasureError(
+            f"corrected_mean: {min(len(d), len(x1))} clocks, needs {need} (discard {discard} + n {n} + 1)")
+    if not np.all((d == 1) | (d == -1)):
+        raise MeasureError("corrected_mean: d must be +1 or -1")
+    return float(d[discard:discard + n].sum() / n + K * (x1[discard + n] - x1[discard]) / n)
+
+
+LOBE = 3      # Hann main lobe half-width counted as signal, bins
+DC_BINS = 3   # bins 0..2 hold DC and its window leakage, excluded
+
+
+def sndr_db(d, fs, f_band, f_sig=None):
+    """SNDR in dB of a stream in the band (0, f_band].
+
+    Definition: X = FFT(w * (d - mean(d))), w a periodic Hann window of the stream
+    length N; bin power P_k = |X_k|^2, bin width fs/N. Bins 0..2 (DC and its Hann
+    leakage) are excluded. The signal bin s is the largest bin in 3..kb
+    (kb = floor(f_band N / fs)), or round(f_sig N / fs) when f_sig is given; signal
+    power = sum of P over s-3..s+3 (the Hann main lobe). Noise + distortion = sum of
+    P over all other bins 3..kb (harmonics in band count as distortion).
+    SNDR = 10 log10(signal / (noise + distortion)).
+    """
+    x = np.asarray(d, dtype=float)
+    n = len(x)
+    if n < 64:
+        raise MeasureError(f"sndr_db: stream of {n} samples is too short")
+    kb = int(math.floor(f_band * n / fs))
+    if kb > n // 2:
+        raise MeasureError("sndr_db: band above fs/2")
+    if kb < DC_BINS + 2 * LOBE + 1:
+        raise MeasureError(f"sndr_db: band holds only {kb} bins")
+    w = 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(n) / n)
+    p = np.abs(np.fft.rfft(w * (x - x.mean()))) ** 2
+    band = np.arange(DC_BINS, kb + 1)
+    if f_sig is None:
+        s = int(band[np.argmax(p[band])])
+    else:
+        s = int(round(f_sig * n / fs))
+        if not DC_BINS <= s <= kb:
+            raise MeasureError(f"sndr_db: f_sig = {f_sig} Hz is not in the band")
+    lobe = (band >= s - LOBE) & (band <= s + LOBE)
+    sig = p[band[lobe]].sum()
+    noise = p[band[~lobe]].sum()
+    if sig <= 0:
+        raise MeasureError("sndr_db: no signal power")
+    if noise <= 0:
+        raise MeasureError("sndr_db: zero noise power (not a modulator stream?)")
+    return float(10.0 * np.log10(sig / noise))
+
+
+def worst_case(results, key=None, lower_is_worse=True):
+    """Worst (corner, value) of results: a dict corner -> value, or a list of (corner, value).
+
+    key: optional function value -> number (e.g. to pick a field); default the value itself.
+    Ties in value go to the smallest corner name, so the answer never depends on order.
+    A non-finite value raises MeasureError: a failed corner is not a number.
+    """
+    items = list(results.items()) if isinstance(results, dict) else list(results)
+    if not items:
+        raise MeasureError("worst_case: no results")
+    f = key if key is not None else (lambda v: v)
+    scored = []
+    for corner, value in items:
+        try:
+            num = float(f(value))
+        except (TypeError, ValueError):
+            raise MeasureError(f"worst_case: corner {corner}: value {value!r} is not a number") from None
+        if not math.isfinite(num):
+            raise MeasureError(f"worst_case: corner {corner}: value {num} is not finite")
+        scored.append((num if lower_is_worse else -num, str(corner), corner, value))
+    scored.sort(key=lambda s: (s[0], s[1]))
+    return scored[0][2], scored[0][3]
+
+
+# ----------------------------------------------------------------------------- CLI
+
+def _main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m lavrin.measure", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+
+    def wave_args(p):
+        p.add_argument("wave")
+        p.add_argument("--period", type=float, required=True)
+        p.add_argument("--first-rise", type=float, required=True)
+        p.add_argument("--vdd", type=float, required=True)
+
+    pc = sub.add_parser("corrected", help="corrected mean of a waveform file")
+    wave_args(pc)
+    pc.add_argument("--discard", type=int, default=64)
+    pc.add_argument("--n", type=int, default=512)
+    pc.add_argument("--K", type=float, default=None, help="default: k_design()")
+    ps = sub.add_parser("stream", help="write the bitstream file of a waveform file")
+    wave_args(ps)
+    ps.add_argument("--clocks", type=int, default=None,
+                    help="default: every whole clock the waveform covers")
+    ps.add_argument("--out", required=True)
+    pf = sub.add_parser("sndr", help="SNDR of a bitstream file")
+    pf.add_argument("stream")
+    pf.add_argument("--fs", type=float, default=1.0 / T_CLK)
+    pf.add_argument("--band", type=float, default=25e3)
+    pf.add_argument("--fsig", type=float, default=None)
+    args = ap.parse_args(argv)
+
+    try:
+        if args.cmd in ("corrected", "stream"):
+            wave = read_wave(args.wave)
+            if args.cmd == "corrected":
+                nclk = args.discard + args.n + 1
+            elif args.clocks is not None:
+                nclk = args.clocks
+            else:
+                t_end = wave["time"][-1]
+                nclk = int(math.floor((t_end - args.first_rise - args.period / 2.0) / args.period)) + 1
+            d, x1 = sample_stream(wave, args.period, args.first_rise, args.vdd, nclk)
+            if args.cmd == "corrected":
+                K = args.K if args.K is not None else k_design()
+                try:
+                    m = corrected_mean(d, x1, K, args.discard, args.n)
+                except MeasureError as exc:
+                    raise MeasureError(f"{args.wave}: {exc}") from None
+                print(f"m = {m:.9g}")
+            else:
+                write_stream(args.out, d, x1)
+                print(f"clocks = {nclk}")
+        else:
+            d, _ = read_stream(args.stream)
+            try:
+                s = sndr_db(d, args.fs, args.band, args.fsig)
+            except MeasureError as exc:
+                raise MeasureError(f"{args.stream}: {exc}") from None
+            print(f"sndr_db = {s:.4f}")
+    except MeasureError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(_main())
