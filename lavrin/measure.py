@@ -358,3 +358,18 @@ def _main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(_main())
+
+
+# A waveform is the dict that read_wave returns (name -> numpy array).
+Wave = dict
+
+
+def dc_figures(m_minus, m_zero, m_plus):
+    """dc bench figures from corrected means at -half, zero and +half scale
+    (architecture, "Benches and figures"): offset = 100 m(0); gain error =
+    100 ((m(+) - m(-)) - 1); inl = 100 |m(0) - (m(+) + m(-))/2|."""
+    return {
+        "offset_pct": 100.0 * m_zero,
+        "gain_error_pct": 100.0 * ((m_plus - m_minus) - 1.0),
+        "inl_pct": 100.0 * abs(m_zero - (m_plus + m_minus) / 2.0),
+    }
