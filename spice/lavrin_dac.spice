@@ -11,8 +11,8 @@
 * ---- current source: 9 unit P mirrors of VBP (0.5 uA each, w=1u l=4u like the bias diode:
 * same geometry so the ratio holds; gm/ID ~ 10 S/A at 0.5 uA, Vdsat ~ 0.1 V).
 xmps XS VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 m=9
-* ---- source cascode switches: w=4u l=1u, moderate inversion at 4.5 uA (VSG ~ 0.45 V);
-* l=1u keeps the cascode gain gm*ro ~ 50 so the source output conductance stays in the pS.
+* ---- source cascode switches: w=8u l=1u, weak/moderate inversion at 4.5 uA (low VSG leaves
+* the mirror its Vds); l=1u cascode gain: dac_iso gives g_pn of a few pS in every state.
 xmcp OUTP GCPP XS VDD sg13_lv_pmos w=8u l=1u ng=1
 xmcn OUTN GCPN XS VDD sg13_lv_pmos w=8u l=1u ng=1
 * ---- current sink: 9 unit N mirrors of VBN (0.5 uA each, w=1u l=4u, weak/moderate inversion).
@@ -21,10 +21,11 @@ xmns XN VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=9
 * body effect), gm*ro ~ 50.
 xmkp OUTP GKNP XN VSS sg13_lv_nmos w=4u l=1u ng=1
 xmkn OUTN GKNN XN VSS sg13_lv_nmos w=4u l=1u ng=1
-* ---- cascode gate biases (0.5 uA each, decoupled): VCP = VDD - VSG of a long PMOS diode;
-* VCN = two stacked NMOS diodes (unit w=1u l=4u, then w=1u l=LBN). The PMOS diode is weak
-* (l=12u) so its VSG exceeds the cascode's by about the mirror's Vds target (~0.2 V); the
-* NMOS unit's VGS is only ~0.3 V, so a second diode adds the mirror's Vds target instead.
+* ---- cascode gate biases (0.5 uA each, decoupled): VCP = VDD - VSG of a weak PMOS diode
+* (w=1u l=18u), VCN = VGS of a weak NMOS diode (w=0.5u l=20u). Both are in strong inversion, so
+* their drop exceeds the cascode's VGS by about the mirror's Vds target and tracks one
+* threshold. l was swept in dac_iso (PMOS 12/18/24u, NMOS 20/40u and a two-diode stack) to
+* balance the mirror and cascode margins between ss_cold and ff_hot.
 xmbp VCP VCP VDD VDD sg13_lv_pmos w=1u l=18u ng=1
 xmbps VCP VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 xmbn VCN VCN VSS VSS sg13_lv_nmos w=0.5u l=20u ng=1
