@@ -30,11 +30,12 @@ coefficients as a dict.
 """
 
 import math
+import re
 import sys
 
 import numpy as np
 
-from lavrin.measure import sndr_db
+from lavrin.measure import corrected_mean, k_design, sndr_db
 
 # Fixed design numbers (lead's decisions).
 T = 78.125e-9          # clock period, s (fs = 12.8 MHz)
@@ -56,16 +57,32 @@ TD_DESIGN = 3e-9       # gain-stage delay budget (architecture.md, decision budg
 LEAK = 0.005           # g1 = g2 = 0.5 % of G12 for the "leaky" ideal run
 
 
-def design(G12=G12_BUILT, G1s=G1S_BUILT, td=TD_DESIGN, leak=LEAK):
-    """Loop coefficients (S per side, F per side, s) for this RZ pulse and delay td."""
+# Chosen G2s: 13 uS per side, 1.54x below the exact (1-z^-1)^2 value (19.97 uS for
+# G12 = 13, G1s = 6.5 uS, td = 3 ns). Swept in this model (-6 dBFS, 2^15 clocks, td = 3 ns,
+# leak 0.5 %): G2s = 19.97 -> x1 peak 48 mV, SQNR 100 dB; 13.3 -> 39 mV, 98 dB;
+# 10 -> 37 mV, 96 dB. The extra first-integrator weight keeps both NTF zeros at DC
+# (second-order shaping) and lowers x1's swing below the 40 mV of R5.
+G2S_CHOSEN = 13e-6
+
+
+def g2s_exact(G12=G12_BUILT, G1s=G1S_BUILT, td=TD_DESIGN):
+    """G2s that makes the NTF exactly (1-z^-1)^2 (unit comparator gain) for this pulse."""
     a = G12 * T / C2
-    ratio = a * (2.0 - PULSE / 2.0 + td / T)      # G1s / G2s
-    G2s = G1s / ratio
+    return G1s / (a * (2.0 - PULSE / 2.0 + td / T))
+
+
+def design(G12=G12_BUILT, G1s=G1S_BUILT, G2s=G2S_CHOSEN, td=TD_DESIGN, leak=LEAK):
+    """Loop coefficients (S per side, F per side, s) for this RZ pulse and delay td.
+    G2s=None gives the exact (1-z^-1)^2 value g2s_exact()."""
+    a = G12 * T / C2
+    if G2s is None:
+        G2s = g2s_exact(G12, G1s, td)
     return {
         "C1": C1, "C2": C2, "I_DAC": I_DAC, "G_in": G_IN,
         "G12": G12, "G1s": G1s, "G2s": G2s,
         "g1": leak * G12, "g2": leak * G12, "td": td,
-        "a": a, "ratio_G1s_G2s": ratio,
+        "a": a, "ratio_G1s_G2s": G1s / G2s,
+        "G2s_exact_ntf": g2s_exact(G12, G1s, td),
     }
 
 
@@ -177,10 +194,11 @@ def _run(c, n, uat, steps, fine, segs, offs, x0):
 
 # ----------------------------------------------------------------------------- linearised NTF
 
-def ntf_linear(c, f):
-    """Linearised NTF at frequencies f (Hz) for the ideal loop (g1 = g2 = 0), comparator
-    gain normalised so that the asymptotic loop matches c2 = 1. Uses the DAC-pulse
-    response at the samples: n = 1 exact for the delay td, n >= 2 as in the module text."""
+def ntf_linear(c, f, kq=1.0):
+    """Linearised NTF at frequencies f (Hz) for the ideal loop (g1 = g2 = 0). The
+    comparator input is normalised as y = i_s / (G2s a q) (c2 = 1) and the comparator is
+    a gain kq (D = kq y + e). Uses the DAC-pulse response at the samples: n = 1 exact
+    for the delay td, n >= 2 as in the module text."""
     a = c["G12"] * T / C2
     k2 = 1.0 / a                                  # normalises c2 = G2s a = 1
     k1 = k2 * c["G1s"] / c["G2s"]
@@ -195,7 +213,7 @@ def ntf_linear(c, f):
     z1 = np.exp(-2j * np.pi * np.asarray(f) / FS)  # z^-1
     s0 = z1 ** 2 / (1 - z1)                        # sum_{n>=2} z^-n
     s1 = z1 / (1 - z1) ** 2 - z1                   # sum_{n>=2} n z^-n
-    L = l1 * z1 + A * s0 + B * s1
+    L = kq * (l1 * z1 + A * s0 + B * s1)
     return 1.0 / (1.0 + L)
 
 
@@ -203,20 +221,24 @@ def ntf_linear(c, f):
 
 def figures(c, n_sine=2 ** 16, n_dc=4096, bin_sig=23):
     out = {}
-    # Linearised NTF: band edge, and rms over the band, against (1 - z^-1)^2.
+    # -6 dBFS tone at a coherent bin near 5 kHz.
+    f_sig = bin_sig * FS / n_sine
+    amp = U_FS / 2.0
+    r = simulate_fn(c, lambda t: amp * math.sin(2 * math.pi * f_sig * t), n_sine)
+    # Comparator gain of the run: least-squares fit D = kq y, y = i_s / (G2s a q).
+    y = r["is_dec"][64:] / (c["G2s"] * c["a"] * Q)
+    kq = float(np.sum(np.abs(y)) / np.sum(y * y))
+    out["comparator_gain_kq"] = kq
+    # Linearised NTF with that gain: band edge, rms over the band, against (1 - z^-1)^2.
     fb = np.linspace(BAND / 512, BAND, 512)
-    ntf = np.abs(ntf_linear(c, fb))
+    ntf = np.abs(ntf_linear(c, fb, kq))
     ideal = np.abs(1 - np.exp(-2j * np.pi * fb / FS)) ** 2
     out["ntf_band_edge_db"] = 20 * math.log10(ntf[-1])
     out["ntf_ideal_band_edge_db"] = 20 * math.log10(ideal[-1])
     out["ntf_inband_rms_db"] = 10 * math.log10(np.mean(ntf ** 2))
     out["ntf_ideal_inband_rms_db"] = 10 * math.log10(np.mean(ideal ** 2))
     fo = np.linspace(FS / 1024, FS / 2, 1024)
-    out["ntf_max_gain_db"] = 20 * math.log10(np.abs(ntf_linear(c, fo)).max())
-    # -6 dBFS tone at a coherent bin near 5 kHz.
-    f_sig = bin_sig * FS / n_sine
-    amp = U_FS / 2.0
-    r = simulate_fn(c, lambda t: amp * math.sin(2 * math.pi * f_sig * t), n_sine)
+    out["ntf_max_gain_db"] = 20 * math.log10(np.abs(ntf_linear(c, fo, kq)).max())
     out["f_sig_hz"] = f_sig
     out["sqnr_m6dbfs_db"] = sndr_db(r["d"], FS, BAND, f_sig)
     out["x1_peak_m6dbfs_mv"] = 1e3 * r["x1pk"]
@@ -231,17 +253,19 @@ def figures(c, n_sine=2 ** 16, n_dc=4096, bin_sig=23):
         out[f"x1_peak_{name}_mv"] = 1e3 * r["x1pk"]
         out[f"x2_peak_{name}_mv"] = 1e3 * r["x2pk"]
         out[f"mean_d_{name}"] = float(r["d"][64:].mean())
+        out[f"corrected_mean_{name}"] = corrected_mean(r["d"], r["x1r"], k_design(), 64, 512)
     return out
 
 
 def main():
-    runs = [("ideal g=0, td=3ns", design(leak=0.0)),
+    runs = [("exact (1-z^-1)^2 G2s, leak 0.5%, td=3ns", design(G2s=None)),
+            ("ideal g=0, td=3ns", design(leak=0.0)),
             ("leak 0.5%, td=3ns", design()),
             ("leak 0.5%, td=0", dict(design(), td=0.0)),
             ("leak 0.5%, td=6ns", dict(design(), td=6e-9))]
     c = design()
     print("# lavrin.loop: ideal CT loop, exact per-segment integration, RZ pulse 0.128T..T")
-    for key in ("G12", "G1s", "G2s", "g1", "g2"):
+    for key in ("G12", "G1s", "G2s", "g1", "g2", "G2s_exact_ntf"):
         print(f"{key}_us = {1e6 * c[key]:.4g}")
     print(f"td_ns = {1e9 * c['td']:.4g}")
     print(f"C1_pf = {1e12 * C1:.4g}")
@@ -250,8 +274,8 @@ def main():
     print(f"a_x2_per_x1_per_clock = {c['a']:.5g}")
     print(f"q_mv = {1e3 * Q:.4g}")
     for label, cc in runs:
-        tag = label.replace(" ", "").replace(",", "_").replace("%", "pct").replace("=", "")
-        print(f"# run: {label} (G2s designed for td = 3 ns)")
+        tag = re.sub(r"[^A-Za-z0-9.]+", "_", label).strip("_")
+        print(f"# run: {label} (G2s = {1e6 * cc['G2s']:.4g} uS)")
         for key, val in figures(cc).items():
             print(f"{key}[{tag}] = {val:.5g}")
     return 0

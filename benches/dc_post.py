@@ -1,0 +1,42 @@
+"""Post script of the dc bench: reads the three waveforms that benches/dc.sp wrote in the
+run folder and prints the dc figures (architecture, "Benches and figures"):
+offset_pct, gain_error_pct, inl_pct, and the peaks of x1 and x2 at +-half scale (R5).
+Any missing or short waveform is an error (non-zero exit), never a number."""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.environ.get("ROOT", os.getcwd()))
+from lavrin.measure import (MeasureError, corrected_mean, dc_figures, k_design,  # noqa: E402
+                            read_wave, sample_stream, _vector)
+
+PERIOD = 78.125e-9
+FIRST_RISE = 78.125e-9      # the fixture's first CLK rise (benches/modulator.inc)
+CLOCKS = 64 + 512 + 1
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    m = {}
+    for tag, name in (("-0.2", "minus"), ("0", "zero"), ("0.2", "plus")):
+        wave = read_wave(os.path.join(run, f"dc_wave_{tag}.txt"))
+        d, x1 = sample_stream(wave, PERIOD, FIRST_RISE, vdd, CLOCKS)
+        m[name] = corrected_mean(d, x1, k_design())
+        print(f"m_{name} = {m[name]:.6f}")
+        if name != "zero":
+            t = _vector(wave, "time")
+            win = t > FIRST_RISE + 64 * PERIOD
+            print(f"x1_peak_{name}_mv = {1e3 * np.max(np.abs(_vector(wave, 'x1')[win])):.3f}")
+            print(f"x2_peak_{name}_mv = {1e3 * np.max(np.abs(_vector(wave, 'x2')[win])):.3f}")
+    for key, value in dc_figures(m["minus"], m["zero"], m["plus"]).items():
+        print(f"{key} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as exc:
+        print(f"dc_post: {exc}", file=sys.stderr)
+        sys.exit(1)
