@@ -8,14 +8,26 @@
 .control
 set wr_singlescale
 set wr_vecnames
-foreach vv -0.2 0 0.2
-  alterparam vin = $vv
-  reset
-  tran 1n 47.2u
-  let d = v(D)
-  let x1 = v(xdut.v1n) - v(xdut.v1p)
-  let x2 = v(xdut.v2n) - v(xdut.v2p)
-  wrdata dc_wave_$vv.txt d x1 x2
-end
+alterparam vin = -0.2
+reset
+tran 1n 47.2u
+let d = v(D)
+let x1 = v(xdut.v1n) - v(xdut.v1p)
+let x2 = v(xdut.v2n) - v(xdut.v2p)
+wrdata dc_wave_-0.2.txt d x1 x2
+alterparam vin = 0
+reset
+tran 1n 47.2u
+let d = v(D)
+let x1 = v(xdut.v1n) - v(xdut.v1p)
+let x2 = v(xdut.v2n) - v(xdut.v2p)
+wrdata dc_wave_0.txt d x1 x2
+alterparam vin = 0.2
+reset
+tran 1n 47.2u
+let d = v(D)
+let x1 = v(xdut.v1n) - v(xdut.v1p)
+let x2 = v(xdut.v2n) - v(xdut.v2p)
+wrdata dc_wave_0.2.txt d x1 x2
 .endc
 .end

@@ -1,5 +1,6 @@
-"""Post script of the dc bench: reads the three waveforms that benches/dc.sp wrote in the
-run folder and prints the dc figures (architecture, "Benches and figures"):
+"""Post script of the dc and offset benches: reads the waveforms that benches/dc.sp (three
+inputs) or benches/offset.sp (zero input; argument `offset`) wrote in the run folder and
+prints the dc figures (architecture, "Benches and figures"):
 offset_pct, gain_error_pct, inl_pct, and the peaks of x1 and x2 at +-half scale (R5).
 Any missing or short waveform is an error (non-zero exit), never a number."""
 import os
@@ -20,7 +21,9 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     m = {}
-    for tag, name in (("-0.2", "minus"), ("0", "zero"), ("0.2", "plus")):
+    offset_only = sys.argv[1:] == ["offset"]
+    runs = (("0", "zero"),) if offset_only else (("-0.2", "minus"), ("0", "zero"), ("0.2", "plus"))
+    for tag, name in runs:
         wave = read_wave(os.path.join(run, f"dc_wave_{tag}.txt"))
         d, x1 = sample_stream(wave, PERIOD, FIRST_RISE, vdd, CLOCKS)
         m[name] = corrected_mean(d, x1, k_design())
@@ -30,6 +33,9 @@ def main():
             win = t > FIRST_RISE + 64 * PERIOD
             print(f"x1_peak_{name}_mv = {1e3 * np.max(np.abs(_vector(wave, 'x1')[win])):.3f}")
             print(f"x2_peak_{name}_mv = {1e3 * np.max(np.abs(_vector(wave, 'x2')[win])):.3f}")
+    if offset_only:
+        print(f"offset_pct = {100.0 * m['zero']:.4f}")
+        return
     for key, value in dc_figures(m["minus"], m["zero"], m["plus"]).items():
         print(f"{key} = {value:.4f}")
 

@@ -7,6 +7,7 @@
       k d x1            (N lines; k = 0..N-1, d = +1 or -1, x1 in volts)
 - corrected_mean: m = sum(d)/n + K (x1(end) - x1(start))/n.
 - sndr_db: Hann-windowed FFT SNDR in a band.
+- dc_figures: offset, gain error and INL of the dc bench from three corrected means.
 - worst_case: worst corner of a set of results, independent of their order.
 
 Every malformed, missing or short input raises MeasureError naming the file; no
@@ -16,7 +17,7 @@ CLI (exit status 1 and a message naming the file on any error):
   python3 -m lavrin.measure corrected WAVE --period P --first-rise T0 --vdd V
           [--discard 64] [--n 512] [--K k]               -> prints `m = <value>`
   python3 -m lavrin.measure stream WAVE --period P --first-rise T0 --vdd V
-          --clocks N --out FILE                           -> writes the bitstream file
+          [--clocks 577] --out FILE                       -> writes the bitstream file
   python3 -m lavrin.measure sndr STREAMFILE [--fs 12.8e6] [--band 25e3]
           [--fsig F]                                      -> prints `sndr_db = <value>`
 """
@@ -47,25 +48,63 @@ def k_design():
 
 # ----------------------------------------------------------------------------- waves
 
+class Wave:
+    """Columns of an ngspice wrdata file. `names` lists the columns as written;
+    w[name] gives a column by name, also as `d` for a column written `v(d)`."""
+
+    def __init__(self, path, names, data):
+        self.path = str(path)
+        self.names = list(names)
+        self._cols = {nm.lower(): data[:, j] for j, nm in enumerate(self.names)}
+
+    def _key(self, name):
+        name = name.lower()
+        for key in (name, f"v({name})"):
+            if key in self._cols:
+                return key
+        return None
+
+    def __contains__(self, name):
+        return self._key(name) is not None
+
+    def __getitem__(self, name):
+        key = self._key(name)
+        if key is None:
+            raise MeasureError(f"{self.path}: no vector '{name}' (columns: {', '.join(self.names)})")
+        return self._cols[key]
+
+
+def _vector(wave, name):
+    """Column `name` (or `v(name)`) of a Wave; MeasureError naming the file if absent.
+    Kept for the bench post scripts (benches/*_post.py)."""
+    return wave[name]
+
+
 def read_wave(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    First line: column names (first is time); then rows of floats.
-    Returns a dict name -> numpy array; a vector `v(x)` is also available as `x`.
+    First line: column names (first is time); then rows of floats, one per line, each
+    line ended by a newline (a last line without one is a truncated write).
+    Returns a Wave.
     """
     try:
         with open(path, "r") as fh:
-            lines = fh.read().splitlines()
+            text = fh.read()
     except OSError as exc:
         raise MeasureError(f"{path}: cannot read: {exc.strerror}") from None
+    lines = text.splitlines()
     if not lines or not lines[0].split():
-        raise MeasureError(f"{path}: line 1: empty file, no column names")
+        raise MeasureError(f"{path}:1: empty file, no column names")
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}:{len(lines)}: truncated last line (no newline)")
     names = lines[0].split()
     try:
         float(names[0])
-        raise MeasureError(f"{path}: line 1: no column names (written without wr_vecnames?)")
+        raise MeasureError(f"{path}:1: no column names (written without wr_vecnames?)")
     except ValueError:
         pass
+    if len(set(n.lower() for n in names)) != len(names):
+        raise MeasureError(f"{path}:1: repeated column name")
     ncol = len(names)
     rows = []
     for i, line in enumerate(lines[1:], start=2):
@@ -73,39 +112,22 @@ def read_wave(path):
         if not fields:
             continue
         if len(fields) != ncol:
-            raise MeasureError(f"{path}: line {i}: {len(fields)} fields, expected {ncol}")
+            raise MeasureError(f"{path}:{i}: {len(fields)} fields, expected {ncol}")
         try:
             rows.append([float(f) for f in fields])
         except ValueError:
-            raise MeasureError(f"{path}: line {i}: non-numeric field") from None
+            raise MeasureError(f"{path}:{i}: non-numeric field") from None
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two data rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value in data")
-    t = data[:, 0]
-    if np.any(np.diff(t) < 0):
+    if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time column is not increasing")
-    wave = {"_path": str(path)}
-    for j, name in enumerate(names):
-        key = name.lower()
-        wave[key] = data[:, j]
-        if key.startswith("v(") and key.endswith(")"):
-            wave.setdefault(key[2:-1], data[:, j])
-    wave["time"] = t
-    return wave
+    return Wave(path, names, data)
 
 
-def _vector(wave, name):
-    path = wave.get("_path", "<wave>")
-    for key in (name, f"v({name})"):
-        if key in wave:
-            return wave[key]
-    cols = [k for k in wave if not k.startswith("_")]
-    raise MeasureError(f"{path}: no vector '{name}' (columns: {', '.join(cols)})")
-
-
-def sample_stream(wave, period, first_rise, vdd, n_clocks):
+def sample_stream(wave, period, first_rise, vdd, n_clocks, d_name="d", x1_name="x1"):
     """Sample clock k (rise at first_rise + k period) from a waveform.
 
     d_k  = +1/-1 from vector d at rise + period/2, threshold vdd/2; a value within
@@ -113,10 +135,10 @@ def sample_stream(wave, period, first_rise, vdd, n_clocks):
     x1_k = vector x1 at rise + 1 ns (linear interpolation).
     Returns (d int array, x1 float array).
     """
-    path = wave.get("_path", "<wave>")
-    t = _vector(wave, "time")
-    dv = _vector(wave, "d")
-    x1v = _vector(wave, "x1")
+    path = wave.path
+    t = wave[wave.names[0]]
+    dv = wave[d_name]
+    x1v = wave[x1_name]
     if n_clocks < 1:
         raise MeasureError(f"{path}: n_clocks must be at least 1")
     k = np.arange(n_clocks)
@@ -167,38 +189,38 @@ def read_stream(path):
     if text and not text.endswith("\n"):
         # A last line without its newline is a truncated write.
         nlines = text.count("\n") + 1
-        raise MeasureError(f"{path}: line {nlines}: truncated last line (no newline)")
+        raise MeasureError(f"{path}:{nlines}: truncated last line (no newline)")
     lines = text.splitlines()
     if not lines or not lines[0].startswith(STREAM_HEADER):
-        raise MeasureError(f"{path}: line 1: header is not '{STREAM_HEADER}N'")
+        raise MeasureError(f"{path}:1: header is not '{STREAM_HEADER}N'")
     try:
         n = int(lines[0][len(STREAM_HEADER):].strip())
     except ValueError:
-        raise MeasureError(f"{path}: line 1: clock count is not an integer") from None
+        raise MeasureError(f"{path}:1: clock count is not an integer") from None
     if n < 1:
-        raise MeasureError(f"{path}: line 1: clock count {n} < 1")
+        raise MeasureError(f"{path}:1: clocks={n} is less than 1")
     body = lines[1:]
     if len(body) != n:
-        raise MeasureError(f"{path}: line {len(lines)}: {len(body)} data lines, header says {n}")
+        raise MeasureError(f"{path}:{len(lines)}: {len(body)} data lines, header says clocks={n}")
     d = np.empty(n, dtype=int)
     x1 = np.empty(n, dtype=float)
     for i, line in enumerate(body):
         lineno = i + 2
         fields = line.split()
         if len(fields) != 3:
-            raise MeasureError(f"{path}: line {lineno}: {len(fields)} fields, expected 3 (k d x1)")
+            raise MeasureError(f"{path}:{lineno}: {len(fields)} fields, expected 3 (k d x1)")
         try:
             k = int(fields[0])
             dk = int(fields[1])
             xk = float(fields[2])
         except ValueError:
-            raise MeasureError(f"{path}: line {lineno}: non-numeric field") from None
+            raise MeasureError(f"{path}:{lineno}: non-numeric field") from None
         if k != i:
-            raise MeasureError(f"{path}: line {lineno}: clock index {k}, expected {i}")
+            raise MeasureError(f"{path}:{lineno}: clock index {k}, expected {i}")
         if dk not in (1, -1):
-            raise MeasureError(f"{path}: line {lineno}: d = {dk}, must be +1 or -1")
+            raise MeasureError(f"{path}:{lineno}: d = {dk}, must be +1 or -1")
         if not math.isfinite(xk):
-            raise MeasureError(f"{path}: line {lineno}: x1 is not finite")
+            raise MeasureError(f"{path}:{lineno}: x1 is not finite")
         d[i] = dk
         x1[i] = xk
     return d, x1
@@ -268,27 +290,49 @@ def sndr_db(d, fs, f_band, f_sig=None):
     return float(10.0 * np.log10(sig / noise))
 
 
-def worst_case(results, key=None, lower_is_worse=True):
-    """Worst (corner, value) of results: a dict corner -> value, or a list of (corner, value).
+def dc_figures(m_neg, m_zero, m_pos):
+    """Figures of the dc bench from corrected means at -0.2, 0, +0.2 V differential:
+    offset_pct = 100 m(0); gain_error_pct = 100 ((m(+) - m(-)) - 1);
+    inl_pct = 100 |m(0) - (m(+) + m(-))/2|."""
+    vals = [float(v) for v in (m_neg, m_zero, m_pos)]
+    if not all(math.isfinite(v) for v in vals):
+        raise MeasureError("dc_figures: a corrected mean is not finite")
+    mn, m0, mp = vals
+    return {"offset_pct": 100.0 * m0,
+            "gain_error_pct": 100.0 * ((mp - mn) - 1.0),
+            "inl_pct": 100.0 * abs(m0 - (mp + mn) / 2.0)}
 
-    key: optional function value -> number (e.g. to pick a field); default the value itself.
-    Ties in value go to the smallest corner name, so the answer never depends on order.
-    A non-finite value raises MeasureError: a failed corner is not a number.
+
+def worst_case(results, key="value", lower_is_worse=True):
+    """Worst (corner, value) of the results of one figure over corners.
+
+    results: a dict corner -> value, or a list of (corner, value); a value is a number
+    or a dict of figures from which results[corner][key] is taken. key names the figure
+    (used for nested values and in messages). Ties go to the smallest corner name, so the
+    answer never depends on the order. A repeated corner, a missing figure, or a value
+    that is not a finite number (None, text, NaN) raises MeasureError: a failed corner is
+    never a number.
     """
     items = list(results.items()) if isinstance(results, dict) else list(results)
     if not items:
-        raise MeasureError("worst_case: no results")
-    f = key if key is not None else (lambda v: v)
+        raise MeasureError(f"worst_case: no results for {key}")
+    seen = set()
     scored = []
     for corner, value in items:
-        try:
-            num = float(f(value))
-        except (TypeError, ValueError):
-            raise MeasureError(f"worst_case: corner {corner}: value {value!r} is not a number") from None
+        if corner in seen:
+            raise MeasureError(f"worst_case: corner {corner} given twice for {key}")
+        seen.add(corner)
+        if isinstance(value, dict):
+            if key not in value:
+                raise MeasureError(f"worst_case: corner {corner}: no figure {key}")
+            value = value[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise MeasureError(f"worst_case: corner {corner}: {key} = {value!r} is not a number")
+        num = float(value)
         if not math.isfinite(num):
-            raise MeasureError(f"worst_case: corner {corner}: value {num} is not finite")
-        scored.append((num if lower_is_worse else -num, str(corner), corner, value))
-    scored.sort(key=lambda s: (s[0], s[1]))
+            raise MeasureError(f"worst_case: corner {corner}: {key} = {num} is not finite")
+        scored.append((num if lower_is_worse else -num, str(corner), corner, num))
+    scored.sort(key=lambda r: (r[0], r[1]))
     return scored[0][2], scored[0][3]
 
 
@@ -312,8 +356,8 @@ def _main(argv=None):
     pc.add_argument("--K", type=float, default=None, help="default: k_design()")
     ps = sub.add_parser("stream", help="write the bitstream file of a waveform file")
     wave_args(ps)
-    ps.add_argument("--clocks", type=int, default=None,
-                    help="default: every whole clock the waveform covers")
+    ps.add_argument("--clocks", type=int, default=64 + 512 + 1,
+                    help="clocks to sample (default 577: 64 discarded + 512 + 1)")
     ps.add_argument("--out", required=True)
     pf = sub.add_parser("sndr", help="SNDR of a bitstream file")
     pf.add_argument("stream")
@@ -327,11 +371,8 @@ def _main(argv=None):
             wave = read_wave(args.wave)
             if args.cmd == "corrected":
                 nclk = args.discard + args.n + 1
-            elif args.clocks is not None:
-                nclk = args.clocks
             else:
-                t_end = wave["time"][-1]
-                nclk = int(math.floor((t_end - args.first_rise - args.period / 2.0) / args.period)) + 1
+                nclk = args.clocks
             d, x1 = sample_stream(wave, args.period, args.first_rise, args.vdd, nclk)
             if args.cmd == "corrected":
                 K = args.K if args.K is not None else k_design()
@@ -359,17 +400,3 @@ def _main(argv=None):
 if __name__ == "__main__":
     sys.exit(_main())
 
-
-# A waveform is the dict that read_wave returns (name -> numpy array).
-Wave = dict
-
-
-def dc_figures(m_minus, m_zero, m_plus):
-    """dc bench figures from corrected means at -half, zero and +half scale
-    (architecture, "Benches and figures"): offset = 100 m(0); gain error =
-    100 ((m(+) - m(-)) - 1); inl = 100 |m(0) - (m(+) + m(-))/2|."""
-    return {
-        "offset_pct": 100.0 * m_zero,
-        "gain_error_pct": 100.0 * ((m_plus - m_minus) - 1.0),
-        "inl_pct": 100.0 * abs(m_zero - (m_plus + m_minus) / 2.0),
-    }

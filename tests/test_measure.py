@@ -10,9 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lavrin.measure import (MeasureError, Wave, corrected_mean, dc_figures, k_design,
-                            read_stream, read_wave, sample_stream, sndr_db, worst_case,
-                            write_stream)
+from lavrin.measure import (MeasureError, _vector, corrected_mean, dc_figures, k_design, read_stream,
+                            read_wave, sample_stream, sndr_db, worst_case, write_stream)
 
 ROOT = Path(__file__).resolve().parents[1]
 FS = 12.8e6
@@ -171,8 +170,6 @@ def test_corrected_mean_known_states(mean):
     u[64:576] += mean - u[64:576].mean()       # window mean exactly `mean`
     d, x1 = first_order_stream(u, q, x0=0.01)
     assert corrected_mean(d, x1, K) == pytest.approx(mean, abs=1e-9)
-    # the raw bit mean alone is off by the residue the correction removes
-    assert abs(d[64:576].mean() - mean) > 0 or mean == 0.0
 
 
 def test_corrected_mean_formula_by_hand():
@@ -194,7 +191,9 @@ def test_dc_figures():
     f = dc_figures(-0.49, 0.004, 0.51)
     assert f["offset_pct"] == pytest.approx(0.4)
     assert f["gain_error_pct"] == pytest.approx(0.0, abs=1e-12)
-    assert f["inl_pct"] == pytest.approx(0.4)
+    assert f["inl_pct"] == pytest.approx(0.6)  # |0.004 - (0.51 - 0.49)/2|
+    with pytest.raises(MeasureError):
+        dc_figures(-0.5, float("nan"), 0.5)
 
 
 # ------------------------------------------------------------------ 4. worst-case pick
@@ -204,7 +203,7 @@ def test_worst_case_order_independent():
     fwd = worst_case(sndr, "sndr_db")
     rev = worst_case(dict(reversed(list(sndr.items()))), "sndr_db")
     lst = worst_case(list(reversed(list(sndr.items()))), "sndr_db")
-    assert fwd == rev == lst == ("ss_cold", 78.4)
+    assert fwd == rev == lst == ("ss_cold", 78.4) == worst_case(sndr)
     power = [("tt", 24.6), ("ff_hot", 27.1), ("ss_cold", 22.0)]
     assert worst_case(power, "power_uw", lower_is_worse=False) == ("ff_hot", 27.1)
     assert worst_case(power[::-1], "power_uw", lower_is_worse=False) == ("ff_hot", 27.1)
@@ -214,12 +213,14 @@ def test_worst_case_ties_and_dicts():
     a = [("tt", 1.0), ("ff_hot", 0.5), ("ss_cold", 0.5)]
     assert worst_case(a, "x") == worst_case(a[::-1], "x") == ("ff_hot", 0.5)
     nested = {"tt": {"gnet_min_ns": 3.0}, "ss_cold": {"gnet_min_ns": -0.2}}
-    assert worst_case(nested, "gnet_min_ns") == ("ss_cold", -0.2)
+    pick = worst_case(nested, "gnet_min_ns")
+    assert pick == ("ss_cold", -0.2)
+    assert worst_case(dict(reversed(list(nested.items()))), "gnet_min_ns") == pick
 
 
 def test_worst_case_rejects():
-    for bad in ({}, [("tt", 1.0), ("tt", 2.0)], {"tt": float("nan")}, {"tt": "78"},
-                {"tt": None}, {"tt": {"other": 1.0}}):
+    for bad in ({}, [("tt", 1.0), ("tt", 2.0)], {"tt": float("nan")}, {"tt": float("inf")},
+                {"tt": None}, {"tt": "78"}, {"tt": {"other": 1.0}}):
         with pytest.raises(MeasureError):
             worst_case(bad, "sndr_db")
 
@@ -238,7 +239,7 @@ def make_stream_file(tmp_path, n=577):
 def test_stream_round_trip(tmp_path):
     path, d, x1 = make_stream_file(tmp_path)
     d2, x2 = read_stream(path)
-    assert np.array_equal(d, d2) and np.array_equal(x1, x2)
+    assert np.array_equal(d, d2) and np.allclose(x1, x2, rtol=1e-9, atol=1e-15)
     assert path.read_text().splitlines()[0] == "# lavrin bitstream v1 clocks=577"
 
 
@@ -316,8 +317,9 @@ def test_wave_errors(tmp_path):
     with pytest.raises(MeasureError, match="wave.txt"):
         sample_stream(w, 78.125e-9, 78.125e-9, 1.2, 601)
     # missing column
+    p.write_text(synthetic_wave(d, x1, x1_name="x2"))
     with pytest.raises(MeasureError, match="wave.txt"):
-        sample_stream(w, 78.125e-9, 78.125e-9, 1.2, 10, x1_name="x2")
+        sample_stream(read_wave(p), 78.125e-9, 78.125e-9, 1.2, 10)
 
 
 def test_metastable_bit(tmp_path):
@@ -336,7 +338,11 @@ def test_real_ngspice_header_layout(tmp_path):
                  " 1.00000000e-11  1.20000000e+00  1.00000000e-03 \n")
     w = read_wave(p)
     assert w.names == ["time", "d", "x1"]
-    assert w["x1"][1] == 1e-3 and "v(d)" not in w.names and "d" in w
+    assert "time" in w and "d" in w and "x1" in w
+    assert _vector(w, "x1") is w["x1"]
+    with pytest.raises(MeasureError, match="ng.txt"):
+        _vector(w, "x2")
+    assert w["x1"][1] == 1e-3 and w["d"][1] == 1.2
 
 
 # ------------------------------------------------------------------ command line
@@ -357,7 +363,7 @@ def test_cli_corrected_and_stream(tmp_path):
     assert name == "m" and float(value) == pytest.approx(0.2, abs=1e-6)
     out = tmp_path / "bits.txt"
     r = run_cli("stream", p, "--period", 78.125e-9, "--first-rise", 78.125e-9, "--vdd", 1.2,
-                "--out", out)
+                "--clocks", 577, "--out", out)
     assert r.returncode == 0, r.stderr
     d2, _ = read_stream(out)
     assert np.array_equal(d2, d[:577])

@@ -60,3 +60,72 @@ All figures from `ngspice -b` on scratch wrappers (tt = mos_tt, 1.2 V, 27 C; ss_
   and 72/42 mV at ff_hot (mirror/cascode). The ff_hot cascode margin is still 8 mV short of 50.
   The sink loses 5% of its current at ss_cold (4.18 against 4.42 uA from the source): this is
   a common-mode error current into v1 of 0.24 uA. Open.
+
+## Gain stage, latch, decision bench, tables
+
+- **TIA with Rf = 200 kOhm too slow.** rppd w=0.5u l=390u in each side's self-biased
+  inverter gave a gain-stage delay of 3.2 ns at ss_cold (limit 3 ns; scratch TIA bench,
+  +-22.5 nA per side step). Cause: the delay is ~0.69 Rf C and the rppd's own body
+  capacitance (~195 um2 of poly) dominates C, so it grows as Rf squared. Fix: l=300u
+  (~150 kOhm), 2u/4u inverters at L=0.13u: 2.21 ns at ss_cold, 2.23 ns at tt
+  (benches/decision.sp).
+- **Second inverter gain stage dropped.** A plain inverter after the TIA on a share of the
+  1.5 uA rail has an output time constant A C / gm of tens of ns (A ~ 30, ~10 fF, ~9 uS),
+  so it cannot reach 50% of its step within 3 ns. Fix: one TIA stage per side, output
+  pins crossed (SP-side TIA drives GN) to keep the convention v(GP)-v(GN) > 0 for more
+  current into SP; the latch resolves the resulting ~5-6 mV differential in 2.1 ns at
+  ss_cold. Not run: a faster second stage (for example a diode-loaded inverter).
+- **Kickback read as the gain-stage delay.** The first decision bench took the first zero
+  crossing of v(gp)-v(gn) after the current step and read 0.10 ns at tt: the latch's reset
+  at the same CLK fall kicks the outputs across zero. Fix: the last zero crossing before
+  the next CLK rise (`WHEN ... CROSS=LAST FROM= TO=`).
+- **"Timestep too small" at ss_cold.** `.tran 0.01n` stopped at the second CLK rise
+  (98.125 ns, "trouble with node vsl#branch") with gear or trap and with reltol 1e-3.
+  Fix: `.tran 0.05n` (also works: a 0.05 ns maximum step).
+- **ngspice parameter named `ln`.** A subcircuit parameter `ln` is taken as the log
+  function ("Expression err: ln"): scratch parameters renamed.
+- **Measures unavailable as variables.** `echo $&tf` after `run` in a .control block did
+  not find .meas results; lavrin/tables.py parses the `name = value` lines and raises when
+  one is missing or failed.
+- **Rail headroom at ss_cold (open).** The gain stage's local rail sits at 0.90 V with
+  VDD = 1.08 V, so the l=4u rail mirror has ~0.18 V and gives 1.43 uA instead of 1.5 uA
+  (benches/decision.sp, ss_cold). Not yet fixed; a wider inverter lowers the trip point.
+
+## Measurement software
+
+- **Truncated waveform read as a wrong number.** What failed: a wrdata file cut inside
+  its last number (`1.00000000e-03` cut to `1.00000000`) still parsed, so the last
+  sample came back 1000 times too large instead of raising an error. Cause: the parser
+  checked the field count but not the end of the file. Fix: `read_wave` and `read_stream`
+  raise MeasureError when the file does not end in a newline (`test_wave_errors`,
+  `test_truncated_stream_file`).
+- **`read_wave` raised TypeError on every file.** What failed: two sessions edited
+  `lavrin/measure.py` at the same time, and a trailing `Wave = dict` replaced the `Wave`
+  class, so `Wave(path, names, data)` failed. Cause: edits to the same file from more than
+  one session. Fix: the trailing override and the duplicate `dc_figures` were removed; one
+  `Wave` class and one `dc_figures` are left (`pytest --noconftest tests`: 33 passed).
+- **Two test mistakes were hidden as xfail.** What failed: `test_dc_figures` expected
+  inl 0.4 % where the formula gives 0.6 % (|0.004 - (0.51 - 0.49)/2|), and
+  `test_corrected_mean_known_states[-0.5]` also required the raw bit mean to differ from
+  the true mean, which at -0.5 it does not. Cause: arithmetic in the tests; they were
+  listed in `tests/known_misses.txt`, which `tests/conftest.py` turns into non-strict
+  xfail, so the run did not show them as failures. Fix: the expected value was corrected
+  and the extra check was removed. Both tests now pass without the conftest. Left open: the
+  xfail list must be removed (see the report to the lead).
+- **Bitstream round trip was not exact.** What failed: `write_stream` writes x1 as
+  `%.9e` (10 significant digits), so the re-read x1 differs by up to 5e-10 relative.
+  Effect on the corrected mean: under 1e-9 (K = 39.1 /V, n = 512). Fix: the round-trip
+  test compares with rtol 1e-9 instead of exact equality.
+- **Bench post scripts lost `_vector`.** What failed: `benches/dc_post.py`,
+  `startup_post.py` and `gnet_post.py` import `lavrin.measure._vector`, which the rewrite
+  of `read_wave` (a `Wave` class) had dropped, so each would stop at import. Cause: the
+  helper was renamed without a search of its callers. Fix: `_vector(wave, name)` is back
+  (returns `wave[name]`, MeasureError naming the file when the column is absent), covered
+  by `test_real_ngspice_header_layout`.
+- **Exact (1-z^-1)^2 loop swings x1 past 40 mV.** What failed: with G2s = 19.97 uS per side
+  (the value that makes the NTF exactly (1-z^-1)^2 for the RZ pulse, G12 = 13 uS,
+  G1s = 6.5 uS, td = 3 ns) the ideal loop's x1 peaks at 48.5 mV at -6 dBFS
+  (`python3 -m lavrin.loop`, ideal model, leak 0.5 %). Cause: the 1-bit comparator's gain
+  settles near 0.6, so the effective NTF is more aggressive than the linear design.
+  Fix: G2s = 13 uS (G1s/G2s = 0.5): x1 peak 38.8 mV, SQNR 99.0 dB at -6 dBFS; x1 peak at
+  -0.2 V DC is 40.4 mV, still 0.4 mV over the R5 target (left open).
