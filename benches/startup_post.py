@@ -1,8 +1,8 @@
 """Post script of the startup bench: reads startup_wave.txt from the run folder.
 startup_clocks: the first clock after which every 16-clock window holds both values of D
 (300 when the stream never settles to toggling). Also prints first_toggle_ns (time of the
-first change of D after the supply ramp) and x1_at_toggle_mv, analog quantities beside the
-count. D is read at the middle of each clock against half of the supply at that time.
+first change of D after the supply ramp), x1_at_toggle_mv and x1_end_mv (x1 at the last
+clock), analog quantities beside the count. D is read at the middle of each clock against half of the supply at that time.
 A missing or short waveform is an error (non-zero exit)."""
 import os
 import sys
@@ -41,6 +41,7 @@ def main():
     else:
         print("first_toggle_ns = 23437.5")
         print(f"x1_at_toggle_mv = {np.interp(t_d[-1], t, x1) * 1e3:.3f}")
+    print(f"x1_end_mv = {np.interp(t_d[-1], t, x1) * 1e3:.4f}")
 
 
 if __name__ == "__main__":
