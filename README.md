@@ -18,29 +18,37 @@ IBIAS (in) ->[bias]-> VBP/VBN to every block
 
 ## Status and results
 
-First cut in progress (issue 2). The blocks exist as hand-written SPICE in `spice/`, one
-subcircuit a file; they are not yet joined in a converting modulator run, so no row of the
-specification has a figure yet. Every row is listed with its reason in `signoff/pending`,
-which CI prints.
+First cut (issue 2): the whole modulator exists as transistors and converts at tt. Figures
+below are from `signoff sim signoff/lavrin.toml BENCH --corner tt` on the schematic (no
+layout yet) at commit af77384 unless the row says otherwise; rows not yet met, and parts
+not built, are listed with their reasons in `signoff/pending`, which CI prints. The whole
+`signoff run` of CI gives every corner; its report is in build/signoff/lavrin/report.json.
 
-| Row | Figure | Limit | tt | Other corners | Run |
-|---|---|---|---|---|---|
-| offset | dc.offset_pct | -1..+1 %FS | no value yet | no value yet | `signoff run signoff/lavrin.toml` |
-| offset_mismatch | offset.offset_pct | -1..+1 %FS | bench not written | - | - |
-| gain_error | dc.gain_error_pct | reported | no value yet | no value yet | - |
-| linearity | dc.inl_pct | <= 0.5 %FS | no value yet | no value yet | - |
-| int1_gain | intgain.int1_gain_db | >= 40 dB | bench not written | - | - |
-| gnet, gnet_mismatch | gnet.gnet_min_ns | > 0 nS | bench not written | - | - |
-| startup, startup_mismatch | startup.startup_clocks | <= 200 | bench not written | - | - |
-| power | power.power_uw | <= 30 uW | bench not written | - | - |
-| decision | decision.decision_ns | <= 10 ns (ss_cold) | first-cut bench | - | - |
-| sndr | sndr.sndr_db | >= 78 dB (model) | model not built | - | - |
-| model_match | model_match.model_error_pct | <= 1.5 %FS | model not built | - | - |
-| decimator | decimator.failures | 0 | not built | - | - |
+| Row | Figure | Limit | tt | Run |
+|---|---|---|---|---|
+| offset, offset_tt | dc.offset_pct | -1..+1 %FS | 0.061 %FS, met | `signoff sim signoff/lavrin.toml dc --corner tt` |
+| gain_error | dc.gain_error_pct | reported | +2.16 % | same run |
+| linearity, linearity_tt | dc.inl_pct | <= 0.5 %FS | 0.137 %FS, met | same run |
+| offset_mismatch | offset.offset_pct | -1..+1 %FS, 30 seeds | see CI report | `signoff run` |
+| int1_gain | intgain.int1_gain_db | >= 40 dB | not met: node 1 reads negative in the loop (gnet) | `signoff sim ... gnet --corner tt` |
+| gnet | gnet.gnet_min_ns | > 0 nS | not met: node 1 -7577 nS at -39 mV, -868 at 0, +561 at +39 mV; node 2 +118 nS | `signoff sim signoff/lavrin.toml gnet --corner tt --samples 0` |
+| startup | startup.startup_clocks | <= 200 | 0 clocks (toggles from the first clock) | `signoff sim signoff/lavrin.toml startup --corner tt` (post rerun on its waveform) |
+| power | power.power_uw | <= 30 uW | 21.5 uW, met | `signoff sim signoff/lavrin.toml power --corner tt` |
+| power_stretch | power.power_uw | <= 15 uW | 21.5 uW, not met | same run |
+| decision | decision.decision_ns | <= 10 ns at ss_cold | 4.31 ns at ss_cold, met | `signoff sim signoff/lavrin.toml decision --corner ss_cold` |
+| sndr, sndr_stretch | sndr.sndr_db | >= 78 (85) dB | model not built | - |
+| model_match | model_match.model_error_pct | <= 1.5 %FS | model not built | - |
+| decimator | decimator.failures | 0 | not built | - |
 
-One scratch figure, not yet from a bench: `lavrin_int1` alone, nodes forced 20 mV apart
-at 0.5 V, tt, 27 C, 1.2 V (ngspice operating points): net node conductance about +82 nS a
-node against G12 = 13 uS a side, so a DC gain near 44 dB. It is not a signed-off figure.
+The gnet figure of node 1 is not trusted yet: the forcing source carries the DAC's 3.7 uA
+average, the node's own term is about 1 nA, and the scatter of the simulation at reltol
+1e-4 is of that order (docs/failures.md). The same node measured with the latch replaced by
+a held D gave +656 nS, and int1 alone +76 nS (scratch runs, tt).
+
+Block figures from scratch wrappers around the block benches (tt; not yet rows of the
+sign-off): lavrin_gm G_in 19.3 uS a side, HD3 -50.1 dBc at -6 dBFS (target -92, R2 not
+met); lavrin_dac 4.45 uA, conductance between v1p and v1n 0.0005 nS in RZ (R6); the ideal
+loop (`python3 -m lavrin.loop`): SQNR 99.0 dB at -6 dBFS with G12 13, G1s 6.5, G2s 13 uS.
 
 ## Commands
 

@@ -129,3 +129,28 @@ All figures from `ngspice -b` on scratch wrappers (tt = mos_tt, 1.2 V, 27 C; ss_
   settles near 0.6, so the effective NTF is more aggressive than the linear design.
   Fix: G2s = 13 uS (G1s/G2s = 0.5): x1 peak 38.8 mV, SQNR 99.0 dB at -6 dBFS; x1 peak at
   -0.2 V DC is 40.4 mV, still 0.4 mV over the R5 target (left open).
+
+## Whole modulator (lead)
+
+- **dc bench voided: `$vv.txt` read as a variable.** What failed: `signoff sim ... dc`:
+  "Error: vv.txt: no such variable". Cause: in ngspice's control language `wrdata
+  dc_wave_$vv.txt` takes `vv.txt` as the variable's name. Fix: the three runs are written
+  out, each with its own file name.
+- **gnet bench: D changed inside a pair near x1 = 0.** What failed: gnet_post stopped with
+  "D differs between segments 2 and 3" (x1 = +1 and +3 mV, x2 held at 0). Cause: near zero
+  the comparator's input is the gain stage's offset, so D toggled. Fix: x2 is held at
+  +20 mV while x1 crosses zero (and x1 at +20 mV while x2 does), so G2s x2 sets D.
+- **gnet bench: common-mode drift read as conductance.** What failed: node 1 read -4.8 uS at
+  -39 mV with pairs of points. Cause: v1's common mode still drifted 1 mV a segment after
+  2 us (the operating point is taken with CLK low), and the DAC's source and sink outputs
+  differ in conductance, so a common-mode drift becomes a differential current. Fix: a-b-a
+  groups (the a's averaged) and 4 us of settling.
+- **gnet bench: node 1 below the simulator's resolution (open).** What failed: node 1 reads
+  -7577, -868, +561 nS at -39, 0, +39 mV (signoff sim gnet --corner tt), while int1 alone
+  gives +76 nS (dc sweep) and node 1 with the latch replaced by a held D gives +656 nS
+  (scratch, reltol 1e-6, 20 mV steps). Cause: the forcing source carries the DAC's 3.7 uA
+  average; a node term of 1 nA is 3e-4 of it, near the scatter of a run at reltol 1e-4. A
+  run at reltol 1e-6 with 20 mV steps and the latch running still scattered by +-2 uS and
+  took 4.5 minutes (too long for 150 mismatch runs). Fix: open; next, take the DAC's charge
+  out of the forcing path (measure with the DAC's average subtracted per clock from its own
+  output currents) or force x1 with D held by the bench.
