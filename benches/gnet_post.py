@@ -1,16 +1,17 @@
 """Post script of the gnet and intgain benches (benches/gnet.sp, design-review R7).
 
-For each forcing segment k (8 clocks from 4 us + 8 k T) the forcing currents i(Vx1),
-i(Vx2) are averaged over the segment's last 6 whole clocks; each a-b-a group gives
+For each forcing segment k (6 clocks from 2 us + 6 k T) the forcing currents i(Vx1),
+i(Vx2) are averaged over the segment's last 4 whole clocks; each a-b-a group gives
 dI/dx = (I_b - (I_a1 + I_a2)/2) / (x_b - x_a), which cancels a linear drift. A floating source of value x
 between the p and n nodes carries i = -g x / 2 for a node conductance g (half circuit), so
 per group g = -2 dI/dx, sign kept. D is sampled at mid-clock in each window; a group
 whose windows hold different D patterns is an error (the DAC's
 charge would not cancel), never a number.
 
-Prints (gnet): gnet1_ns (lowest g of node 1 over x1 = -39, 0, +39 mV), gnet2_ns (node 2),
+Prints (gnet): gnet1_ns (lowest g of node 1 over the groups centred at x1 = -30, 0, +30 mV,
+which span -40..+40 mV), gnet2_ns (node 2),
 gnet_min_ns, v1_cm_v; (argument intgain): int1_gain_db = 20 log10 of G12's short-circuit
-current change over the forcing current change at x1 = 0 (-1 to +1 mV). A node whose g is not
+current change over the forcing current change at x1 = 0 (-10 to +10 mV). A node whose g is not
 positive has no stable DC point: its gain is printed as 0 dB with int1_unstable = 1.
 """
 import math
@@ -23,10 +24,10 @@ sys.path.insert(0, os.getcwd())
 from lavrin.measure import MeasureError, _vector, read_wave  # noqa: E402
 
 T = 78.125e-9
-START = 4e-6
-SEG = 8 * T
-AVG = 6                      # whole clocks averaged at the end of each segment
-GROUPS = [(-40e-3, -38e-3), (-1e-3, 1e-3), (38e-3, 40e-3)]   # (a, b) of each a-b-a group
+START = 2e-6
+SEG = 6 * T
+AVG = 4                      # whole clocks averaged at the end of each segment
+GROUPS = [(-40e-3, -20e-3), (-10e-3, 10e-3), (40e-3, 20e-3)]   # (a, b) of each a-b-a group
 
 
 def window_stats(t, v, d, k, vdd):
@@ -74,7 +75,7 @@ def main():
             print("int1_unstable = 1")
         print(f"g12_over_g1 = {gain_ratio:.4g}")
         return
-    for i, x in enumerate(("m39", "p0", "p39")):
+    for i, x in enumerate(("m30", "p0", "p30")):
         print(f"gnet1_at_{x}mv_ns = {g[1][i] * 1e9:.4f}")
         print(f"gnet2_at_{x}mv_ns = {g[2][i] * 1e9:.4f}")
     print(f"gnet1_ns = {g1 * 1e9:.4f}")
