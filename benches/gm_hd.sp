@@ -9,8 +9,10 @@
 * Harmonics: 5 kHz tone, two periods at a 50 ns step (reltol 1e-7), the second period
 * correlated with cos/sin of 1f..3f over exactly 4000 uniform points.
 * Numerical floor: an ideal 51 kohm resistor from VCM + vs into a held node, run through the
-* same transient and correlation, prints hd3_floor_dbc (-1xx dBc, see the run's log;
-* signoff sim signoff/lavrin.toml gm_hd --corner tt); hd3_dbc is read against it.
+* same transient and correlation, prints hd3_floor_dbc: -262.7 dBc at tt (signoff sim
+* signoff/lavrin.toml gm_hd --corner tt), so the correlation resolves far below -100 dBc. It
+* does not test the integration error of a nonlinear circuit; hd2_dbc (about -210 dBc) is the
+* bench's own symmetry, since the two sides have no mismatch here.
 * DC transfer over +-FS (vs = +-0.2 V per side), written to gm_hd_dc.txt (vdiff, idiff) in
 * the run folder for the loop model's polynomial.
 Vdd VDD 0 {vdd}

@@ -13,7 +13,8 @@
 * sinks' own drain voltage. The replica booster drives a replica MC, not its own input: a
 * booster with input tied to output sits 15 to 25 mV away from X (its output is 0.25 V lower).
 * The sources' gate VBPL comes from a degenerated PMOS unit fed by stacked NMOS units of VBN.
-* Supply: 10.96 uA at tt (gm_hd, i_gm_ua): sides 2 x 4.48, boosters 1.5, references 0.5.
+* Supply: 11.45 uA at tt (signoff sim signoff/lavrin.toml gm_hd --corner tt, i_gm_ua):
+* sides 2 x 4.72, booster rail 1.5, references 0.5.
 * Sizes from tables/gmid_nmos.csv and gmid_pmos.csv (tt, 27 C); operating points from gm_hd.
 * VBP, VBN: lavrin_bias unit diodes (PMOS w=1u l=4u to VDD, NMOS w=1u l=4u), 0.5 uA each.
 .subckt lavrin_gm INP INN OUTP OUTN VCM VBP VBN VDD VSS
