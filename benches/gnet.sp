@@ -1,50 +1,136 @@
-* gnet / intgain (design-review R7): the whole modulator, clock running, built from its
-* blocks as in spice/lavrin.spice but with two floating voltage sources: Vx1 between v1p and
-* v1n, Vx2 between v2p and v2n. Each forces only the differential state (x1, x2) and leaves
-* the common mode to the circuit. After 2 us of settling, eighteen segments of 6 clocks:
-*   segments 0..8: x1 = -40, -20, -40 | -10, +10, -10 | +40, +20, +40 mV (three a-b-a
-*   groups: the two a's are averaged, so a linear drift of the common mode cancels); x2
-*   held at 0, but at +40 mV in the middle group, so that G2s x2 sets D while x1 crosses 0;
-*   segments 9..17: x2 = the same values; x1 held at 0, but at +40 mV in the middle group.
-* Steps of 20 mV: the forcing source carries the DAC's 3.7 uA average, and the node's own
-* term is about 1 nA for 100 nS (a run at reltol 1e-4 scatters by about 0.4 nA).
-* benches/gnet_post.py averages the forcing currents over the last 4 whole clocks of each
-* segment and takes g = -2 dI/dx per node for each group (sign kept), with D checked the
-* same in a group's three segments, so the DAC's charge cancels. It prints gnet1_ns,
-* gnet2_ns, gnet_min_ns, v1's common mode, and (argument intgain) int1_gain_db = G12's
-* short-circuit current over the forcing current.
-.param vin=0
+* gnet / intgain (design review R10, R18): net node conductances of int1 and int2, open loop.
+* Blocks as in the modulator (bias, transconductor with its inputs at VCM, int1, int2, DAC),
+* no gain stage or latch: the summing nodes sp/sn are held at 0.42 V (the gain stage's input
+* operating point at tt). The clock is stopped and the DAC is held by its own logic in each
+* of its four states: D = 1 and D = 0 (CLK low), RZ to p and RZ to n (CLK high, the DAC's
+* toggle flip-flop set through 10 kohm on its slave node, which carries no current once the
+* state holds). In each state a .dc sweep of the floating source Vx1 forces x1 = v1p - v1n
+* over -40..+40 mV with x2 held at 0 by Vx2, then Vx2 sweeps x2 with x1 held at 0; the
+* common modes are left to the circuit. benches/gnet_post.py takes g = -2 dI/dx per state
+* and weights the states by their share of a clock for the pattern 1010... (0.436, 0.436,
+* 0.064, 0.064), then adds the DAC's switching charge per clock against x1: one transient of
+* a second DAC alone (xdacs, ideal output sources around the v1 common mode, CLK running,
+* D = 1010...) at x1 = -20 and +20 mV, less that DAC's own weighted static conductance.
+* The same sweeps of x1 are repeated with int1's enhancement resistors shorted (Rsh*): the
+* node conductance without cancellation, g0; the cancelled fraction is 1 - g_net / g0.
+* Files written in the run folder: gnet_s<state>_<x1|x2|x1short>.txt, gnet_dacs_s<state>.txt,
+* gnet_dacs_tran.txt. Tolerances: abstol 1e-13 A (tighter gave spurious common-mode
+* solutions in the sweeps of int1 alone), reltol 1e-6 (4.5 pA on the DAC's 4.5 uA, against
+* 300 pA per 5 mV step at 60 nS).
 Vdd VDD 0 {vdd}
 Ib IBIAS 0 0.5u
-Vclk CLK 0 pulse(0 {vdd} 78.125n 0.2n 0.2n 9.8n 78.125n)
 xbias IBIAS vbp vbn VDD 0 lavrin_bias
-xgm VCM VCM v1p v1n VCM vbp VDD 0 lavrin_gm
-xint1 v1p v1n v2n v2p sp sn vbp VDD 0 lavrin_int1
-xint2 v2p v2n sp sn vbp VDD 0 lavrin_int2
-xgain sp sn gp gn vbp VDD 0 lavrin_gain
-xlatch gp gn CLK D qb VDD 0 lavrin_latch
-xdac D qb CLK v1p v1n vbp vbn VDD 0 lavrin_dac
-* Segment k spans 2us + k*6T .. 2us + (k+1)*6T, T = 78.125 ns (6T = 468.75 ns); each step
-* of the forcing takes 1 ns at the segment's start. Any 4T window holds whole clocks.
-Vx1 v1p v1n pwl(0 0 2.000000u 0m 2.001000u -40m 2.468750u -40m 2.469750u -20m 2.937500u -20m
-+ 2.938500u -40m 3.406250u -40m 3.407250u -10m 3.875000u -10m 3.876000u 10m
-+ 4.343750u 10m 4.344750u -10m 4.812500u -10m 4.813500u 40m 5.281250u 40m 5.282250u 20m
-+ 5.750000u 20m 5.751000u 40m 6.218750u 40m 6.219750u 0m 7.625000u 0m 7.626000u 40m
-+ 9.031250u 40m 9.032250u 0m)
-Vx2 v2p v2n pwl(0 0 3.406250u 0m 3.407250u 40m 4.812500u 40m 4.813500u 0m 6.218750u 0m 6.219750u -40m
-+ 6.687500u -40m 6.688500u -20m 7.156250u -20m 7.157250u -40m 7.625000u -40m
-+ 7.626000u -10m 8.093750u -10m 8.094750u 10m 8.562500u 10m 8.563500u -10m
-+ 9.031250u -10m 9.032250u 40m 9.500000u 40m 9.501000u 20m 9.968750u 20m 9.969750u 40m)
-.option interp
-.save i(Vx1) i(Vx2) v(D) v(v1p) v(v1n)
+* Transconductor inputs at VCM through the fixture's 1 kohm per side.
+Rinp VCM INP 1k
+Rinn VCM INN 1k
+xgm INP INN v1p v1n VCM vbp vbn VDD 0 lavrin_gm
+xint1 v1p v1n v2n v2p sn sp vbp VDD 0 lavrin_int1
+xint2 v2p v2n sn sp vbp VDD 0 lavrin_int2
+Vsp sp 0 0.42
+Vsn sn 0 0.42
+Vq Q 0 {vdd}
+Vqb QB 0 0
+Vclk CLK 0 0
+xdac Q QB CLK v1p v1n vbp vbn VDD 0 lavrin_dac
+* Toggle flip-flop state for the RZ sweeps (slave node low or high).
+Vtff TF 0 0
+Rtff TF xdac.xtff.s 10k
+Rtffs TF xdacs.xtff.s 10k
+* Floating forcing sources: x1 = v(v1p) - v(v1n), x2 = v(v2p) - v(v2n).
+Vx1 v1p v1n 0
+Vx2 v2p v2n 0
+* Shorts of int1's enhancement resistors, open (1 Tohm) except in the g0 sweeps.
+Rshp xint1.ea1p xint1.sn1 1e12
+Rshn xint1.ea1n xint1.sn1 1e12
+* Second DAC alone for the switching charge: outputs at VCMS +- x/2 (ideal), its own clock
+* and data sources. VCMS is set from the main circuit's v1 common mode before the transient.
+Vcms CMS 0 0.5
+Vxs XS 0 DC 0 PWL(0 -0.02 312.5n -0.02 312.6n 0.02 625n 0.02)
+Edp OP CMS XS 0 0.5
+Edn ON CMS XS 0 -0.5
+Vqs QS 0 DC 0 PULSE(0 {vdd} 1n 0.1n 0.1n 78.025n 156.25n)
+Vqbs QBS 0 DC {vdd} PULSE({vdd} 0 1n 0.1n 0.1n 78.025n 156.25n)
+Vclks CLKS 0 DC 0 PULSE(0 {vdd} 0 0.1n 0.1n 9.9n 78.125n)
+xdacs QS QBS CLKS OP ON vbp vbn VDD 0 lavrin_dac
+.option method=gear reltol=1e-6 abstol=1e-13 vntol=1e-8
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 10.5u
-let ix1 = i(Vx1)
-let ix2 = i(Vx2)
-let d = v(D)
-let v1cm = (v(v1p) + v(v1n)) / 2
-wrdata gnet_wave.txt ix1 ix2 d v1cm
+* The deck's {vdd} as a vector, for the logic levels set by alter.
+op
+let vhi = v(vdd)
+set vh = "$&vhi"
+* States: 1 = D 1 (Q = 1, CLK low), 2 = D 0 (Q = 0, CLK low), 3 = RZ to p and 4 = RZ to n
+* (CLK high, flip-flop slave low or high). Each: the x1 sweep, the x2 sweep, the x1 sweep
+* with Re shorted, the second DAC's sweep.
+foreach st 1 2 3 4
+  if $st = 1
+    alter vq dc = $vh
+    alter vqb dc = 0
+    alter vclk dc = 0
+    alter vqs dc = $vh
+    alter vqbs dc = 0
+    alter vclks dc = 0
+  end
+  if $st = 2
+    alter vq dc = 0
+    alter vqb dc = $vh
+    alter vqs dc = 0
+    alter vqbs dc = $vh
+  end
+  if $st = 3
+    alter vclk dc = $vh
+    alter vclks dc = $vh
+    alter vtff dc = 0
+  end
+  if $st = 4
+    alter vtff dc = $vh
+  end
+  dc vx1 -0.04 0.04 0.005
+  let x = v(v1p) - v(v1n)
+  let ix1 = i(vx1)
+  let ix2 = i(vx2)
+  let v1cm = (v(v1p) + v(v1n))/2
+  let v2cm = (v(v2p) + v(v2n))/2
+  let a = v(xdac.a)
+  wrdata gnet_s{$st}_x1.txt x ix1 ix2 v1cm v2cm a
+  dc vx2 -0.04 0.04 0.005
+  let x = v(v2p) - v(v2n)
+  let ix2 = i(vx2)
+  let v1cm = (v(v1p) + v(v1n))/2
+  let v2cm = (v(v2p) + v(v2n))/2
+  wrdata gnet_s{$st}_x2.txt x ix2 v1cm v2cm
+  alter rshp = 1e-3
+  alter rshn = 1e-3
+  dc vx1 -0.04 0.04 0.005
+  let x = v(v1p) - v(v1n)
+  let ix1 = i(vx1)
+  wrdata gnet_s{$st}_x1short.txt x ix1
+  alter rshp = 1e12
+  alter rshn = 1e12
+  dc vxs -0.04 0.04 0.005
+  let x = v(op) - v(on)
+  let ip = i(edp)
+  let in = i(edn)
+  wrdata gnet_dacs_s{$st}.txt x ip in
+end
+* v1 common mode for the second DAC: the main circuit at x1 = 0 in D = 1.
+alter vq dc = $vh
+alter vqb dc = 0
+alter vclk dc = 0
+op
+let v1cm0 = (v(v1p) + v(v1n))/2
+set vc = "$&v1cm0"
+alter vcms dc = $vc
+* Transient of the second DAC: CLK 12.8 MHz (10 ns high), data 1010... changing 1 ns after
+* each CLK rise; x = -20 mV for clocks 0..3, +20 mV for clocks 4..7 (the post script
+* averages the last 2 whole clocks of each half, one period of the data). The main circuit
+* stays static.
+tran 0.1n 625n 0 0.2n
+let x = v(op) - v(on)
+let ip = i(edp)
+let in = i(edn)
+wrdata gnet_dacs_tran.txt x ip in
+echo "v1_cm_x0_v = $vc"
 .endc
 .end

@@ -1,88 +1,130 @@
-"""Post script of the gnet and intgain benches (benches/gnet.sp, design-review R7).
+"""Post script of the gnet and intgain benches (benches/gnet.sp; design review R10, R18).
 
-For each forcing segment k (6 clocks from 2 us + 6 k T) the forcing currents i(Vx1),
-i(Vx2) are averaged over the segment's last 4 whole clocks; each a-b-a group gives
-dI/dx = (I_b - (I_a1 + I_a2)/2) / (x_b - x_a), which cancels a linear drift. A floating source of value x
-between the p and n nodes carries i = -g x / 2 for a node conductance g (half circuit), so
-per group g = -2 dI/dx, sign kept. D is sampled at mid-clock in each window; a group
-whose windows hold different D patterns is an error (the DAC's
-charge would not cancel), never a number.
-
-Prints (gnet): gnet1_ns (lowest g of node 1 over the groups centred at x1 = -30, 0, +30 mV,
-which span -40..+40 mV), gnet2_ns (node 2),
-gnet_min_ns, v1_cm_v; (argument intgain): int1_gain_db = 20 log10 of G12's short-circuit
-current change over the forcing current change at x1 = 0 (-10 to +10 mV). A node whose g is not
-positive has no stable DC point: its gain is printed as 0 dB with int1_unstable = 1.
-"""
+Reads the sweeps that the deck wrote in the run folder and prints, for node 1 and node 2,
+the net node conductance g(x) = -2 dI/dx of the floating forcing source, where I is the
+source's current (a node conductance g per side gives I = -g x / 2), sign kept:
+  - per DAC state s (1: D = 1, 2: D = 0, 3: RZ to p, 4: RZ to n), g_s on the sweep's points;
+  - time-weighted over a clock for the data pattern 1010...: w = 0.436, 0.436, 0.064, 0.064;
+  - plus the DAC's switching term on node 1: from the second DAC alone, the charge per clock
+    against x1 from its transient, as a conductance (dQ/dx / T), less that DAC's own
+    time-weighted static conductance (which the blocks' sweeps already hold).
+Figures (gnet): gnet1_ns and gnet2_ns, the least g over -40..+40 mV (between adjacent
+points 5 mV apart); gnet_min_ns, the lower of the two; gnet1_x0_ns and gnet2_x0_ns at 0;
+g0_1_ns, node 1 with int1's enhancement resistors shorted (no cancellation) at 0;
+cancel_frac = 1 - gnet1_x0 / g0_1; gsw_ns, the DAC's switching term; v1_cm_v and v2_cm_v
+at 0 in the D = 1 state; and per state g1_s<k>_ns.
+(argument intgain): int1_gain_db = 20 log10(G12 / gnet1_x0), G12 from the current that
+int1 drives into the held x2 source per volt of x1 (both per side, so the halves cancel),
+weighted over the states. A non-positive gnet1_x0 has no DC gain: int1_gain_db = -100
+and int1_unstable = 1 (a failing figure, never a pass).
+Any missing, short or unreadable file is an error (non-zero exit)."""
 import math
 import os
 import sys
 
 import numpy as np
 
-sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.environ.get("ROOT", os.getcwd()))
 from lavrin.measure import MeasureError, _vector, read_wave  # noqa: E402
 
 T = 78.125e-9
-START = 2e-6
-SEG = 6 * T
-AVG = 4                      # whole clocks averaged at the end of each segment
-GROUPS = [(-40e-3, -20e-3), (-10e-3, 10e-3), (40e-3, 20e-3)]   # (a, b) of each a-b-a group
+WEIGHTS = {1: 0.436, 2: 0.436, 3: 0.064, 4: 0.064}
+STEP = 0.005                      # the deck's sweep step (V)
+POINTS = 17                       # -40..+40 mV
+TRAN_HALF = 4                     # clocks per half of the second DAC's transient
+TRAN_AVG = 2                      # whole clocks averaged at the end of each half
+X_TRAN = 0.02                     # +-20 mV in the transient
 
 
-def window_stats(t, v, d, k, vdd):
-    end = START + (k + 1) * SEG
-    begin = end - AVG * T
-    if end > t[-1] + 1e-12:
-        raise MeasureError(f"gnet_wave.txt: ends at {t[-1]:.4g} s, segment {k} needs {end:.4g} s")
-    sel = (t >= begin) & (t <= end)
-    avg = np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0])
-    mids = begin + (np.arange(AVG) + 0.5) * T
-    pattern = tuple(np.interp(mids, t, d) > vdd / 2)
-    return avg, pattern
+def sweep(run, name, cols):
+    wave = read_wave(os.path.join(run, name))
+    out = [_vector(wave, c) for c in cols]
+    if len(out[0]) != POINTS:
+        raise MeasureError(f"{name}: {len(out[0])} points, expected {POINTS}")
+    if np.max(np.abs(np.diff(out[0]) - STEP)) > 1e-4:
+        raise MeasureError(f"{name}: forced x does not step by {STEP * 1e3:.0f} mV")
+    return out
 
 
-def group_slope(t, i_forced, i_other, d, first, vdd):
-    """dI/dx of the forced source (and of the other source) over one a-b-a group."""
-    (ia1, p1), (ib, p2), (ia2, p3) = (window_stats(t, i_forced, d, first + j, vdd) for j in range(3))
-    if not p1 == p2 == p3:
-        raise MeasureError(f"gnet_wave.txt: D differs within segments {first}..{first + 2}")
-    oa1, ob, oa2 = (window_stats(t, i_other, d, first + j, vdd)[0] for j in range(3))
-    xa, xb = GROUPS[(first % 9) // 3]
-    dx = xb - xa
-    return (ib - (ia1 + ia2) / 2) / dx, (ob - (oa1 + oa2) / 2) / dx
+def slope_g(x, i):
+    """Node conductance between adjacent points and at x = 0 (central difference)."""
+    g = -2.0 * np.diff(i) / np.diff(x)
+    mid = POINTS // 2
+    g0 = -2.0 * (i[mid + 1] - i[mid - 1]) / (x[mid + 1] - x[mid - 1])
+    return g, g0
+
+
+def tran_charge_g(run):
+    """Conductance of the second DAC from its transient: per-clock charge against x."""
+    wave = read_wave(os.path.join(run, "gnet_dacs_tran.txt"))
+    t, ip, i_n = (_vector(wave, c) for c in ("time", "ip", "in"))
+    i_diff = (ip - i_n) / 2.0
+    q = []
+    for half in (0, 1):
+        end = (half + 1) * TRAN_HALF * T
+        begin = end - TRAN_AVG * T
+        if t[-1] < end - 1e-12:
+            raise MeasureError(f"gnet_dacs_tran.txt: ends at {t[-1]:.4g} s, needs {end:.4g} s")
+        sel = (t >= begin - 1e-15) & (t <= end + 1e-15)
+        if np.count_nonzero(sel) < 100:
+            raise MeasureError("gnet_dacs_tran.txt: too few points in an averaging window")
+        q.append(np.trapezoid(i_diff[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    return -2.0 * (q[1] - q[0]) / (2 * X_TRAN)
 
 
 def main():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    wave = read_wave(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "gnet_wave.txt"))
-    t, ix1, ix2, d, v1cm = (_vector(wave, n) for n in ("time", "ix1", "ix2", "d", "v1cm"))
-    g = {1: [], 2: []}
-    gain_ratio = None
-    for node, first, forced, other in ((1, 0, ix1, ix2), (2, 9, ix2, ix1)):
-        for grp in range(3):
-            s_forced, s_other = group_slope(t, forced, other, d, first + 3 * grp, vdd)
-            g[node].append(-2.0 * s_forced)
-            if node == 1 and grp == 1:
-                gain_ratio = s_other / s_forced
-    g1, g2 = min(g[1]), min(g[2])
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    g1w = np.zeros(POINTS - 1)
+    g2w = np.zeros(POINTS - 1)
+    g1x0 = g2x0 = g0x0 = gdac_static = g12 = 0.0
+    cm = {}
+    per_state = {}
+    for s, w in WEIGHTS.items():
+        x, ix1, ix2, v1cm, v2cm = sweep(run, f"gnet_s{s}_x1.txt", ("x", "ix1", "ix2", "v1cm", "v2cm"))
+        g, g_x0 = slope_g(x, ix1)
+        g1w += w * g
+        g1x0 += w * g_x0
+        per_state[s] = g_x0
+        mid = POINTS // 2
+        # int1 drives -G12 x1 / 2 per side into the held x2 source's nodes (crossed wiring).
+        g12 += w * 2.0 * (ix2[mid + 1] - ix2[mid - 1]) / (x[mid + 1] - x[mid - 1])
+        if s == 1:
+            cm["v1"], cm["v2"] = v1cm[mid], v2cm[mid]
+        x2, ix2b, _, _ = sweep(run, f"gnet_s{s}_x2.txt", ("x", "ix2", "v1cm", "v2cm"))
+        g, g_x0 = slope_g(x2, ix2b)
+        g2w += w * g
+        g2x0 += w * g_x0
+        xs, ixs = sweep(run, f"gnet_s{s}_x1short.txt", ("x", "ix1"))
+        g0x0 += w * slope_g(xs, ixs)[1]
+        xd, ipd, ind = sweep(run, f"gnet_dacs_s{s}.txt", ("x", "ip", "in"))
+        gdac_static += w * slope_g(xd, (ipd - ind) / 2.0)[1]
+    gsw = tran_charge_g(run) - gdac_static
+    g1w += gsw
+    g1x0 += gsw
+    g0x0 += gsw
     if sys.argv[1:] == ["intgain"]:
-        if g[1][1] > 0:
-            print(f"int1_gain_db = {20 * math.log10(abs(gain_ratio)):.3f}")
+        print(f"g12_us = {abs(g12) * 1e6:.4f}")
+        print(f"gnet1_x0_ns = {g1x0 * 1e9:.4f}")
+        if g1x0 > 0 and g12 != 0:
+            print(f"int1_gain_db = {20 * math.log10(abs(g12) / g1x0):.3f}")
             print("int1_unstable = 0")
         else:
-            print("int1_gain_db = 0")
+            print("int1_gain_db = -100")
             print("int1_unstable = 1")
-        print(f"g12_over_g1 = {gain_ratio:.4g}")
         return
-    for i, x in enumerate(("m30", "p0", "p30")):
-        print(f"gnet1_at_{x}mv_ns = {g[1][i] * 1e9:.4f}")
-        print(f"gnet2_at_{x}mv_ns = {g[2][i] * 1e9:.4f}")
-    print(f"gnet1_ns = {g1 * 1e9:.4f}")
-    print(f"gnet2_ns = {g2 * 1e9:.4f}")
-    print(f"gnet_min_ns = {min(g1, g2) * 1e9:.4f}")
-    sel = (t > START) & (t < START + 9 * SEG)
-    print(f"v1_cm_v = {np.mean(v1cm[sel]):.4f}")
+    for s in WEIGHTS:
+        print(f"g1_s{s}_ns = {per_state[s] * 1e9:.4f}")
+    print(f"gsw_ns = {gsw * 1e9:.4f}")
+    print(f"gdac_static_ns = {gdac_static * 1e9:.4f}")
+    print(f"gnet1_x0_ns = {g1x0 * 1e9:.4f}")
+    print(f"gnet2_x0_ns = {g2x0 * 1e9:.4f}")
+    print(f"g0_1_ns = {g0x0 * 1e9:.4f}")
+    print(f"cancel_frac = {1.0 - g1x0 / g0x0:.4f}" if g0x0 > 0 else "cancel_frac = -1")
+    print(f"gnet1_ns = {np.min(g1w) * 1e9:.4f}")
+    print(f"gnet2_ns = {np.min(g2w) * 1e9:.4f}")
+    print(f"gnet_min_ns = {min(np.min(g1w), np.min(g2w)) * 1e9:.4f}")
+    print(f"v1_cm_v = {cm['v1']:.4f}")
+    print(f"v2_cm_v = {cm['v2']:.4f}")
 
 
 if __name__ == "__main__":

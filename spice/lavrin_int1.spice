@@ -15,11 +15,13 @@
 * 0.7% of G_A: g_net sigma about 7 nS at tt, design review R19, scratch runs over 16 seeds);
 * NMOS w=2u l=50u (100 um2, R19; moderate inversion, gm/ID about 15 S/A; gm/gds about 70
 * gives most of int1's own g0).
-* SN1: the NMOS sources sit on an rppd to VSS (about 150 kohm) that carries the whole rail
-* current: about 0.23 V, so that v1's common mode is 0.47..0.55 V at every corner (R4)
-* while the unit NMOS stays at the current density of its matched size. A resistor was
-* chosen over a diode: its drop does not fall with temperature like a threshold, which
-* kept the common-mode spread at 0.07 V against 0.16 V with a diode (scratch corner runs).
+* SN1: the NMOS sources sit on a diode-connected NMOS (w=4u l=2u, weak inversion, about
+* 0.25 V at 1.5 uA) that carries the whole rail current, so that v1's common mode is about
+* 0.55 V at tt (0.45..0.6 V, R4) while the unit NMOS stays at the current density of its
+* matched size. A resistor there (150 kohm) spread less over corners (0.07 V against 0.16 V)
+* but degenerated the common-mode conductance about 4.5 times (I R / (n UT) at 0.23 V): the
+* transconductor's and DAC's common-mode error currents then moved v1 by 0.13 V at tt
+* (docs/failures.md). The diode degenerates it about 1.5 times.
 * For differential signals SN1 is a virtual ground (the p and n currents cancel in it).
 .subckt lavrin_int1 V1P V1N O2P O2N OSP OSN VBP VDD VSS
 * Local rail: 3 x 0.5 uA = 1.5 uA for 16 units (about 0.09 uA a unit at tt), mirror of VBP
@@ -28,12 +30,17 @@
 xmr RAIL1 VBP VDD VDD sg13_lv_pmos w=1u l=4u m=3
 * Rail decoupling, 1.9 pF: holds the rail still across a clock.
 xcr RAIL1 VSS cap_cmim w=36u l=36u
-* C1: 24 pF of MIM per side (swing within +-40 mV at -6 dBFS, R5), two matched halves of
-* 80u x 100u at 1.5 fF/um2; the unit gates add about 13 pF per side.
-xc1pa V1P VSS cap_cmim w=80u l=100u
-xc1pb V1P VSS cap_cmim w=80u l=100u
-xc1na V1N VSS cap_cmim w=80u l=100u
-xc1nb V1N VSS cap_cmim w=80u l=100u
+* C1: 24 pF of MIM per side (swing within +-40 mV at -6 dBFS, R5), four matched pieces of
+* 80u x 50u at 1.5 fF/um2 (the kit's largest MIM is 5625 um2); the unit gates add about
+* 13 pF per side.
+xc1pa V1P VSS cap_cmim w=80u l=50u
+xc1pb V1P VSS cap_cmim w=80u l=50u
+xc1pc V1P VSS cap_cmim w=80u l=50u
+xc1pd V1P VSS cap_cmim w=80u l=50u
+xc1na V1N VSS cap_cmim w=80u l=50u
+xc1nb V1N VSS cap_cmim w=80u l=50u
+xc1nc V1N VSS cap_cmim w=80u l=50u
+xc1nd V1N VSS cap_cmim w=80u l=50u
 * A1, side p: diode-connected unit; Re lowers G_A1 by about gm_n^2 Re.
 xa1pp V1P V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa1pn V1P V1P ea1p VSS sg13_lv_nmos w=2u l=50u
@@ -61,7 +68,7 @@ xg1spp OSP V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u m=2
 xg1spn OSP V1P SN1 VSS sg13_lv_nmos w=2u l=50u m=2
 xg1snp OSN V1N RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u m=2
 xg1snn OSN V1N SN1 VSS sg13_lv_nmos w=2u l=50u m=2
-* SN1: 0.5u x 340u rppd (about 150 kohm at 1.5 uA: 0.23 V at tt), decoupled by 0.6 pF.
-xrsn SN1 VSS VSS rppd w=0.5u l=340u b=0
+* SN1: diode-connected NMOS w=4u l=2u (weak inversion at 1.5 uA, gm about 45 uS), 0.6 pF.
+xsn SN1 SN1 VSS VSS sg13_lv_nmos w=4u l=2u
 xcsn SN1 VSS cap_cmim w=20u l=20u
 .ends lavrin_int1

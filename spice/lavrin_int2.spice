@@ -3,8 +3,8 @@
 * Nodes V2P/V2N each carry C2 to VSS and are fed by int1's G12. Per side: a diode-connected
 * inverter A1 (+G_A1, with the enhancement resistor Re in its NMOS source) and a
 * cross-coupled A2 (-G_A2), as in int1 (spice/lavrin_int1.spice), on a current-fed rail RAIL2
-* and a source node SN2. Here A1's PMOS is 6% wider than A2's, so that G_A1 exceeds G_A2 and
-* g_net2 sits at about 190 nS alone at tt (2.5% of G12): node 2's units are small (their gate
+* and a source node SN2 (a diode, as in int1). Here A1's PMOS is 6% wider than A2's, so
+* that G_A1 exceeds G_A2 and g_net2 sits at about 190 nS alone at tt (2.5% of G12): node 2's units are small (their gate
 * capacitance adds to C2), so their mismatch spread is larger (sigma about 32 nS in scratch
 * runs over 16 seeds), and a leak of node 2 costs little: x2 swings a few mV and its pole
 * (about 6 kHz) leaves second-order shaping above it (lavrin/loop.py with these leaks).
@@ -40,7 +40,7 @@ xg2spp OSP V2P RAIL2 RAIL2 sg13_lv_pmos w=8u l=2.5u m=9
 xg2spn OSP V2P SN2 VSS sg13_lv_nmos w=1u l=25u m=9
 xg2snp OSN V2N RAIL2 RAIL2 sg13_lv_pmos w=8u l=2.5u m=9
 xg2snn OSN V2N SN2 VSS sg13_lv_nmos w=1u l=25u m=9
-* SN2: 0.5u x 260u rppd (about 0.19 V at 2 uA): v2's common mode 0.51..0.6 V.
-xrsn SN2 VSS VSS rppd w=0.5u l=260u b=0
+* SN2: diode-connected NMOS w=10u l=2u (about 0.2 V at 2 uA), as SN1 in int1; v2 0.41..0.61 V over corners.
+xsn SN2 SN2 VSS VSS sg13_lv_nmos w=10u l=2u
 xcsn SN2 VSS cap_cmim w=20u l=20u
 .ends lavrin_int2
