@@ -1,12 +1,27 @@
 SHELL := /bin/bash
-# lavrin: make sim (the modulator at tt), make test (what CI runs).
+# lavrin: make sim (the modulator at tt), make layout (the drawn integrators), make test
+# (what CI runs).
 PY ?= python3
+# The layout needs the klayout module (the kit's PCells): the EDA Python of the machine.
+LAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG := signoff/lavrin.toml
+DRAWN := signoff/lavrin_int1.toml signoff/lavrin_int2.toml
 
-.PHONY: deps sim test pytest signoff
+.PHONY: deps deps-layout sim layout pngs test pytest signoff
 
 deps:
 	$(PY) -m pip install --no-cache-dir -q -r requirements.txt
+
+deps-layout:
+	$(LAYOUT_PY) -m pip install --no-cache-dir -q -r layout/requirements.txt
+
+# build/layout/lavrin_int1.gds and lavrin_int2.gds (never committed).
+layout: deps-layout
+	$(LAYOUT_PY) layout/integrators.py
+
+# docs/layout_int1.png and docs/layout_int2.png from the drawn blocks.
+pngs: layout
+	$(LAYOUT_PY) layout/render.py
 
 # The main job: the modulator at tt through the dc bench (+-half scale and zero input).
 sim: deps
@@ -15,7 +30,13 @@ sim: deps
 pytest: deps
 	$(PY) -m pytest -q tests
 
-# CI: pytest, then the whole sign-off. SIGNOFF FAIL fails; SIGNOFF OPEN lists what is pending.
-test: pytest
-	mkdir -p build; signoff run $(CONFIG) | tee build/signoff.log; \
-	  status=$${PIPESTATUS[0]}; tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; exit $$status
+# CI: pytest, the layout, then the whole sign-off of the modulator and of each drawn
+# integrator. SIGNOFF FAIL fails; SIGNOFF OPEN lists what is pending.
+test: pytest layout
+	mkdir -p build; status=0; \
+	for cfg in $(CONFIG) $(DRAWN); do \
+	  log=build/signoff.$$(basename $$cfg .toml).log; \
+	  signoff run $$cfg | tee $$log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; exit $$status

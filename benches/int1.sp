@@ -1,0 +1,44 @@
+* int1: lavrin_int1 alone (extracted), DC gain of the first integrator
+* The block with the loads it sees: VBP from a unit PMOS diode (w=1u l=4u to VDD) fed by a
+* 0.5 uA sink, as lavrin_bias gives it; O2P/O2N held at 0.5 V (int2's nodes) and OSP/OSN at
+* 0.45 V (the gain stage's summing nodes) by voltage sources, so the output currents are
+* short-circuit currents. A floating source Vx forces x1 = v1p - v1n over -40..+40 mV and
+* leaves the common mode to the block.
+* g = -2 dI/dx of Vx (the net node conductance g0 + G_A1 - G_A2 of one side, sign kept);
+* G12 = d(i_in(O2P) - i_in(O2N)) / dx1, i_in the short-circuit current into the block's
+* output (positive for the designed inverting output: v1p up sinks current from O2P). This
+* is the G12 of the loop equation C2 dx2/dt = G12 x1 (lavrin architecture, section Signal
+* flow; 13 uS there), one side's transconductance, as g is one side's conductance, and the
+* same ratio as the intgain figure of benches/gnet_post.py.
+* int1_gain_db = 20 log10(G12 / g) at x1 = 0, and -100 when g or G12 is not positive.
+* Figures: int1_gain_db, gnet1_ns (g at x1 = 0), gnet1_min_ns (least g over the sweep),
+* g12_us, v1_cm_v (common mode at x1 = 0).
+Vdd VDD 0 {vdd}
+Ib VBP 0 0.5u
+Xbias VBP VBP VDD VDD sg13_lv_pmos w=1u l=4u
+Vo2p O2P 0 0.5
+Vo2n O2N 0 0.5
+Vosp OSP 0 0.45
+Vosn OSN 0 0.45
+Vx V1P V1N dc 0
+xdut V1P V1N O2P O2N OSP OSN VBP VDD 0 lavrin_int1
+* Tight tolerances: the node's own current is about 1 nA at 40 mV against 0.25 uA units.
+.option reltol=1e-7 abstol=1e-16 vntol=1e-10
+.control
+dc Vx -40m 40m 2m
+* Index 20 of the 41 points is x1 = 0.
+let g = -2 * deriv(i(Vx))
+let gm12 = -deriv(i(Vo2p) - i(Vo2n))
+let gnet1_ns = g[20] * 1e9
+let gnet1_min_ns = vecmin(g) * 1e9
+let g12_us = gm12[20] * 1e6
+let v1_cm_v = (v(V1P)[20] + v(V1N)[20]) / 2
+let int1_gain_db = -100
+if gnet1_ns > 0
+  if g12_us > 0
+    let int1_gain_db = 20 * log10(g12_us * 1e3 / gnet1_ns)
+  end
+end
+print int1_gain_db gnet1_ns gnet1_min_ns g12_us v1_cm_v
+.endc
+.end

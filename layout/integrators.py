@@ -1,0 +1,454 @@
+"""Layout of the lavrin integrators lavrin_int1 and lavrin_int2 (IHP SG13G2).
+
+Writes build/layout/lavrin_int1.gds and build/layout/lavrin_int2.gds:
+    $PYTHON_EXE layout/integrators.py [--spice DIR] [--out DIR]
+
+Every device, tap and via is a PCell of the kit's KLayout library (SG13_dev: nmos, pmos,
+rppd, cmim, ptap1, ntap1, via_stack), made one at a time; gdstk assembles them. Devices
+and their sizes (w, l, m) come from spice/lavrin_int1.spice and spice/lavrin_int2.spice, so
+a size changed in a schematic is drawn as it stands there.
+
+Floor plan of a block, bottom to top: the capacitors (cross-quad of matched halves, the rail
+capacitor beside), one band of the output units (G12/G1s or G2s) with the rail mirror, one
+band of the A1/A2 units with Re. A band is, bottom to top: NMOS gate channel, ptap strip,
+NMOS row, NMOS source/drain channel, PMOS source/drain channel, PMOS row, ntap strip, PMOS
+gate channel. In a row the units of both sides stand in common centroid (each device's
+units mirrored about the row's middle; an odd unit in a p/n mirror pair at the middle),
+with a shorted dummy (gate, source and drain on the row's supply) at each end; Re stands at
+the NMOS row's ends beside its side's units. Wiring: every vertical run is Metal2 (a stub
+from a terminal, or a trunk at the left edge), every horizontal run is Metal3 (a channel's
+track), so that no two nets meet on one layer. Ports are labelled on their Metal2 trunks.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KLAYOUT_PY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KLAYOUT_PY, os.path.join(KLAYOUT_PY, "pycell4klayout-api/source/python")]
+import pya  # noqa: E402  (the klayout module)
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+
+# Layers (number, datatype) of the kit's layer table.
+ACTIV, POLY, M1, M2, M3, M4, M5, TM1 = (1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+NWELL, M2_PIN, M2_TEXT = (31, 0), (10, 2), (10, 25)
+
+# Pitches and clearances in um, on the 5 nm grid (kit rules: Metal2/3 width 0.2, space
+# 0.21; Cnt.e 0.14; NW.b1 1.8; TM1.b 1.64; MIM.c 0.6; via_stack pads 0.29 x 0.21).
+TRACK = 0.8        # Metal3 track pitch in a channel
+WIRE = 0.3         # Metal2 stub and trunk, Metal3 track width
+TRUNK = 1.0        # Metal2 trunk pitch at the left edge
+GAP = 1.0          # between units in a row
+GAP_RES = 1.6      # between Re and the next unit
+GAP_WELL = 4.0     # between two NWells of different nets
+CAP_GAP = 6.0      # between capacitors
+MIM_MAX = 5625.0   # um2, largest MIM device (MIM.g)
+GATE_OFF = 0.32    # gate contact centre from the Activ edge (0.08 + Cnt.e 0.14 + 0.1)
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
+
+
+def g5(v):
+    """Snap to the 5 nm grid."""
+    return round(round(v / 0.005) * 0.005, 3)
+
+
+def value(text):
+    """A SPICE number with its scale suffix, in SI units."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not m:
+        raise ValueError(f"not a number: {text}")
+    return float(m.group(1)) * SI.get(m.group(2) or "", 1.0)
+
+
+def read_subckt(path):
+    """Name, ports and devices (name, kind, nodes, w, l in um, m) of a schematic file."""
+    lines = []
+    for raw in open(path):
+        raw = raw.split(";")[0].rstrip()
+        if not raw.strip() or raw.lstrip().startswith("*"):
+            continue
+        if raw.lstrip().startswith("+") and lines:
+            lines[-1] += " " + raw.lstrip()[1:]
+        else:
+            lines.append(raw)
+    name, ports, devices = None, [], []
+    for line in lines:
+        tok = line.split()
+        if tok[0].lower() == ".subckt":
+            name, ports = tok[1], tok[2:]
+        elif tok[0].lower() == ".ends":
+            break
+        elif name and tok[0].lower().startswith("x"):
+            model = next(t for t in tok[1:] if t.lower() in MODELS)
+            k = tok.index(model)
+            params = dict(t.lower().split("=", 1) for t in tok[k + 1:] if "=" in t)
+            devices.append({"name": tok[0].lower(), "kind": MODELS[model.lower()],
+                            "nodes": tok[1:k], "w": round(value(params["w"]) * 1e6, 4),
+                            "l": round(value(params["l"]) * 1e6, 4),
+                            "m": int(round(value(params.get("m", "1"))))})
+    if name is None:
+        raise SystemExit(f"{path}: no .subckt")
+    return name, ports, devices
+
+
+class Pcells:
+    """Kit PCells, made one at a time in KLayout and copied (texts left out) into gdstk
+    cells; rot=1 turns one by 90 degrees counter-clockwise."""
+
+    def __init__(self, lib):
+        self.lib, self.cache = lib, {}
+
+    def get(self, pcell, params, rot=0):
+        key = (pcell, tuple(sorted(params.items())), rot)
+        if key in self.cache:
+            return self.cache[key]
+        ly = pya.Layout()
+        ly.dbu = 0.001
+        kc = ly.create_cell(pcell, "SG13_dev", params)
+        if kc is None:
+            raise SystemExit(f"PCell {pcell} {params} was not made")
+        cell = gdstk.Cell(f"{pcell}_{len(self.cache)}")
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            for poly in pya.Region(kc.begin_shapes_rec(li)).each():
+                if poly.holes():
+                    poly = poly.to_simple_polygon()
+                pts = [(p.x, p.y) for p in poly.each_point_hull()]
+                if rot:
+                    pts = [(-y, x) for x, y in pts]
+                cell.add(gdstk.Polygon([(x / 1000, y / 1000) for x, y in pts],
+                                       layer=info.layer, datatype=info.datatype))
+        self.lib.add(cell)
+        self.cache[key] = cell
+        return cell
+
+
+def boxes(cell, layer):
+    return [p.bounding_box() for p in cell.get_polygons(layer=layer[0], datatype=layer[1], depth=0)]
+
+
+def span(bs):
+    return (min(b[0][0] for b in bs), min(b[0][1] for b in bs),
+            max(b[1][0] for b in bs), max(b[1][1] for b in bs))
+
+
+class Block:
+    """One integrator: placement, wiring and labels of one subcircuit."""
+
+    def __init__(self, lib, pcells, path):
+        self.name, self.ports, self.devices = read_subckt(path)
+        self.lib, self.pc = lib, pcells
+        self.top = gdstk.Cell(self.name)
+        lib.add(self.top)
+        vs, one = "via_stack", {"vn_columns": 1, "vn_rows": 1}
+        self.vias = {
+            "gp": pcells.get(vs, {"b_layer": "GatPoly", "t_layer": "Metal1", **one}),
+            "m1": pcells.get(vs, {"b_layer": "Metal1", "t_layer": "Metal2", **one}),
+            "m2": pcells.get(vs, {"b_layer": "Metal2", "t_layer": "Metal3", **one}),
+            "m5": pcells.get(vs, {"b_layer": "Metal3", "t_layer": "Metal5", **one}),
+            "tm1": pcells.get(vs, {"b_layer": "Metal3", "t_layer": "TopMetal1",
+                                   "vn_columns": 2, "vn_rows": 2}),
+        }
+        self.lands = []        # (channel, net, x, y): a terminal to join to the net's track
+        self.tracks = {}       # (channel, net) -> y of its Metal3 track
+
+    # Drawing helpers.
+    def rect(self, layer, x0, y0, x1, y1):
+        self.top.add(gdstk.rectangle((g5(min(x0, x1)), g5(min(y0, y1))),
+                                     (g5(max(x0, x1)), g5(max(y0, y1))),
+                                     layer=layer[0], datatype=layer[1]))
+
+    def ref(self, cell, x, y):
+        self.top.add(gdstk.Reference(cell, (g5(x), g5(y))))
+
+    def via(self, kind, x, y):
+        self.ref(self.vias[kind], x, y)
+        # Landing pads of the kit's least metal areas (M1.d 0.09, M4.d 0.144 um2).
+        if kind == "m1":
+            self.rect(M1, x - 0.145, y - 0.2, x + 0.145, y + 0.2)
+        elif kind == "m5":
+            self.rect(M4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    # Devices of the schematic, by the names of the lavrin integrators.
+    def groups(self, pattern):
+        """{group: {side: device}} for MOS units named x<group><side><type>."""
+        found = {}
+        for d in self.devices:
+            m = re.fullmatch(pattern, d["name"])
+            if m:
+                found.setdefault(m.group(1), {})[m.group(2)] = d
+        return [(g, found[g]) for g in sorted(found)]
+
+    @staticmethod
+    def row_order(groups):
+        """Common-centroid order of a row's units. groups: [(group, {side: device})],
+        from the row's ends inward. Each device's even share of units is mirrored about
+        the row's middle, so its centroid is the middle; an odd unit left over stands in
+        a p/n mirror pair about the middle."""
+        half = []
+        for _, sides in groups:
+            for s in ("p", "n"):
+                if s in sides:
+                    half += [sides[s]] * (sides[s]["m"] // 2)
+        odd = [sides for _, sides in groups if any(d["m"] % 2 for d in sides.values())]
+        middle = [s["p"] for s in odd if s.get("p", {}).get("m", 0) % 2] + \
+                 [s["n"] for s in reversed(odd) if s.get("n", {}).get("m", 0) % 2]
+        return half + middle + half[::-1]
+
+    def mos_cell(self, dev):
+        return self.pc.get(dev["kind"], {"w": dev["w"] * 1e-6, "l": dev["l"] * 1e-6, "ng": 1})
+
+    def mos_row(self, seq, x, y_act, up, chan_sd, chan_g):
+        """Places MOS units (dev, nets d, g, s) from x with their Activ at y_act. NMOS
+        (up) open upward to chan_sd and downward to chan_g; PMOS the other way round."""
+        for dev, (d_net, g_net, s_net) in seq:
+            cell = self.mos_cell(dev)
+            ax0, ay0, ax1, ay1 = span(boxes(cell, ACTIV))
+            px0, py0, px1, py1 = span(boxes(cell, POLY))
+            cols = sorted(boxes(cell, M1), key=lambda b: b[0][0])
+            dx, dy = x - ax0, y_act - ay0
+            self.ref(cell, dx, dy)
+            for col, net in ((cols[0], s_net), (cols[-1], d_net)):
+                cx = dx + (col[0][0] + col[1][0]) / 2
+                cy = dy + (col[1][1] - 0.105 if up else col[0][1] + 0.105)
+                self.via("m1", cx, cy)
+                self.lands.append((chan_sd, net, g5(cx), g5(cy)))
+            gx = g5(dx + (px0 + px1) / 2)
+            if up:
+                gy = dy + ay0 - GATE_OFF
+                self.rect(POLY, gx - 0.15, gy, gx + 0.15, dy + py0 + 0.05)
+            else:
+                gy = dy + ay1 + GATE_OFF
+                self.rect(POLY, gx - 0.15, dy + py1 - 0.05, gx + 0.15, gy)
+            self.via("gp", gx, gy)
+            self.via("m1", gx, gy)
+            self.lands.append((chan_g, g_net, gx, g5(gy)))
+            x += (ax1 - ax0) + GAP
+        return x - GAP
+
+    def res(self, dev, x, y, chan):
+        """Re (rppd, no bend) turned along the row; both ends open upward to chan."""
+        cell = self.pc.get("rppd", {"w": dev["w"] * 1e-6, "l": dev["l"] * 1e-6, "b": 0}, rot=1)
+        bx0, by0, bx1, by1 = span([cell.bounding_box()])
+        dx, dy = x - bx0, y - by0
+        self.ref(cell, dx, dy)
+        pads = sorted(boxes(cell, M1))
+        for pad, net in zip(pads, dev["nodes"][:2]):
+            px = dx + (pad[0][0] + pad[1][0]) / 2
+            py = dy + (pad[0][1] + pad[1][1]) / 2
+            self.via("m1", px, py)
+            self.lands.append((chan, net, g5(px), g5(py)))
+        return x + (bx1 - bx0), y + (by1 - by0)
+
+    def tap(self, kind, x0, x1, y, chan, net):
+        """ptap1/ntap1 strip along a row, Activ from x0 to x1 with its bottom at y; a
+        stub at each end joins it to the net's track in chan."""
+        w = 0.78 if kind == "ptap1" else 1.0
+        length = g5(x1 - x0)
+        cell = self.pc.get(kind, {"w": w * 1e-6, "l": length * 1e-6}, rot=1)
+        ax0, ay0, _, _ = span(boxes(cell, ACTIV))
+        self.ref(cell, x0 - ax0, y - ay0)
+        for x in (x0 + 0.6, x1 - 0.6):
+            self.via("m1", x, y + w / 2)
+            self.lands.append((chan, net, g5(x), g5(y + w / 2)))
+        return y + w
+
+    def band(self, y0, tag, ngroups, pgroups, res, mirror):
+        """A band of one NMOS row and one PMOS row; returns its top y."""
+        vss = "VSS"
+        rail = pgroups[0][1]["p"]["nodes"][3]
+        nunits = self.row_order(ngroups)
+        punits = self.row_order(pgroups)
+
+        def seq(units, dummy):
+            s = [(u, tuple(u["nodes"][:3])) for u in units]
+            return [(units[0], (dummy,) * 3)] + s + [(units[-1], (dummy,) * 3)]
+
+        nseq, pseq = seq(nunits, vss), seq(punits, rail)
+        mseq = [(mirror, tuple(mirror["nodes"][:3]))] * mirror["m"] if mirror else []
+        ch = {k: f"{tag}_{k}" for k in ("ng", "nsd", "psd", "pg")}
+        nets = {
+            "ng": {n[1] for _, n in nseq} | {vss},
+            "nsd": {n[i] for _, n in nseq for i in (0, 2)} | {n for r in res.values() for n in r["nodes"][:2]},
+            "psd": {n[i] for _, n in pseq + mseq for i in (0, 2)},
+            "pg": {n[1] for _, n in pseq + mseq} | {rail} | ({mirror["nodes"][3]} if mirror else set()),
+        }
+        order = [p for p in self.ports] + sorted({n for s in nets.values() for n in s} - set(self.ports))
+
+        def channel(k, y):
+            for i, net in enumerate(sorted(nets[k], key=order.index)):
+                self.tracks[(ch[k], net)] = g5(y + 0.5 + i * TRACK)
+            return y + 0.5 + len(nets[k]) * TRACK + 0.2
+
+        # NMOS side.
+        y = channel("ng", y0)
+        y_ptap = y + 0.6
+        y_nact = g5(y_ptap + 0.78 + 1.1)
+        x, top = 0.0, y_nact
+        if "p" in res:
+            x, top = self.res(res["p"], x, y_nact, ch["nsd"])
+            x += GAP_RES
+        x = self.mos_row(nseq, x, y_nact, True, ch["nsd"], ch["ng"])
+        if "n" in res:
+            x, top = self.res(res["n"], x + GAP_RES, y_nact, ch["nsd"])
+        self.tap("ptap1", -1.6, g5(x + 1.6), y_ptap, ch["ng"], vss)
+        w_n = max(span(boxes(self.mos_cell(d), ACTIV))[3] - span(boxes(self.mos_cell(d), ACTIV))[1]
+                  for d, _ in nseq)
+        y = channel("nsd", max(y_nact + w_n + 0.4, top + 0.4))
+        # PMOS side: the units' NWell (bulk = rail), then the mirror's (bulk = VDD).
+        y = channel("psd", y + 0.4)
+        y_pact = g5(y + 0.6)
+        x_end = self.mos_row(pseq, 0.0, y_pact, False, ch["psd"], ch["pg"])
+        w_p = max(span(boxes(self.mos_cell(d), ACTIV))[3] - span(boxes(self.mos_cell(d), ACTIV))[1]
+                  for d, _ in pseq + mseq)
+        y_ntap = g5(y_pact + w_p + 1.1)
+        self.tap("ntap1", -1.6, g5(x_end + 1.6), y_ntap, ch["pg"], rail)
+        self.rect(NWELL, -2.1, y_pact - 0.5, x_end + 2.1, y_ntap + 1.5)
+        if mirror:
+            xm = g5(x_end + 2.1 + GAP_WELL + 2.1)
+            xm_end = self.mos_row(mseq, xm, y_pact, False, ch["psd"], ch["pg"])
+            self.tap("ntap1", xm - 1.6, g5(xm_end + 1.6), y_ntap, ch["pg"], mirror["nodes"][3])
+            self.rect(NWELL, xm - 2.1, y_pact - 0.5, xm_end + 2.1, y_ntap + 1.5)
+        return channel("pg", y_ntap + 1.0 + 0.5)
+
+    def caps(self, y0):
+        """Integrating capacitors as matched pieces in a checkerboard of two rows (a
+        node's capacitors cut into pieces within the kit's largest MIM, MIM.g 5625 um2,
+        and at least two pieces a node), the rail capacitor beside. Returns the top y."""
+        integ = [d for d in self.devices if d["kind"] == "cmim" and d["name"] != "xcr"]
+        pieces = {}
+        for d in integ:
+            n = max(math.ceil(d["w"] * d["l"] / MIM_MAX - 1e-9), 1)
+            if sum(1 for e in integ if e["nodes"][0] == d["nodes"][0]) == 1:
+                n = max(n, 2)
+            cut = "l" if d["l"] >= d["w"] else "w"
+            for k in range(n):
+                pieces.setdefault(d["nodes"][0], []).append(
+                    dict(d, name=f"{d['name']}_{k}", **{cut: g5(d[cut] / n)}))
+        pnet, nnet = sorted(pieces, key=lambda n: n[-1].lower() != "p")
+        P, N = pieces[pnet], pieces[nnet]
+        if len(P) != len(N):
+            raise SystemExit(f"{self.name}: capacitors of {pnet} and {nnet} do not pair")
+        k, P, N = len(P), list(P), list(N)
+        rows = [[(P if j % 2 == 0 else N).pop(0) for j in range(k)],
+                [(N if j % 2 == 0 else P).pop(0) for j in range(k)]]
+        rail_cap = [d for d in self.devices if d["name"] == "xcr"]
+        y = y0
+        for r, row in enumerate(rows):
+            if r == 0 and rail_cap:
+                row = row + rail_cap
+            y = self.cap_row(row, y) + CAP_GAP
+        return y
+
+    def cap_row(self, row, y0):
+        x = 0.0 + 4.0
+        top = y0
+        for j, d in enumerate(row):
+            cell = self.pc.get("cmim", {"w": d["w"] * 1e-6, "l": d["l"] * 1e-6})
+            self.ref(cell, x, y0)
+            # Top plate: TopMetal1 strap to a stack down to Metal3 left of the capacitor.
+            ty = g5(y0 + 3.0 + 2.5 * j)
+            sx = g5(x - 1.6)
+            self.via("tm1", sx, ty)
+            self.rect(TM1, sx - 0.82, ty - 0.82, x + 2.0, ty + 0.82)
+            self.cap_line(d["nodes"][0], sx, ty)
+            # Bottom plate: a Metal5 tab below the capacitor, stacked down to Metal3.
+            by = g5(y0 - 1.7)
+            self.rect(M5, x + 1.0, by - 0.4, x + 2.0, y0)
+            self.via("m5", x + 1.5, by)
+            self.cap_line(d["nodes"][1], x + 1.5, by)
+            top = max(top, y0 + d["l"])
+            x = g5(x + d["w"] + CAP_GAP)
+        return top
+
+    def cap_line(self, net, x, y):
+        self.lands.append(("caps", net, g5(x), g5(y)))
+
+    def wire(self):
+        """Stubs to tracks, tracks to trunks, labels."""
+        # Trunks: one Metal2 line per net that leaves one channel, or a port.
+        per_net = {}
+        for chan, net, x, y in self.lands:
+            per_net.setdefault(net, set()).add(chan)
+        trunk_nets = [n for n in self.ports if n in per_net] + \
+            sorted(n for n, cs in per_net.items() if n not in self.ports and len(cs) > 1)
+        missing = [p for p in self.ports if p not in per_net]
+        if missing:
+            raise SystemExit(f"{self.name}: ports with no device: {missing}")
+        tx = {n: g5(-4.0 - i * TRUNK) for i, n in enumerate(trunk_nets)}
+        reach = {}
+        for chan, net, x, y in self.lands:
+            if chan == "caps":
+                # Metal3 line straight left to the trunk.
+                self.rect(M3, tx[net] - WIRE / 2, y - WIRE / 2, x, y + WIRE / 2)
+                self.via("m2", tx[net], y)
+                reach.setdefault(net, []).append(y)
+                continue
+            ty = self.tracks[(chan, net)]
+            self.rect(M2, x - WIRE / 2, min(y, ty) - 0.1, x + WIRE / 2, max(y, ty) + 0.1)
+            self.via("m2", x, ty)
+            reach.setdefault((chan, net), []).append(x)
+        for (chan, net), ty in self.tracks.items():
+            xs = reach.get((chan, net), [])
+            if not xs:
+                continue
+            x0 = min(xs)
+            if net in tx:
+                x0 = tx[net]
+                self.via("m2", x0, ty)
+                reach.setdefault(net, []).append(ty)
+            self.rect(M3, x0 - WIRE / 2, ty - WIRE / 2, max(xs) + WIRE / 2, ty + WIRE / 2)
+        ytop = max(y for _, _, _, y in self.lands) + 3.0
+        for net, x in tx.items():
+            ys = reach[net]
+            self.rect(M2, x - WIRE / 2, min(ys) - 0.2, x + WIRE / 2, ytop)
+            if net in self.ports:
+                self.rect(M2_PIN, x - WIRE / 2, ytop - 1.0, x + WIRE / 2, ytop)
+                self.top.add(gdstk.Label(net, (x, g5(ytop - 0.5)), layer=M2_PIN[0], texttype=M2_PIN[1]))
+                self.top.add(gdstk.Label(net, (x, g5(ytop - 0.5)), layer=M2_TEXT[0], texttype=M2_TEXT[1]))
+
+    def draw(self):
+        a_n = self.groups(r"x(a[12])([pn])n")
+        a_p = self.groups(r"x(a[12])([pn])p")
+        o_n = self.groups(r"x(g[0-9a-z]+?)([pn])n")
+        o_p = self.groups(r"x(g[0-9a-z]+?)([pn])p")
+        res = {re.fullmatch(r"xre\w*([pn])", d["name"]).group(1): d
+               for d in self.devices if d["kind"] == "rppd"}
+        mirror = next((d for d in self.devices if d["name"] == "xmr"), None)
+        placed = {d["name"] for _, sides in a_n + a_p + o_n + o_p for d in sides.values()}
+        placed |= {d["name"] for d in res.values()} | {d["name"] for d in self.devices
+                                                       if d["kind"] == "cmim"}
+        placed |= {mirror["name"]} if mirror else set()
+        left = sorted({d["name"] for d in self.devices} - placed)
+        if left:
+            raise SystemExit(f"{self.name}: devices with no place in the floor plan: {left}")
+        y = self.caps(0.0)
+        y = self.band(y + 2.0, "out", o_n, o_p, {}, mirror)
+        self.band(y + 2.0, "a", a_n, a_p, res, None)
+        self.wire()
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--spice", default=os.path.join(ROOT, "spice"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "layout"))
+    args = ap.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+    for cell in ("lavrin_int1", "lavrin_int2"):
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        blk = Block(lib, Pcells(lib), os.path.join(args.spice, cell + ".spice"))
+        blk.draw()
+        out = os.path.join(args.out, cell + ".gds")
+        lib.write_gds(out)
+        (x0, y0), (x1, y1) = blk.top.bounding_box()
+        print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(blk.devices)} schematic devices")
+
+
+if __name__ == "__main__":
+    main()
