@@ -1,6 +1,6 @@
 * gnet / intgain (design review R10, R18): net node conductances of int1 and int2, open loop.
 * Blocks as in the modulator (bias, transconductor with its inputs at VCM, int1, int2, DAC),
-* no gain stage or latch: the summing nodes sp/sn are held at 0.42 V (the gain stage's input
+* no gain stage or latch: the summing nodes sp/sn are held at 0.44 V (the gain stage's input
 * operating point at tt). The clock is stopped and the DAC is held by its own logic in each
 * of its four states: D = 1 and D = 0 (CLK low), RZ to p and RZ to n (CLK high, the DAC's
 * toggle flip-flop set through 10 kohm on its slave node, which carries no current once the
@@ -26,8 +26,8 @@ Rinn VCM INN 1k
 xgm INP INN v1p v1n VCM vbp vbn VDD 0 lavrin_gm
 xint1 v1p v1n v2n v2p sn sp vbp VDD 0 lavrin_int1
 xint2 v2p v2n sn sp vbp VDD 0 lavrin_int2
-Vsp sp 0 0.42
-Vsn sn 0 0.42
+Vsp sp 0 0.44
+Vsn sn 0 0.44
 Vq Q 0 {vdd}
 Vqb QB 0 0
 Vclk CLK 0 0

@@ -1,14 +1,27 @@
-* Shared test fixture of the modulator benches (included by dc, offset, startup, power):
-* supply from {vdd}, 0.5 uA sunk from IBIAS, 12.8 MHz clock (10 ns high, first rise at
-* 78.125 ns), differential input {vin} around the modulator's own VCM (the VCVS draws no
-* current from VCM).
+* Shared fixture of the whole-modulator benches (dc, offset, power, overload; design review
+* R14, R16): supply from {vdd}, 0.5 uA sunk from IBIAS, the input from ideal sources
+* referred to the modulator's own VCM (the VCVSs draw no current from VCM) through 1 kohm
+* per side, and CLK from a pulse source through two of the kit's inverters (sg13g2_inv_1),
+* 12.8 MHz, 10 ns high, first rise at 78.125 ns. CLK is high from t = 0, so the operating
+* point is taken with the DAC in return-to-zero. Two switches hold v1p = v1n and v2p = v2n
+* (1 ohm) during the operating point and open at 0.5..1 ns (1e15 ohm, 1e-6 nS): the loop
+* starts from zero integrator states and free common modes, not from latched integrators.
 .include $ROOT/spice/lavrin.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vin=0
 Vdd VDD 0 {vdd}
 Ib IBIAS 0 0.5u
-Vclk CLK 0 pulse(0 {vdd} 78.125n 0.2n 0.2n 9.8n 78.125n)
-Einp INP 0 VCM 0 1
-Vinp INP2 INP dc {vin/2}
-Einn INN 0 VCM 0 1
-Vinn INN INN2 dc {vin/2}
-xdut VDD 0 INP2 INN2 VCM CLK IBIAS D lavrin
+Vclk CLKS 0 pulse({vdd} 0 9.9n 0.2n 0.2n 67.925n 78.125n)
+xclk1 CLKB CLKS VDD 0 sg13g2_inv_1
+xclk2 CLK CLKB VDD 0 sg13g2_inv_1
+Einp INPS 0 VCM 0 1
+Vinp INPV INPS dc {vin/2}
+Rinp INPV INP 1k
+Einn INNS 0 VCM 0 1
+Vinn INNS INNV dc {vin/2}
+Rinn INNV INN 1k
+xdut VDD 0 INP INN VCM CLK IBIAS D lavrin
+Vstart STRT 0 pwl(0 1 0.5n 1 1n 0)
+Sx1 xdut.v1p xdut.v1n STRT 0 swstart
+Sx2 xdut.v2p xdut.v2n STRT 0 swstart
+.model swstart sw vt=0.5 vh=0.1 ron=1 roff=1e15

@@ -6,19 +6,22 @@
 * inverter A2 fed from the other side (-G_A2), so that the net node conductance
 * g_net = g0 + G_A1 - G_A2 stays small and positive, and the pairs give the nodes a low
 * common-mode impedance that sets v1's common mode (lavrin architecture, section Integrators).
-* Every inverter is one unit (A1, A2) or m units (G12 = 4, G1s = 2) of the same device pair,
-* so the NMOS and PMOS currents of the output units balance at the operating point that the
-* A units set (their difference would be a common-mode error current into int2 and the
-* gain stage). The units share a current-fed rail RAIL1 and a source node SN1.
-* Unit: PMOS w=32u l=10u (320 um2, weak inversion at about 0.09 uA: gm/ID about 27 S/A; the
+* The output units (G12 = 4, G1s = 2) have the A unit's W/L at a quarter of its lengths
+* (PMOS 8u x 2.5u, NMOS 1u x 25u), so that their NMOS and PMOS currents balance near the
+* operating point that the A units set (the difference is a common-mode error current into
+* int2 and the gain stage) while their gate-drain capacitance stays small: at full size the
+* G12 units coupled 1.6 pF from v1 into v2, so each DAC pulse kicked x2 by 4 mV against
+* the integration and the loop oscillated (docs/failures.md); now 0.23 pF. The units share a current-fed rail
+* RAIL1 and a source node SN1.
+* A unit: PMOS w=32u l=10u (320 um2, weak inversion at about 0.09 uA: gm/ID about 27 S/A; the
 * area keeps the threshold spread, which moves a weak-inversion gm by dVt/(n UT), at about
 * 0.7% of G_A: g_net sigma about 7 nS at tt, design review R19, scratch runs over 16 seeds);
 * NMOS w=2u l=50u (100 um2, R19; moderate inversion, gm/ID about 15 S/A; gm/gds about 70
 * gives most of int1's own g0).
-* SN1: the NMOS sources sit on a diode-connected NMOS (w=4u l=2u, weak inversion, about
-* 0.25 V at 1.5 uA) that carries the whole rail current, so that v1's common mode is about
-* 0.55 V at tt (0.45..0.6 V, R4) while the unit NMOS stays at the current density of its
-* matched size. A resistor there (150 kohm) spread less over corners (0.07 V against 0.16 V)
+* SN1: the NMOS sources sit on a diode-connected NMOS (w=2u l=2u, about 0.26 V at 1.5 uA)
+* that carries the whole rail current, so that v1's common mode is about 0.52 V at tt
+* (0.42 at ff_hot, 0.59 at ss_cold, int1 alone; R4 asks 0.45..0.6) while the unit NMOS
+* stays at the current density of its matched size. A resistor there (150 kohm) spread less over corners (0.07 V against 0.16 V)
 * but degenerated the common-mode conductance about 4.5 times (I R / (n UT) at 0.23 V): the
 * transconductor's and DAC's common-mode error currents then moved v1 by 0.13 V at tt
 * (docs/failures.md). The diode degenerates it about 1.5 times.
@@ -57,18 +60,19 @@ xrea1n ea1n SN1 VSS rppd w=0.5u l=25u b=0
 * A2, side n.
 xa2np V1N V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa2nn V1N V1P SN1 VSS sg13_lv_nmos w=2u l=50u
-* G12: four units per side, about 7.6 uS at tt, into int2's nodes (the loop's a = G12 T / C2
-* with C2 of int2; lavrin/loop.py).
-xg12pp O2P V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u m=4
-xg12pn O2P V1P SN1 VSS sg13_lv_nmos w=2u l=50u m=4
-xg12np O2N V1N RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u m=4
-xg12nn O2N V1N SN1 VSS sg13_lv_nmos w=2u l=50u m=4
-* G1s: two units per side, about 3.8 uS, feed-forward into the gain stage's summing nodes.
-xg1spp OSP V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u m=2
-xg1spn OSP V1P SN1 VSS sg13_lv_nmos w=2u l=50u m=2
-xg1snp OSN V1N RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u m=2
-xg1snn OSN V1N SN1 VSS sg13_lv_nmos w=2u l=50u m=2
-* SN1: diode-connected NMOS w=4u l=2u (weak inversion at 1.5 uA, gm about 45 uS), 0.6 pF.
-xsn SN1 SN1 VSS VSS sg13_lv_nmos w=4u l=2u
+* G12: four output units per side, about 15 uS at tt (one side's transconductance), into int2's
+* nodes (the loop's a = G12 T / C2 with C2 of int2; lavrin/loop.py).
+xg12pp O2P V1P RAIL1 RAIL1 sg13_lv_pmos w=8u l=2.5u m=4
+xg12pn O2P V1P SN1 VSS sg13_lv_nmos w=1u l=25u m=4
+xg12np O2N V1N RAIL1 RAIL1 sg13_lv_pmos w=8u l=2.5u m=4
+xg12nn O2N V1N SN1 VSS sg13_lv_nmos w=1u l=25u m=4
+* G1s: two output units per side, about 7.5 uS, feed-forward into the gain stage's summing nodes.
+xg1spp OSP V1P RAIL1 RAIL1 sg13_lv_pmos w=8u l=2.5u m=2
+xg1spn OSP V1P SN1 VSS sg13_lv_nmos w=1u l=25u m=2
+xg1snp OSN V1N RAIL1 RAIL1 sg13_lv_pmos w=8u l=2.5u m=2
+xg1snn OSN V1N SN1 VSS sg13_lv_nmos w=1u l=25u m=2
+* SN1: diode-connected NMOS w=2u l=2u (weak/moderate inversion at 1.5 uA, about 0.26 V at
+* tt), decoupled by 0.6 pF.
+xsn SN1 SN1 VSS VSS sg13_lv_nmos w=2u l=2u
 xcsn SN1 VSS cap_cmim w=20u l=20u
 .ends lavrin_int1
