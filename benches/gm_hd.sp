@@ -13,6 +13,11 @@
 * signoff/lavrin.toml gm_hd --corner tt), so the correlation resolves far below -100 dBc. It
 * does not test the integration error of a nonlinear circuit; hd2_dbc (about -210 dBc) is the
 * bench's own symmetry, since the two sides have no mismatch here.
+* Common-mode output current at zero input: i_cm_na, i_cm_045_na, i_cm_060_na are the mean
+* of i(Voutp) and i(Voutn) (half their sum) with the outputs at 0.5, 0.45 and 0.6 V;
+* i_cm_sum_na is the sum at 0.5 V; i_off_na the differential offset current i(Voutp) -
+* i(Voutn) (zero without mismatch; its spread over seeds is the source/sink error); x_045_v
+* and x_060_v the hold point X at those output voltages; vbpl_v the sources' gate.
 * DC transfer over +-FS (vs = +-0.2 V per side), written to gm_hd_dc.txt (vdiff, idiff) in
 * the run folder for the loop model's polynomial.
 Vdd VDD 0 {vdd}
@@ -34,7 +39,7 @@ Bref REFS 0 V = 0.3 + v(sig)
 Rref REFS REFO 51k
 Vref REFO 0 0.3
 .option method=gear reltol=1e-7 abstol=1e-14 vntol=1e-9
-.save i(voutp) i(voutn) i(vddg) v(vddg) i(vref) v(sig) v(vcm) v(xgm.xp) v(xgm.xn)
+.save i(voutp) i(voutn) i(vddg) v(vddg) i(vref) v(sig) v(vcm) v(xgm.xp) v(xgm.xn) v(xgm.vbpl)
 .save @n.xgm.xmcp.nsg13_lv_nmos[vds] @n.xgm.xmcp.nsg13_lv_nmos[vdss]
 .save @n.xgm.xmcn.nsg13_lv_nmos[vds] @n.xgm.xmcn.nsg13_lv_nmos[vdss]
 .save @n.xgm.xbpp.nsg13_lv_pmos[vds] @n.xgm.xbpp.nsg13_lv_pmos[vdss]
@@ -52,11 +57,17 @@ let vc = v(vcm)
 let xv = v(xgm.xp)
 let ib = 1e6*@n.xgm.xmsp.nsg13_lv_nmos[ids]
 let icm = 0.5e9*(i(voutp) + i(voutn))
+let icms = 1e9*(i(voutp) + i(voutn))
+let ioff = 1e9*(i(voutp) - i(voutn))
+let vbpl = v(xgm.vbpl)
 echo "i_gm_ua = $&iq"
 echo "vcm_v = $&vc"
 echo "x_v = $&xv"
 echo "i_b_ua = $&ib"
 echo "i_cm_na = $&icm"
+echo "i_cm_sum_na = $&icms"
+echo "i_off_na = $&ioff"
+echo "vbpl_v = $&vbpl"
 * headroom at both -6 dBFS peaks (vs = +-0.1 V): two-point sweeps, outputs at 0.5, 0.45, 0.6 V
 set ibv = "$&ib"
 alter voutp dc = 0.5
@@ -80,6 +91,11 @@ echo "sink_margin_mv = $&skm"
 echo "source_margin_mv = $&srm"
 alter voutp dc = 0.45
 alter voutn dc = 0.45
+op
+let icm = 0.5e9*(i(voutp) + i(voutn))
+let xv = v(xgm.xp)
+echo "i_cm_045_na = $&icm"
+echo "x_045_v = $&xv"
 dc vs -0.1 0.1 0.2
 let xhi = max(vecmax(v(xgm.xp)), vecmax(v(xgm.xn)))
 let xlo = min(vecmin(v(xgm.xp)), vecmin(v(xgm.xn)))
@@ -99,6 +115,11 @@ echo "sink_margin_045_mv = $&skm"
 echo "source_margin_045_mv = $&srm"
 alter voutp dc = 0.6
 alter voutn dc = 0.6
+op
+let icm = 0.5e9*(i(voutp) + i(voutn))
+let xv = v(xgm.xp)
+echo "i_cm_060_na = $&icm"
+echo "x_060_v = $&xv"
 dc vs -0.1 0.1 0.2
 let xhi = max(vecmax(v(xgm.xp)), vecmax(v(xgm.xn)))
 let xlo = min(vecmin(v(xgm.xp)), vecmin(v(xgm.xn)))
