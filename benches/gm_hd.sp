@@ -16,7 +16,9 @@
 * Common-mode output current at zero input: i_cm_na, i_cm_045_na, i_cm_060_na are the mean
 * of i(Voutp) and i(Voutn) (half their sum) with the outputs at 0.5, 0.45 and 0.6 V;
 * i_cm_sum_na is the sum at 0.5 V; i_off_na the differential offset current i(Voutp) -
-* i(Voutn) (zero without mismatch; its spread over seeds is the source/sink error); x_045_v
+* i(Voutn) at 0.5 V; i_ss_err_na (and _pct of I_B) its source/sink part, (I_src - I_sink) of
+* side P less that of side N; x_diff_mv the boosters' trip-point difference XP - XN, the
+* part that R_in turns into current (input offset voltage); x_045_v
 * and x_060_v the hold point X at those output voltages; vbpl_v the sources' gate.
 * DC transfer over +-FS (vs = +-0.2 V per side), written to gm_hd_dc.txt (vdiff, idiff) in
 * the run folder for the loop model's polynomial.
@@ -40,6 +42,7 @@ Rref REFS REFO 51k
 Vref REFO 0 0.3
 .option method=gear reltol=1e-7 abstol=1e-14 vntol=1e-9
 .save i(voutp) i(voutn) i(vddg) v(vddg) i(vref) v(sig) v(vcm) v(xgm.xp) v(xgm.xn) v(xgm.vbpl)
+.save @n.xgm.xmop.nsg13_lv_pmos[ids] @n.xgm.xmon.nsg13_lv_pmos[ids] @n.xgm.xmsp.nsg13_lv_nmos[ids] @n.xgm.xmsn.nsg13_lv_nmos[ids]
 .save @n.xgm.xmcp.nsg13_lv_nmos[vds] @n.xgm.xmcp.nsg13_lv_nmos[vdss]
 .save @n.xgm.xmcn.nsg13_lv_nmos[vds] @n.xgm.xmcn.nsg13_lv_nmos[vdss]
 .save @n.xgm.xbpp.nsg13_lv_pmos[vds] @n.xgm.xbpp.nsg13_lv_pmos[vdss]
@@ -60,6 +63,11 @@ let icm = 0.5e9*(i(voutp) + i(voutn))
 let icms = 1e9*(i(voutp) + i(voutn))
 let ioff = 1e9*(i(voutp) - i(voutn))
 let vbpl = v(xgm.vbpl)
+let isp = @n.xgm.xmop.nsg13_lv_pmos[ids] - @n.xgm.xmsp.nsg13_lv_nmos[ids]
+let isn = @n.xgm.xmon.nsg13_lv_pmos[ids] - @n.xgm.xmsn.nsg13_lv_nmos[ids]
+let isse = 1e9*(isp - isn)
+let isspct = 100*(isp - isn)/@n.xgm.xmsp.nsg13_lv_nmos[ids]
+let xdif = 1000*(v(xgm.xp) - v(xgm.xn))
 echo "i_gm_ua = $&iq"
 echo "vcm_v = $&vc"
 echo "x_v = $&xv"
@@ -68,6 +76,9 @@ echo "i_cm_na = $&icm"
 echo "i_cm_sum_na = $&icms"
 echo "i_off_na = $&ioff"
 echo "vbpl_v = $&vbpl"
+echo "i_ss_err_na = $&isse"
+echo "i_ss_err_pct = $&isspct"
+echo "x_diff_mv = $&xdif"
 * headroom at both -6 dBFS peaks (vs = +-0.1 V): two-point sweeps, outputs at 0.5, 0.45, 0.6 V
 set ibv = "$&ib"
 alter voutp dc = 0.5
