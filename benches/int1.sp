@@ -22,8 +22,15 @@ Vosp OSP 0 0.45
 Vosn OSN 0 0.45
 Vx V1P V1N dc 0
 xdut V1P V1N O2P O2N OSP OSN VBP VDD 0 lavrin_int1
-* Tight tolerances: the node's own current is about 1 nA at 40 mV against 0.25 uA units.
-.option reltol=1e-7 abstol=1e-16 vntol=1e-10
+* Tolerances: the node's own current is about 0.13 nA at 40 mV against 0.09 uA units, and a
+* 2 mV step moves it about 6 pA; abstol 1e-14 A keeps the scatter of g near 0.3 nS. Tighter
+* (reltol 1e-7, abstol 1e-16 or 1e-15) the Newton steps fail at some points (the operating
+* point at tt among them), and the fallback lands in the bench's second state with v1 about
+* 0.2 V and the rail near 0.55 V (its current then leaves through the output PMOS into the
+* held outputs). itl2 500: at the default 50 iterations single points of the sweep stopped
+* short (g read -29 and -469 nS against 3 to 4 nS beside). Figures from
+* `signoff sim signoff/lavrin_int1.toml int1 --schematic` at tt, ss_cold and sf_cold.
+.option reltol=1e-6 abstol=1e-14 vntol=1e-10 itl2=500
 .control
 dc Vx -40m 40m 2m
 * Index 20 of the 41 points is x1 = 0.

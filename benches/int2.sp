@@ -13,8 +13,11 @@ Vosp OSP 0 0.45
 Vosn OSN 0 0.45
 Vx V2P V2N dc 0
 xdut V2P V2N OSP OSN VBP VDD 0 lavrin_int2
-* Tight tolerances: the node's own current is about 1 nA at 40 mV against 0.125 uA units.
-.option reltol=1e-7 abstol=1e-16 vntol=1e-10
+* Tolerances as in benches/int1.sp: reltol 1e-7 with abstol 1e-16 failed the operating point
+* at ss_cold, ff_hot and sf_cold (`signoff sim signoff/lavrin_int2.toml int2`); abstol
+* 1e-14 A is far below the node's current change of a 2 mV step (about 0.2 nA here). itl2
+* 500 as there (at the default 50, single points of the sweep stop short).
+.option reltol=1e-6 abstol=1e-14 vntol=1e-10 itl2=500
 .control
 dc Vx -40m 40m 2m
 * Index 20 of the 41 points is x2 = 0.

@@ -8,16 +8,22 @@ rppd, cmim, ptap1, ntap1, via_stack), made one at a time; gdstk assembles them. 
 and their sizes (w, l, m) come from spice/lavrin_int1.spice and spice/lavrin_int2.spice, so
 a size changed in a schematic is drawn as it stands there.
 
-Floor plan of a block, bottom to top: the capacitors (cross-quad of matched halves, the rail
-capacitor beside), one band of the output units (G12/G1s or G2s) with the rail mirror, one
-band of the A1/A2 units with Re. A band is, bottom to top: NMOS gate channel, ptap strip,
-NMOS row, NMOS source/drain channel, PMOS source/drain channel, PMOS row, ntap strip, PMOS
-gate channel. In a row the units of both sides stand in common centroid (each device's
-units mirrored about the row's middle; an odd unit in a p/n mirror pair at the middle),
-with a shorted dummy (gate, source and drain on the row's supply) at each end; Re stands at
-the NMOS row's ends beside its side's units. Wiring: every vertical run is Metal2 (a stub
-from a terminal, or a trunk at the left edge), every horizontal run is Metal3 (a channel's
-track), so that no two nets meet on one layer. Ports are labelled on their Metal2 trunks.
+Floor plan of a block, bottom to top: the capacitors (checkerboard of the two nodes' pieces,
+the rail capacitor beside), one band of the output units (G12/G1s or G2s) with the rail
+mirror and the source node's diode and capacitor, one band of the A1/A2 units with Re. A
+band is, bottom to top: NMOS gate and source channel, ptap strip, NMOS row, NMOS drain
+channel, PMOS source/drain channel, ntap strip, PMOS row, ntap strip, PMOS gate channel. The
+NMOS units stand turned (channel length upward: source at the bottom, drain at the top, gate
+contact at the side), the PMOS units upright. In a row the units of both sides stand in
+common centroid (each device's units mirrored about the row's middle; an odd unit in a p/n
+mirror pair at the middle), with a shorted dummy (gate, source and drain on the row's
+supply) at each end; Re stands upright at the NMOS row's ends beside its side's units.
+Wiring: every vertical run is Metal2 (a stub from a terminal, or a trunk at the left edge),
+every horizontal run is Metal3 (a channel's track), so that no two nets meet on one layer.
+The source node (the diode's drain), which carries every NMOS current of the block, runs on
+wide tracks and a wide trunk. Ports are labelled on their Metal2 trunks; the inner nets that
+benches probe (Re's node at A1's source, the source node, the rail) are labelled on their
+metal too.
 """
 import argparse
 import math
@@ -35,12 +41,13 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell libra
 
 # Layers (number, datatype) of the kit's layer table.
 ACTIV, POLY, M1, M2, M3, M4, M5, TM1 = (1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
-NWELL, M2_PIN, M2_TEXT = (31, 0), (10, 2), (10, 25)
+NWELL, M2_PIN, M2_TEXT, M3_TEXT = (31, 0), (10, 2), (10, 25), (30, 25)
 
 # Pitches and clearances in um, on the 5 nm grid (kit rules: Metal2/3 width 0.2, space
 # 0.21; Cnt.e 0.14; NW.b1 1.8; TM1.b 1.64; MIM.c 0.6; via_stack pads 0.29 x 0.21).
 TRACK = 0.8        # Metal3 track pitch in a channel
 WIRE = 0.3         # Metal2 stub and trunk, Metal3 track width
+WIDE = 1.0         # track and trunk of the source node
 TRUNK = 1.0        # Metal2 trunk pitch at the left edge
 GAP = 1.0          # between units in a row
 GAP_RES = 1.6      # between Re and the next unit
@@ -201,12 +208,12 @@ class Block:
                  [s["n"] for s in reversed(odd) if s.get("n", {}).get("m", 0) % 2]
         return half + middle + half[::-1]
 
-    def mos_cell(self, dev):
-        return self.pc.get(dev["kind"], {"w": dev["w"] * 1e-6, "l": dev["l"] * 1e-6, "ng": 1})
+    def mos_cell(self, dev, rot=0):
+        return self.pc.get(dev["kind"], {"w": dev["w"] * 1e-6, "l": dev["l"] * 1e-6, "ng": 1}, rot)
 
-    def mos_row(self, seq, x, y_act, up, chan_sd, chan_g):
-        """Places MOS units (dev, nets d, g, s) from x with their Activ at y_act. NMOS
-        (up) open upward to chan_sd and downward to chan_g; PMOS the other way round."""
+    def pmos_row(self, seq, x, y_act, chan_sd, chan_g):
+        """Places upright PMOS units (dev, nets d, g, s) from x with their Activ bottom at
+        y_act; source and drain open downward to chan_sd, the gate upward to chan_g."""
         for dev, (d_net, g_net, s_net) in seq:
             cell = self.mos_cell(dev)
             ax0, ay0, ax1, ay1 = span(boxes(cell, ACTIV))
@@ -216,30 +223,53 @@ class Block:
             self.ref(cell, dx, dy)
             for col, net in ((cols[0], s_net), (cols[-1], d_net)):
                 cx = dx + (col[0][0] + col[1][0]) / 2
-                cy = dy + (col[1][1] - 0.105 if up else col[0][1] + 0.105)
+                cy = dy + col[0][1] + 0.105
                 self.via("m1", cx, cy)
                 self.lands.append((chan_sd, net, g5(cx), g5(cy)))
             gx = g5(dx + (px0 + px1) / 2)
-            if up:
-                gy = dy + ay0 - GATE_OFF
-                self.rect(POLY, gx - 0.15, gy, gx + 0.15, dy + py0 + 0.05)
-            else:
-                gy = dy + ay1 + GATE_OFF
-                self.rect(POLY, gx - 0.15, dy + py1 - 0.05, gx + 0.15, gy)
+            gy = dy + ay1 + GATE_OFF
+            self.rect(POLY, gx - 0.15, dy + py1 - 0.05, gx + 0.15, gy)
             self.via("gp", gx, gy)
             self.via("m1", gx, gy)
             self.lands.append((chan_g, g_net, gx, g5(gy)))
             x += (ax1 - ax0) + GAP
         return x - GAP
 
-    def res(self, dev, x, y, chan):
-        """Re (rppd, no bend) turned along the row; both ends open upward to chan."""
-        cell = self.pc.get("rppd", {"w": dev["w"] * 1e-6, "l": dev["l"] * 1e-6, "b": 0}, rot=1)
+    def nmos_row(self, seq, x, y_act, chan_b, chan_t):
+        """Places turned NMOS units (dev, nets d, g, s) from x with their Activ bottom at
+        y_act: the source opens downward to chan_b, the drain upward to chan_t, the gate
+        (a contact right of the Activ, low on the gate) downward to chan_b. Returns the
+        right edge of the last gate contact."""
+        for dev, (d_net, g_net, s_net) in seq:
+            cell = self.mos_cell(dev, rot=1)
+            ax0, ay0, ax1, ay1 = span(boxes(cell, ACTIV))
+            px0, py0, px1, py1 = span(boxes(cell, POLY))
+            bars = sorted(boxes(cell, M1), key=lambda b: b[0][1])
+            dx, dy = x - ax0, y_act - ay0
+            self.ref(cell, dx, dy)
+            for bar, net, chan in ((bars[0], s_net, chan_b), (bars[-1], d_net, chan_t)):
+                cx = dx + (bar[0][0] + bar[1][0]) / 2
+                cy = dy + (bar[0][1] + bar[1][1]) / 2
+                self.via("m1", cx, cy)
+                self.lands.append((chan, net, g5(cx), g5(cy)))
+            gx = g5(dx + ax1 + GATE_OFF)
+            gy = g5(dy + py0 + 0.5)
+            self.rect(POLY, dx + px1 - 0.05, gy - 0.15, gx, gy + 0.15)
+            self.via("gp", gx, gy)
+            self.via("m1", gx, gy)
+            self.lands.append((chan_b, g_net, gx, gy))
+            x = g5(dx + ax1 + GAP)
+        return x - GAP + GATE_OFF + 0.15
+
+    def res(self, dev, x, y, chan_b, chan_t):
+        """Re (rppd, no bend) upright from (x, y): its first node opens downward to chan_b,
+        its second upward to chan_t. Returns its right and top edges."""
+        cell = self.pc.get("rppd", {"w": dev["w"] * 1e-6, "l": dev["l"] * 1e-6, "b": 0})
         bx0, by0, bx1, by1 = span([cell.bounding_box()])
         dx, dy = x - bx0, y - by0
         self.ref(cell, dx, dy)
-        pads = sorted(boxes(cell, M1))
-        for pad, net in zip(pads, dev["nodes"][:2]):
+        pads = sorted(boxes(cell, M1), key=lambda b: b[0][1])
+        for pad, net, chan in ((pads[0], dev["nodes"][0], chan_b), (pads[-1], dev["nodes"][1], chan_t)):
             px = dx + (pad[0][0] + pad[1][0]) / 2
             py = dy + (pad[0][1] + pad[1][1]) / 2
             self.via("m1", px, py)
@@ -259,9 +289,10 @@ class Block:
             self.lands.append((chan, net, g5(x), g5(y + w / 2)))
         return y + w
 
-    def band(self, y0, tag, ngroups, pgroups, res, mirror):
-        """A band of one NMOS row and one PMOS row; returns its top y."""
-        vss = "VSS"
+    def band(self, y0, tag, ngroups, pgroups, res, mirror, diode=None, decap=None):
+        """A band of one NMOS row and one PMOS row; the source node's diode and capacitor,
+        when given, stand at the NMOS row's right end. Returns the band's top y."""
+        vss = ngroups[0][1]["p"]["nodes"][3]
         rail = pgroups[0][1]["p"]["nodes"][3]
         nunits = self.row_order(ngroups)
         punits = self.row_order(pgroups)
@@ -271,57 +302,76 @@ class Block:
             return [(units[0], (dummy,) * 3)] + s + [(units[-1], (dummy,) * 3)]
 
         nseq, pseq = seq(nunits, vss), seq(punits, rail)
+        if diode:
+            nseq.append((diode, tuple(diode["nodes"][:3])))
         mseq = [(mirror, tuple(mirror["nodes"][:3]))] * mirror["m"] if mirror else []
-        ch = {k: f"{tag}_{k}" for k in ("ng", "nsd", "psd", "pg")}
+        ch = {k: f"{tag}_{k}" for k in ("nb", "nt", "psd", "pg")}
         nets = {
-            "ng": {n[1] for _, n in nseq} | {vss},
-            "nsd": {n[i] for _, n in nseq for i in (0, 2)} | {n for r in res.values() for n in r["nodes"][:2]},
+            "nb": {n[i] for _, n in nseq for i in (1, 2)} | {r["nodes"][0] for r in res.values()}
+            | {vss} | (set(decap["nodes"][:2]) if decap else set()),
+            "nt": {n[0] for _, n in nseq} | {r["nodes"][1] for r in res.values()},
             "psd": {n[i] for _, n in pseq + mseq for i in (0, 2)},
             "pg": {n[1] for _, n in pseq + mseq} | {rail} | ({mirror["nodes"][3]} if mirror else set()),
         }
         order = [p for p in self.ports] + sorted({n for s in nets.values() for n in s} - set(self.ports))
 
         def channel(k, y):
-            for i, net in enumerate(sorted(nets[k], key=order.index)):
-                self.tracks[(ch[k], net)] = g5(y + 0.5 + i * TRACK)
-            return y + 0.5 + len(nets[k]) * TRACK + 0.2
+            y += 0.5
+            for net in sorted(nets[k], key=order.index):
+                w = self.width(net)
+                self.tracks[(ch[k], net)] = g5(y + (w - WIRE) / 2)
+                y += TRACK + w - WIRE
+            return y + 0.2
 
-        # NMOS side.
-        y = channel("ng", y0)
+        # NMOS side: Re, the row, Re; then the diode and the source node's capacitor.
+        y = channel("nb", y0)
         y_ptap = y + 0.6
         y_nact = g5(y_ptap + 0.78 + 1.1)
         x, top = 0.0, y_nact
         if "p" in res:
-            x, top = self.res(res["p"], x, y_nact, ch["nsd"])
+            x, top = self.res(res["p"], x, y_nact, ch["nb"], ch["nt"])
             x += GAP_RES
-        x = self.mos_row(nseq, x, y_nact, True, ch["nsd"], ch["ng"])
+        x = self.nmos_row(nseq, x, y_nact, ch["nb"], ch["nt"])
         if "n" in res:
-            x, top = self.res(res["n"], x + GAP_RES, y_nact, ch["nsd"])
-        self.tap("ptap1", -1.6, g5(x + 1.6), y_ptap, ch["ng"], vss)
-        w_n = max(span(boxes(self.mos_cell(d), ACTIV))[3] - span(boxes(self.mos_cell(d), ACTIV))[1]
-                  for d, _ in nseq)
-        y = channel("nsd", max(y_nact + w_n + 0.4, top + 0.4))
+            x, top = self.res(res["n"], x + GAP_RES, y_nact, ch["nb"], ch["nt"])
+        self.tap("ptap1", -1.6, g5(x + 1.6), y_ptap, ch["nb"], vss)
+        h_n = max(span(boxes(self.mos_cell(d, rot=1), ACTIV))[3] for d, _ in nseq)
+        top = max(top, y_nact + h_n)
+        if decap:
+            xc = g5(x + 4.0)
+            top = max(top, self.cap_row([decap], y_nact + 2.5, xc, ch["nb"]) + 0.6)
+        y = channel("nt", top + 0.4)
         # PMOS side: the units' NWell (bulk = rail), then the mirror's (bulk = VDD).
+        # An ntap strip below and above the PMOS row: no P+ Activ farther than 20 um
+        # from a well tie (LU.a) in the tallest units.
         y = channel("psd", y + 0.4)
-        y_pact = g5(y + 0.6)
-        x_end = self.mos_row(pseq, 0.0, y_pact, False, ch["psd"], ch["pg"])
+        y_ntap0 = g5(y + 0.6)
+        y_pact = g5(y_ntap0 + 1.0 + 1.1)
+        x_end = self.pmos_row(pseq, 0.0, y_pact, ch["psd"], ch["pg"])
         w_p = max(span(boxes(self.mos_cell(d), ACTIV))[3] - span(boxes(self.mos_cell(d), ACTIV))[1]
                   for d, _ in pseq + mseq)
         y_ntap = g5(y_pact + w_p + 1.1)
-        self.tap("ntap1", -1.6, g5(x_end + 1.6), y_ntap, ch["pg"], rail)
-        self.rect(NWELL, -2.1, y_pact - 0.5, x_end + 2.1, y_ntap + 1.5)
+        wells = [(0.0, x_end, rail)]
         if mirror:
             xm = g5(x_end + 2.1 + GAP_WELL + 2.1)
-            xm_end = self.mos_row(mseq, xm, y_pact, False, ch["psd"], ch["pg"])
-            self.tap("ntap1", xm - 1.6, g5(xm_end + 1.6), y_ntap, ch["pg"], mirror["nodes"][3])
-            self.rect(NWELL, xm - 2.1, y_pact - 0.5, xm_end + 2.1, y_ntap + 1.5)
+            xm_end = self.pmos_row(mseq, xm, y_pact, ch["psd"], ch["pg"])
+            wells.append((xm, xm_end, mirror["nodes"][3]))
+        for x0, x1, bulk in wells:
+            self.tap("ntap1", g5(x0 - 1.6), g5(x1 + 1.6), y_ntap0, ch["psd"], bulk)
+            self.tap("ntap1", g5(x0 - 1.6), g5(x1 + 1.6), y_ntap, ch["pg"], bulk)
+            self.rect(NWELL, x0 - 2.1, y_ntap0 - 0.5, x1 + 2.1, y_ntap + 1.5)
         return channel("pg", y_ntap + 1.0 + 0.5)
 
+    def width(self, net):
+        """Track and trunk width of a net: the source node's are wide."""
+        return WIDE if net == self.sn else WIRE
+
     def caps(self, y0):
-        """Integrating capacitors as matched pieces in a checkerboard of two rows (a
-        node's capacitors cut into pieces within the kit's largest MIM, MIM.g 5625 um2,
-        and at least two pieces a node), the rail capacitor beside. Returns the top y."""
-        integ = [d for d in self.devices if d["kind"] == "cmim" and d["name"] != "xcr"]
+        """Integrating capacitors (the MIMs on the ports) as matched pieces in a
+        checkerboard of two rows (a node's capacitors cut into pieces within the kit's
+        largest MIM, MIM.g 5625 um2, and at least two pieces a node), the rail capacitor
+        beside. Returns the top y."""
+        integ = [d for d in self.devices if d["kind"] == "cmim" and d["nodes"][0] in self.ports]
         pieces = {}
         for d in integ:
             n = max(math.ceil(d["w"] * d["l"] / MIM_MAX - 1e-9), 1)
@@ -338,37 +388,37 @@ class Block:
         k, P, N = len(P), list(P), list(N)
         rows = [[(P if j % 2 == 0 else N).pop(0) for j in range(k)],
                 [(N if j % 2 == 0 else P).pop(0) for j in range(k)]]
-        rail_cap = [d for d in self.devices if d["name"] == "xcr"]
         y = y0
         for r, row in enumerate(rows):
-            if r == 0 and rail_cap:
-                row = row + rail_cap
-            y = self.cap_row(row, y) + CAP_GAP
+            if r == 0 and self.rail_cap:
+                row = row + [self.rail_cap]
+            y = self.cap_row(row, y, 4.0) + CAP_GAP
         return y
 
-    def cap_row(self, row, y0):
-        x = 0.0 + 4.0
+    def cap_row(self, row, y0, x, chan="caps"):
+        """A row of MIMs from x. Each top plate: a TopMetal1 strap to a stack down to
+        Metal3 left of the capacitor; each bottom plate: a Metal5 tab below, stacked down
+        to Metal3. In "caps" both run on Metal3 straight left to their trunks; in a band's
+        channel they drop on Metal2 to its tracks."""
         top = y0
         for j, d in enumerate(row):
             cell = self.pc.get("cmim", {"w": d["w"] * 1e-6, "l": d["l"] * 1e-6})
             self.ref(cell, x, y0)
-            # Top plate: TopMetal1 strap to a stack down to Metal3 left of the capacitor.
             ty = g5(y0 + 3.0 + 2.5 * j)
             sx = g5(x - 1.6)
             self.via("tm1", sx, ty)
             self.rect(TM1, sx - 0.82, ty - 0.82, x + 2.0, ty + 0.82)
-            self.cap_line(d["nodes"][0], sx, ty)
-            # Bottom plate: a Metal5 tab below the capacitor, stacked down to Metal3.
             by = g5(y0 - 1.7)
             self.rect(M5, x + 1.0, by - 0.4, x + 2.0, y0)
             self.via("m5", x + 1.5, by)
-            self.cap_line(d["nodes"][1], x + 1.5, by)
+            for net, px, py in ((d["nodes"][0], sx, ty), (d["nodes"][1], g5(x + 1.5), by)):
+                if chan != "caps":
+                    self.via("m2", px, py)
+                    self.rect(M3, px - 0.2, py - 0.2, px + 0.2, py + 0.2)  # M3.d 0.144 um2
+                self.lands.append((chan, net, px, py))
             top = max(top, y0 + d["l"])
             x = g5(x + d["w"] + CAP_GAP)
         return top
-
-    def cap_line(self, net, x, y):
-        self.lands.append(("caps", net, g5(x), g5(y)))
 
     def wire(self):
         """Stubs to tracks, tracks to trunks, labels."""
@@ -381,7 +431,11 @@ class Block:
         missing = [p for p in self.ports if p not in per_net]
         if missing:
             raise SystemExit(f"{self.name}: ports with no device: {missing}")
-        tx = {n: g5(-4.0 - i * TRUNK) for i, n in enumerate(trunk_nets)}
+        tx, x = {}, -4.0
+        for n in trunk_nets:
+            x -= (self.width(n) - WIRE) / 2
+            tx[n] = g5(x)
+            x -= TRUNK + (self.width(n) - WIRE) / 2
         reach = {}
         for chan, net, x, y in self.lands:
             if chan == "caps":
@@ -403,14 +457,20 @@ class Block:
                 x0 = tx[net]
                 self.via("m2", x0, ty)
                 reach.setdefault(net, []).append(ty)
-            self.rect(M3, x0 - WIRE / 2, ty - WIRE / 2, max(xs) + WIRE / 2, ty + WIRE / 2)
+            h = self.width(net) / 2
+            self.rect(M3, x0 - h, ty - h, max(xs) + WIRE / 2, ty + h)
+            if net in self.probed and net not in tx:
+                # An inner net of one channel: its label on its Metal3 track.
+                self.top.add(gdstk.Label(net, (g5((x0 + max(xs)) / 2), ty), layer=M3_TEXT[0],
+                                         texttype=M3_TEXT[1]))
         ytop = max(y for _, _, _, y in self.lands) + 3.0
         for net, x in tx.items():
-            ys = reach[net]
-            self.rect(M2, x - WIRE / 2, min(ys) - 0.2, x + WIRE / 2, ytop)
+            ys, h = reach[net], self.width(net) / 2
+            self.rect(M2, x - h, min(ys) - 0.2, x + h, ytop)
             if net in self.ports:
                 self.rect(M2_PIN, x - WIRE / 2, ytop - 1.0, x + WIRE / 2, ytop)
                 self.top.add(gdstk.Label(net, (x, g5(ytop - 0.5)), layer=M2_PIN[0], texttype=M2_PIN[1]))
+            if net in self.ports or net in self.probed:
                 self.top.add(gdstk.Label(net, (x, g5(ytop - 0.5)), layer=M2_TEXT[0], texttype=M2_TEXT[1]))
 
     def draw(self):
@@ -421,15 +481,26 @@ class Block:
         res = {re.fullmatch(r"xre\w*([pn])", d["name"]).group(1): d
                for d in self.devices if d["kind"] == "rppd"}
         mirror = next((d for d in self.devices if d["name"] == "xmr"), None)
+        diode = next((d for d in self.devices if d["name"] == "xsn"), None)
+        self.sn = diode["nodes"][0] if diode else None
+        rail = mirror["nodes"][0] if mirror else None
+        self.rail_cap = next((d for d in self.devices if d["kind"] == "cmim" and d["nodes"][0] == rail), None)
+        decap = next((d for d in self.devices if d["kind"] == "cmim" and d["nodes"][0] == self.sn), None)
+        # Inner nets labelled for benches: Re's node at A1's source, the source node, the rail.
+        self.probed = {r["nodes"][0] for r in res.values()} | {self.sn, rail} - {None}
         placed = {d["name"] for _, sides in a_n + a_p + o_n + o_p for d in sides.values()}
         placed |= {d["name"] for d in res.values()} | {d["name"] for d in self.devices
                                                        if d["kind"] == "cmim"}
-        placed |= {mirror["name"]} if mirror else set()
+        placed |= {d["name"] for d in (mirror, diode) if d}
         left = sorted({d["name"] for d in self.devices} - placed)
         if left:
             raise SystemExit(f"{self.name}: devices with no place in the floor plan: {left}")
+        unplaced_caps = [d["name"] for d in self.devices if d["kind"] == "cmim" and d["nodes"][0]
+                         not in self.ports and d is not self.rail_cap and d is not decap]
+        if unplaced_caps:
+            raise SystemExit(f"{self.name}: capacitors with no place in the floor plan: {unplaced_caps}")
         y = self.caps(0.0)
-        y = self.band(y + 2.0, "out", o_n, o_p, {}, mirror)
+        y = self.band(y + 2.0, "out", o_n, o_p, {}, mirror, diode, decap)
         self.band(y + 2.0, "a", a_n, a_p, res, None)
         self.wire()
 
