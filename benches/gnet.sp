@@ -9,8 +9,9 @@
 * common modes are left to the circuit. benches/gnet_post.py takes g = -2 dI/dx per state
 * and weights the states by their share of a clock for the pattern 1010... (0.436, 0.436,
 * 0.064, 0.064), then adds the DAC's switching charge per clock against x1: one transient of
-* a second DAC alone (xdacs, ideal output sources around the v1 common mode, CLK running,
-* D = 1010...) at x1 = -20 and +20 mV, less that DAC's own weighted static conductance.
+* a second DAC alone (benches/gnet_dacsw.cir, a circuit of its own at the same corner and
+* seed: ideal output sources around the v1 common mode, CLK running, D = 1010...) at
+* x1 = -20, +20, -20 mV, less that DAC's own weighted static conductance.
 * The same sweeps of x1 are repeated with int1's enhancement resistors shorted (Rsh*): the
 * node conductance without cancellation, g0; the cancelled fraction is 1 - g_net / g0.
 * Files written in the run folder: gnet_s<state>_<x1|x2|x1short>.txt, gnet_dacs_s<state>.txt,
@@ -35,23 +36,12 @@ xdac Q QB CLK v1p v1n vbp vbn VDD 0 lavrin_dac
 * Toggle flip-flop state for the RZ sweeps (slave node low or high).
 Vtff TF 0 0
 Rtff TF xdac.xtff.s 10k
-Rtffs TF xdacs.xtff.s 10k
 * Floating forcing sources: x1 = v(v1p) - v(v1n), x2 = v(v2p) - v(v2n).
 Vx1 v1p v1n 0
 Vx2 v2p v2n 0
 * Shorts of int1's enhancement resistors, open (1 Tohm) except in the g0 sweeps.
 Rshp xint1.ea1p xint1.sn1 1e12
 Rshn xint1.ea1n xint1.sn1 1e12
-* Second DAC alone for the switching charge: outputs at VCMS +- x/2 (ideal), its own clock
-* and data sources. VCMS is set from the main circuit's v1 common mode before the transient.
-Vcms CMS 0 0.5
-Vxs XS 0 DC 0 PWL(0 -0.02 312.5n -0.02 312.6n 0.02 625n 0.02)
-Edp OP CMS XS 0 0.5
-Edn ON CMS XS 0 -0.5
-Vqs QS 0 DC 0 PULSE(0 {vdd} 1n 0.1n 0.1n 78.025n 156.25n)
-Vqbs QBS 0 DC {vdd} PULSE({vdd} 0 1n 0.1n 0.1n 78.025n 156.25n)
-Vclks CLKS 0 DC 0 PULSE(0 {vdd} 0 0.1n 0.1n 9.9n 78.125n)
-xdacs QS QBS CLKS OP ON vbp vbn VDD 0 lavrin_dac
 .option method=gear reltol=1e-6 abstol=1e-13 vntol=1e-8
 .control
 set wr_singlescale
@@ -68,19 +58,13 @@ foreach st 1 2 3 4
     alter vq dc = $vh
     alter vqb dc = 0
     alter vclk dc = 0
-    alter vqs dc = $vh
-    alter vqbs dc = 0
-    alter vclks dc = 0
   end
   if $st = 2
     alter vq dc = 0
     alter vqb dc = $vh
-    alter vqs dc = 0
-    alter vqbs dc = $vh
   end
   if $st = 3
     alter vclk dc = $vh
-    alter vclks dc = $vh
     alter vtff dc = 0
   end
   if $st = 4
@@ -108,29 +92,51 @@ foreach st 1 2 3 4
   wrdata gnet_s{$st}_x1short.txt x ix1
   alter rshp = 1e12
   alter rshn = 1e12
+end
+* v1 common mode for the second DAC: the main circuit at x1 = 0 in D = 1.
+alter vq dc = $vh
+alter vqb dc = 0
+alter vclk dc = 0
+alter vtff dc = 0
+op
+let v1cm0 = (v(v1p) + v(v1n))/2
+set vc = "$&v1cm0"
+echo "v1_cm_x0_v = $vc"
+* The second DAC alone is a circuit of its own (benches/gnet_dacsw.cir, same corner and
+* seed), so that its transient does not carry the blocks above: its static sweeps in each
+* state, then its transient.
+shell sh $ROOT/benches/gnet_dacsw.sh $vc
+source gnet_dacsw_run.cir
+op
+let vhs = v(vdd)
+set vh = "$&vhs"
+foreach st 1 2 3 4
+  if $st = 2
+    alter vqs dc = 0
+    alter vqbs dc = $vh
+  end
+  if $st = 3
+    alter vclks dc = $vh
+    alter vtffs dc = 0
+  end
+  if $st = 4
+    alter vtffs dc = $vh
+  end
   dc vxs -0.04 0.04 0.005
   let x = v(op) - v(on)
   let ip = i(edp)
   let in = i(edn)
   wrdata gnet_dacs_s{$st}.txt x ip in
 end
-* v1 common mode for the second DAC: the main circuit at x1 = 0 in D = 1.
-alter vq dc = $vh
-alter vqb dc = 0
-alter vclk dc = 0
-op
-let v1cm0 = (v(v1p) + v(v1n))/2
-set vc = "$&v1cm0"
-alter vcms dc = $vc
-* Transient of the second DAC: CLK 12.8 MHz (10 ns high), data 1010... changing 1 ns after
-* each CLK rise; x = -20 mV for clocks 0..3, +20 mV for clocks 4..7 (the post script
-* averages the last 2 whole clocks of each half, one period of the data). The main circuit
-* stays static.
-tran 0.1n 625n 0 0.2n
+* Back to the transient's starting state (data 1, CLK low), flip-flop free.
+alter vqs dc = $vh
+alter vqbs dc = 0
+alter vclks dc = 0
+alter rtffs = 1e12
+tran 0.1n 1093.75n 0 0.2n
 let x = v(op) - v(on)
 let ip = i(edp)
 let in = i(edn)
 wrdata gnet_dacs_tran.txt x ip in
-echo "v1_cm_x0_v = $vc"
 .endc
 .end

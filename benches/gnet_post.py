@@ -31,9 +31,7 @@ T = 78.125e-9
 WEIGHTS = {1: 0.436, 2: 0.436, 3: 0.064, 4: 0.064}
 STEP = 0.005                      # the deck's sweep step (V)
 POINTS = 17                       # -40..+40 mV
-TRAN_HALF = 4                     # clocks per half of the second DAC's transient
-TRAN_AVG = 2                      # whole clocks averaged at the end of each half
-X_TRAN = 0.02                     # +-20 mV in the transient
+TRAN_WINDOWS = ((4, -0.02), (8, 0.02), (12, -0.02))   # (first clock, x) of each 2-clock window
 
 
 def sweep(run, name, cols):
@@ -55,21 +53,25 @@ def slope_g(x, i):
 
 
 def tran_charge_g(run):
-    """Conductance of the second DAC from its transient: per-clock charge against x."""
+    """Conductance of the second DAC from its transient: the average current over one data
+    period (2 clocks) in three windows at x = -20, +20, -20 mV; the two outer windows are
+    averaged, so that a linear drift of the DAC's bias nodes cancels (a-b-a)."""
     wave = read_wave(os.path.join(run, "gnet_dacs_tran.txt"))
-    t, ip, i_n = (_vector(wave, c) for c in ("time", "ip", "in"))
+    t, x, ip, i_n = (_vector(wave, c) for c in ("time", "x", "ip", "in"))
     i_diff = (ip - i_n) / 2.0
-    q = []
-    for half in (0, 1):
-        end = (half + 1) * TRAN_HALF * T
-        begin = end - TRAN_AVG * T
+    avg = []
+    for first, x_set in TRAN_WINDOWS:
+        begin, end = first * T, (first + 2) * T
         if t[-1] < end - 1e-12:
             raise MeasureError(f"gnet_dacs_tran.txt: ends at {t[-1]:.4g} s, needs {end:.4g} s")
         sel = (t >= begin - 1e-15) & (t <= end + 1e-15)
         if np.count_nonzero(sel) < 100:
             raise MeasureError("gnet_dacs_tran.txt: too few points in an averaging window")
-        q.append(np.trapezoid(i_diff[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
-    return -2.0 * (q[1] - q[0]) / (2 * X_TRAN)
+        if np.max(np.abs(x[sel] - x_set)) > 1e-4:
+            raise MeasureError(f"gnet_dacs_tran.txt: x is not {x_set * 1e3:.0f} mV in clocks {first}..{first + 1}")
+        avg.append(np.trapezoid(i_diff[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    d_i = avg[1] - (avg[0] + avg[2]) / 2.0
+    return -2.0 * d_i / (TRAN_WINDOWS[1][1] - TRAN_WINDOWS[0][1])
 
 
 def main():
