@@ -1,53 +1,80 @@
-* lavrin_dac: RZ complementary current-steering DAC (design review R6).
-* A PMOS source and an NMOS sink of I_DAC = 4.5 uA, both always on. Each is steered by a
-* pair of cascode devices that double as switches: the cascode whose gate sits at its bias
-* (VCP / VCN) conducts, the other has its gate at the rail and is off. Only saturated or off
-* devices touch OUTP/OUTN, so no conducting path joins OUTP and OUTN in any phase.
-* CLK high (RZ, 10 ns): source AND sink go to the same node A, which a negative-edge toggle
-* flip-flop alternates each clock; net current into each node is zero.
-* CLK low: Q = 1 puts the source on OUTP and the sink on OUTN; Q = 0 the reverse.
-*   src_to_P = CLK ? A : Q      snk_to_P = CLK ? A : QB
+* lavrin_dac: RZ complementary current-steering DAC (lavrin architecture, section DAC (R6)).
+* A PMOS source and an NMOS sink of I_DAC = 4.5 uA, both always on, each steered by a pair of
+* cascode devices that double as switches: the cascode whose gate sits at its bias (VCP / VCN)
+* conducts, the other has its gate at its reference's drain level (VGS ~ 0) and is off. Only saturated or off devices touch
+* OUTP/OUTN, so no conducting path joins OUTP and OUTN in any phase.
+* Polarity (design review R12): x1 = v(OUTP) - v(OUTN).
+*   CLK low, Q = 1: SINK on OUTP, SOURCE on OUTN (lowers x1); Q = 0: source on OUTP, sink on OUTN.
+*   CLK high (RZ, 10 ns): source AND sink on the same node A, which a negative-edge toggle
+*   flip-flop alternates between OUTP and OUTN each clock; net current into each node is zero.
+*   src_to_P = CLK ? A : QB      snk_to_P = CLK ? A : Q
+* Bias: the DAC makes its own references from one unit of VBP (VBN is not used; the port stays
+* for the top level): a PMOS unit feeds an NMOS reference diode (sink side), and an NMOS copy
+* of that reference feeds a PMOS reference diode (source side), so the source follows the
+* sink's reference current (equal within 1 % at every corner in dac_iso).
+* Cascode bias (design review R4): in each reference branch a resistor R_t sits between the
+* cascode bias VCN (VCP) and the reference diode, so that the mirror's Vds = I_ref R_t plus the
+* difference of two NMOS (PMOS) gate voltages at one current density: no threshold in it.
+* No gate low-pass (design review R17 asks for one at 10 Hz): the kit's thin-oxide gates leak
+* (0.4 pA/um2 at VGS 0.35 V, 27 C; 1 nA for 360 um2 at ff_hot), so a filter resistor of
+* gigaohms either shifts the mirror ratio by its leakage drop, or, matched on the reference
+* side, brings the drop's shot noise n U_T sqrt(2 q / I_leak) (microvolts) onto the gates.
+* Three filters were tried and all made the noise bench worse (docs/failures.md).
 .subckt lavrin_dac Q QB CLK OUTP OUTN VBP VBN VDD VSS
-* ---- current source: 9 unit P mirrors of VBP (0.5 uA each, w=1u l=4u like the bias diode:
-* same geometry so the ratio holds; gm/ID ~ 10 S/A at 0.5 uA, Vdsat ~ 0.1 V).
-xmps XS VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 m=9
-* ---- source cascode switches: w=8u l=1u, weak/moderate inversion at 4.5 uA (low VSG leaves
-* the mirror its Vds); l=1u cascode gain: dac_iso gives g_pn of a few pS in every state.
-xmcp OUTP GCPP XS VDD sg13_lv_pmos w=8u l=1u ng=1
-xmcn OUTN GCPN XS VDD sg13_lv_pmos w=8u l=1u ng=1
-* ---- current sink: 9 unit N mirrors of VBN (0.5 uA each, w=1u l=4u, weak/moderate inversion).
-xmns XN VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=9
-* ---- sink cascode switches: w=4u l=1u (weak/moderate inversion at 4.5 uA, VGS ~ 0.3 V plus
-* body effect), gm*ro ~ 50.
-xmkp OUTP GKNP XN VSS sg13_lv_nmos w=4u l=1u ng=1
-xmkn OUTN GKNN XN VSS sg13_lv_nmos w=4u l=1u ng=1
-* ---- cascode gate biases (0.5 uA each, decoupled): VCP = VDD - VSG of a weak PMOS diode
-* (w=1u l=18u), VCN = VGS of a weak NMOS diode (w=0.5u l=20u). Both are in strong inversion, so
-* their drop exceeds the cascode's VGS by about the mirror's Vds target and tracks one
-* threshold. l was swept in dac_iso (PMOS 12/18/24u, NMOS 20/40u and a two-diode stack) to
-* balance the mirror and cascode margins between ss_cold and ff_hot.
-xmbp VCP VCP VDD VDD sg13_lv_pmos w=1u l=18u ng=1
-xmbps VCP VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-xmbn VCN VCN VSS VSS sg13_lv_nmos w=0.5u l=20u ng=1
-xmbns VCN VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
-* decoupling absorbs the cascode gate charge at each switching edge (~5 fF x 0.7 V against 0.6 pF)
-xcvcp VCP VDD cap_cmim w=20u l=20u
-xcvcn VCN VSS cap_cmim w=20u l=20u
-* ---- switch logic (sg13_lv, static CMOS)
+* Sink reference branch (0.5 uA, exact unit of the bias diode VBP: w=1u l=4u as lavrin_bias).
+xmru XN1 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+* VCN = XN1 = YN + I_ref R_tn (R_tn ~ 520 kohm): the sink mirror Vds = I_ref R_tn + VGS(mirror)
+* - VGS(cascode), two NMOS gate voltages (threshold cancels). R_tn tuned in dac_iso for the
+* margins at ss_cold and ff_hot.
+xrtn XN1 YN VSS rppd w=0.5u l=1028u b=0
+* Cascode replica: same current density as the sink cascodes (0.5 uA in one of their 9 fingers).
+xmcbn YN XN1 ZN VSS sg13_lv_nmos w=0.45u l=1u ng=1
+* Sink reference: unit of the main sink, w=2u l=8u (0.25 uA/um: moderate inversion, gm/ID ~ 16,
+* vdss ~ 0.13 V, leaves the cascode its margin at 0.43 V); gate YN (diode through the cascode).
+xmnr ZN YN VSS VSS sg13_lv_nmos w=2u l=8u ng=1
+* Source reference branch: an NMOS copy of the sink reference pulls 0.5 uA from the PMOS chain.
+* Its cascode (gate VCN, replica density) holds its drain at the reference's Vds: without it
+* the copy sat at 0.47 V against 0.20 V and gave 6.6 % more current (gm/gds ~ 65 at l=8u).
+xmnc CNC YN VSS VSS sg13_lv_nmos w=2u l=8u ng=1
+xmncc XP1 XN1 CNC VSS sg13_lv_nmos w=0.45u l=1u ng=1
+* VCP = XP1 = YP - I_ref R_tp (R_tp ~ 530 kohm; as the sink side).
+xrtp YP XP1 VSS rppd w=0.5u l=1029u b=0
+xmcbp YP XP1 ZP VDD sg13_lv_pmos w=0.9u l=1u ng=1
+* Source reference: unit of the main source, w=3u l=4u (0.17 uA/um, gm/ID ~ 14); gate YP.
+xmpr ZP YP VDD VDD sg13_lv_pmos w=3u l=4u ng=1
+* Cascode bias decoupling: absorbs the cascode gate charge at each switching edge.
+xcvcn XN1 VSS cap_cmim w=20u l=20u
+xcvcp XP1 VDD cap_cmim w=20u l=20u
+* Main sink: 9 fingers of the reference unit (w=18u l=8u ng=9, 144 um2 for flicker); gate YN.
+xmns XN YN VSS VSS sg13_lv_nmos w=18u l=8u ng=9
+* Main source: 9 fingers of the reference unit (w=27u l=4u ng=9, 108 um2); gate YP.
+xmps XS YP VDD VDD sg13_lv_pmos w=27u l=4u ng=9
+* Cascode switches, 9 fingers of the replicas. Sink: w=4.05u l=1u (1.1 uA/um, gm/ID ~ 15),
+* source: w=8.1u l=1u. l=1u keeps their gate charge (moved through VCN/VCP at every turn-on)
+* small; gm ro ~ 35 gives the sink side 56 nS of output conductance (dac_iso, tt).
+xmkp OUTP GKNP XN VSS sg13_lv_nmos w=4.05u l=1u ng=9
+xmkn OUTN GKNN XN VSS sg13_lv_nmos w=4.05u l=1u ng=9
+xmcp OUTP GCPP XS VDD sg13_lv_pmos w=8.1u l=1u ng=9
+xmcn OUTN GCPN XS VDD sg13_lv_pmos w=8.1u l=1u ng=9
+* Switch logic (sg13_lv, static CMOS)
 xiclk CLK CLKB VDD VSS lavrin_dac_inv
 * negative-edge toggle flip-flop: A toggles at CLK fall, so it is stable for the whole RZ phase
 xtff CLK CLKB A AB VDD VSS lavrin_dac_tffn
-* muxes: SPB = not(CLK.A + CLKB.Q), SNB = not(CLK.A + CLKB.QB)
-xaoip CLK A CLKB Q SPB VDD VSS lavrin_dac_aoi22
-xaoin CLK A CLKB QB SNB VDD VSS lavrin_dac_aoi22
+* muxes: SPB = not(CLK.A + CLKB.QB) (source to OUTP), SNB = not(CLK.A + CLKB.Q) (sink to OUTP)
+xaoip CLK A CLKB QB SPB VDD VSS lavrin_dac_aoi22
+xaoin CLK A CLKB Q SNB VDD VSS lavrin_dac_aoi22
 xisp SPB SP VDD VSS lavrin_dac_inv
 xisn SNB SN VDD VSS lavrin_dac_inv
-* gate drivers: PMOS cascode gate swings VDD (off) to VCP (on): inverter with its NMOS source at VCP
-xdpp SP GCPP VDD VCP lavrin_dac_inv
-xdpn SPB GCPN VDD VCP lavrin_dac_inv
-* NMOS cascode gate swings VSS (off) to VCN (on): inverter with its PMOS source at VCN
-xdnp SNB GKNP VCN VSS lavrin_dac_inv
-xdnn SN GKNN VCN VSS lavrin_dac_inv
+* gate drivers. The cascode gate charge moves between two nodes of the same reference branch,
+* so the reference current is untouched; only R_t's drop changes (VCN -40 mV, VCP +78 mV with
+* CLK running at tt, dac_iso vcn/vcp_clocked_shift_mv): PMOS cascode gate
+* swings ZP (off: the source reference's drain, VSG ~ 0) to VCP = XP1 (on); NMOS cascode gate
+* swings ZN (off: the sink reference's drain, VGS ~ 0) to VCN = XN1 (on). With rail off-levels
+* the charge left the branch: -14 % sink, -43 % source charge per clock (docs/failures.md).
+xdpp SP GCPP ZP XP1 VSS lavrin_dac_drv
+xdpn SPB GCPN ZP XP1 VSS lavrin_dac_drv
+xdnp SNB GKNP XN1 ZN VSS lavrin_dac_drv
+xdnn SN GKNN XN1 ZN VSS lavrin_dac_drv
 * wire-load capacitors (schematic only; removed once drawn)
 cw1 SP VSS 2f
 cw2 SPB VSS 2f
@@ -68,6 +95,13 @@ cw12 XN VSS 5f
 xp OUT IN VH VH sg13_lv_pmos w=1u l=0.13u ng=1
 xn OUT IN VL VL sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends lavrin_dac_inv
+
+* cascode gate driver: inverter between two bias nodes VH (PMOS source, own n-well) and VL
+* (NMOS source, bulk on VSS: no isolated p-well); minimum logic sizes
+.subckt lavrin_dac_drv IN OUT VH VL VSS
+xp OUT IN VH VH sg13_lv_pmos w=1u l=0.13u ng=1
+xn OUT IN VL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends lavrin_dac_drv
 
 * AOI22: Y = not(A1.A2 + B1.B2); series devices doubled in width
 .subckt lavrin_dac_aoi22 A1 A2 B1 B2 Y VDD VSS

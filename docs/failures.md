@@ -154,3 +154,69 @@ All figures from `ngspice -b` on scratch wrappers (tt = mos_tt, 1.2 V, 27 C; ss_
   took 4.5 minutes (too long for 150 mismatch runs). Fix: open; next, take the DAC's charge
   out of the forcing path (measure with the DAC's average subtracted per clock from its own
   output currents) or force x1 with D held by the bench.
+
+## DAC rebuild (R12 polarity, R17 bias low-pass, R4 headroom)
+
+Figures from scratch `ngspice -b` runs of `benches/dac_iso.sp`, `benches/noise.sp` and
+one-point operating-point decks with the kit's corner libraries (corners as in
+`signoff/lavrin.limits.toml`), and from `signoff sim signoff/lavrin.toml dac_iso --corner C`.
+
+- **A 10 Hz gate low-pass (R17) does not survive thin-oxide gate leakage.** Three attempts.
+  (1) Pseudo-resistor (two diode-connected w=0.15u l=10u back to back) into 10 pF on the main
+  gates: sink 2.4 uA and source 0 uA at tt (op). Cause: an sg13_lv NMOS of 45u x 8u leaks
+  150 pA from its gate at VGS 0.35 V at tt (1 nA at ff_hot, 29 pA at ss_cold; op of one
+  device); the pseudo-resistor drops hundreds of mV carrying it. (2) Reference and copy gates
+  through one filter unit, main gates through nine (equal drops, exact ratio), with a
+  linear-region MOS (w=0.15u l=20u, gate at VCN/VCP): ratio exact, but the sink corner was
+  20 kHz at tt. (3) The same with diode-connected w=1u l=2u units: corners 7 Hz (ss_cold) to
+  5.6 kHz (ff_hot), and the noise bench gave a DAC share of 2382 nV/rtHz at tt (3 um2
+  scratch gm): the reference gate's unit carries only the reference's leakage, so its shot
+  noise times its resistance, n U_T sqrt(2 q / I_leak) (about 8 uV/rtHz at 7 pA), moves the
+  reference node; a cap on the reference gate made it 2987. Without a filter: DAC share
+  1066, bias 840 nV/rtHz (tt, same bench). Any element carrying I_leak with a drop dV has
+  R <= dV / I_leak, so the corner is at least I_leak / (2 pi C dV) (64 Hz for 1 nA, 10 pF,
+  0.25 V). Fix: none in sg13_lv; the block has no gate filter. Open: a leakage-free gate
+  (thick-oxide mirror devices), a much larger C, or a reference with more current.
+- **Narrow-width effect broke the mirror ratio.** What failed: sink 8.0 uA from a 0.5 uA
+  reference with main w=18u against reference w=2u (both l=8u, one finger), tt. Cause:
+  threshold shift of the narrow device. Fix: main devices as ng=9 fingers of the reference
+  width (4.51 uA at tt).
+- **Model vdss leaves no room for degeneration.** What failed: rppd degeneration of 0.12 V in
+  sink and source (to divide the mirrors' noise): sink mirror margin -30 mV at tt, -55 mV at
+  ff_hot. Cause: the kit's vdss is 0.12..0.15 V even in weak inversion, so mirror and cascode
+  with 50 mV each take 0.36..0.40 V of the 0.43 V. Fix: no degeneration.
+- **NMOS copy gave the source 6.6 % more current.** What failed: source 4.95 uA against sink
+  4.53 uA at tt. Cause: the copy of the sink reference that feeds the PMOS chain sat at
+  Vds 0.47 V against the reference's 0.20 V (gm/gds ~ 65 at l=8u). Fix: a cascode on the copy
+  (gate VCN): source and sink within 0.03 % at tt, 0.2 % at every corner (op).
+- **Cascode gate charge stole the reference current.** What failed: with CLK running, the
+  D = 1 charge per clock was -264 fC on the sink and +175 fC on the source (about -306 fC
+  expected) at tt. Cause: each cascode turn-on takes C_gate (V_on - V_off) from VCN/VCP,
+  which are nodes of the reference branches, and the turn-off returned it to a rail: about
+  0.07 uA (sink) and 0.21 uA (source) of the 0.5 uA references, on average. Fix: the drivers
+  swing between two nodes of the same branch (off level = the reference's drain, VGS ~ 0), so
+  the charge stays in the branch: -304.5 / +313.2 fC (D = 1), +303.1 / -307.2 fC (D = 0).
+  Left open: the charge now bypasses R_t, so VCN falls 40 mV and VCP rises 78 mV with CLK
+  running (tt), and the mirror margins shrink by as much (static margins 66 and 80 mV). Fix
+  needed: a stiff on-level (a follower on VCN/VCP) or less gate charge.
+- **Start-up timer inverted, then too fast.** What failed: block current 13.9 uA (the boost
+  on in the operating point), then no boost at all in the VDD ramp. Cause: the first timer
+  inverters' outputs were named as their complements; the timer PMOS took its current while
+  VBP followed the ramp. Fix: the start-up circuit went with the filter; without it the DAC
+  reaches 90 % of its current 3.15 us after the ramp starts (dac_iso, tt).
+- **dac_iso RZ operating point did not converge.** What failed: g_pn_rz_ns = 575667 at tt,
+  "gmin stepping failed". Cause: the RZ operating point was sought from the D = 0 solution
+  with the clock input above VDD. Fix: the RZ sweep runs first, from its own operating point,
+  CLK at VDD; the sweeps use reltol 1e-6 (1e-7 and 1e-8 stalled in gmin stepping).
+- **Isolation rows miss at tt and ff_hot (open).** What failed: g_pn_rz 0.13, g_pn_d1 0.18,
+  g_pn_d0 0.16 nS at tt and 3.7, 3.5, 3.2 nS at ff_hot (limit 0.1; signoff sim dac_iso); met
+  at ss_cold, sf_cold, fs_cold (except d1 0.118 at fs_cold). Cause: the off cascode now sits at VGS ~ 0, so its
+  subthreshold current (nA, more when hot) depends on the shared source node, which follows
+  the other output through the on cascode. A denser sink cascode replica (ZN 50 mV below XN)
+  gave 0.9 nS at ff_hot, but an unconverged RZ point at tt; on the source side it moved the
+  source current by 32 %. Fix: open (an off level below the shared source node that keeps the
+  charge in the branch, or a stiff on-level buffer so that rail off levels can return).
+- **Sink output conductance 56 nS (open).** What failed: gout_p_ns 55.8 at tt (target under
+  10 nS averaged over a clock; the source side gives 2.9). Cause: l=1u NMOS cascodes (gm ro
+  ~ 35) on a mirror with 0.2 V of Vds. Fix: open (longer cascodes add gate charge, see the
+  entry above).
