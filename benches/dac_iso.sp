@@ -6,7 +6,7 @@
 *   i_snk_ua, i_src_ua, i_mismatch_pct: sink and source currents at D = 1 (OUTP = OUTN = 0.5 V)
 *     and 100 (i_src - i_snk) / i_snk (their difference is a common-mode error current into v1).
 *   gout_p_ns, gout_n_ns: output conductance of OUTP (sink) and OUTN (source) at D = 1
-*     (static, CLK low), -d i / d v over 0.48..0.52 V.
+*     (static, CLK low), -d i / d v from 0.50 to 0.52 V.
 *   sink_mirror_margin_mv, sink_cascode_margin_mv, source_mirror_margin_mv,
 *     source_cascode_margin_mv: Vds - vdss (the model's saturation voltage) of each device at
 *     D = 1 with VDD = 1.08 V, the sink's output (OUTP) at the lowest v1 0.43 V and the source's
@@ -31,23 +31,25 @@ Vclk CLK 0 dc {vdd} pulse(0 {vdd} 6u 0.1n 0.1n 9.9n 78.125n)
 Voutp OUTP 0 0.5
 Voutn OUTN 0 0.5
 xdac Q QB CLK OUTP OUTN VBP VBN VDD 0 lavrin_dac
-* TFF state for the RZ operating point (slave node S low)
-.nodeset v(xdac.xtff.s)=0
-.option method=gear reltol=1e-5 abstol=1e-15
-* the isolation sweeps resolve pA: reltol 1e-6 there (set in the control block)
+* RZ state held for the DC analyses: 1 kohm from the toggle output A to VDD (RZ to OUTP; a
+* sweep otherwise may restart in the other state), lifted to 1e15 ohm before the transient
+Rfa xdac.a FA 1k
+Vfa FA 0 {vdd}
+.option method=gear reltol=1e-6 abstol=1e-15
+* the isolation slopes resolve pA: reltol 1e-6 for the operating points, 1e-5 for the rest
 .control
 set num_threads=1
-* CLK high first (RZ: source and sink both on one node); its operating point converges from
-* the start and not from a data state
+* Each isolation slope is a dc sweep started from an operating point of its own first point
+* (gmin and source stepping there); two separate operating points scatter by +-0.2 nS.
+* CLK high first (RZ: source and sink both on one node), from its own operating point
 alter voutn dc = 0.49
+alter voutp dc = 0.49
 op
 let vdd0 = v(vdd)
 set vddv = "$&vdd0"
-option reltol=1e-6 abstol=1e-15
 dc voutp 0.49 0.51 0.001
 let g = 1e9*(i(voutn)[20] - i(voutn)[0]) / 0.02
 echo "g_pn_rz_ns = $&g"
-option reltol=1e-5 abstol=1e-15
 * static currents at D = 1, outputs at 0.5 V
 alter vclk dc = 0
 alter voutp dc = 0.5
@@ -60,30 +62,40 @@ echo "i_snk_ua = $&isnk"
 echo "i_src_ua = $&isrc"
 echo "i_mismatch_pct = $&mis"
 set isnkv = "$&isnk"
+set isrcv = "$&isrc"
 let vcn0 = v(xdac.xn1)
 let vcp0 = v(xdac.xp1)
 set vcn0v = "$&vcn0"
 set vcp0v = "$&vcp0"
-set isrcv = "$&isrc"
-* output conductance per side, D = 1 (each side swept alone, 0.48..0.52 V)
-dc voutp 0.48 0.52 0.01
-let gp = -1e9*(i(voutp)[4] - i(voutp)[0]) / 0.04
+let ia = i(voutp)
+set iav = "$&ia"
+let ia = i(voutn)
+set ibv = "$&ia"
+* output conductance per side, D = 1 (each side moved alone by +20 mV)
+alter voutp dc = 0.52
+op
+let gp = -1e9*(i(voutp) - $iav) / 0.02
 echo "gout_p_ns = $&gp"
 alter voutp dc = 0.5
-dc voutn 0.48 0.52 0.01
-let gn = -1e9*(i(voutn)[4] - i(voutn)[0]) / 0.04
+alter voutn dc = 0.52
+op
+let gn = -1e9*(i(voutn) - $ibv) / 0.02
 echo "gout_n_ns = $&gn"
-alter voutn dc = 0.49
-option reltol=1e-6 abstol=1e-15
 * conductance between OUTP and OUTN: Q = 1, CLK low
+alter voutn dc = 0.49
+alter voutp dc = 0.49
+op
 dc voutp 0.49 0.51 0.001
 let g = 1e9*(i(voutn)[20] - i(voutn)[0]) / 0.02
 echo "g_pn_d1_ns = $&g"
 * Q = 0, CLK low
 alter vq dc = 0
+alter voutp dc = 0.49
+op
 dc voutp 0.49 0.51 0.001
 let g = 1e9*(i(voutn)[20] - i(voutn)[0]) / 0.02
 echo "g_pn_d0_ns = $&g"
+option reltol=1e-5 abstol=1e-15
 * headroom at D = 1, VDD = 1.08 V: sink on OUTP at 0.43 V, source on OUTN at 0.62 V
 option reltol=1e-5 abstol=1e-15
 alter vclk dc = 0
@@ -117,6 +129,7 @@ echo "margin_min_mv = $&mmin"
 alter vdd dc = $vddv
 alter vq dc = $vddv
 alter vclk dc = 0
+alter rfa = 1e15
 alter voutp dc = 0.5
 alter voutn dc = 0.5
 save i(voutp) i(voutn) v(xdac.xn1) v(xdac.xp1)

@@ -37,9 +37,9 @@ xmnr ZN YN VSS VSS sg13_lv_nmos w=2u l=8u ng=1
 * the copy sat at 0.47 V against 0.20 V and gave 6.6 % more current (gm/gds ~ 65 at l=8u).
 xmnc CNC YN VSS VSS sg13_lv_nmos w=2u l=8u ng=1
 xmncc XP1 XN1 CNC VSS sg13_lv_nmos w=0.45u l=1u ng=1
-* VCP = XP1 = YP - I_ref R_tp (R_tp ~ 530 kohm; as the sink side).
-xrtp YP XP1 VSS rppd w=0.5u l=1029u b=0
-xmcbp YP XP1 ZP VDD sg13_lv_pmos w=0.9u l=1u ng=1
+* VCP = XP1 = YP - I_ref R_tp (R_tp ~ 540 kohm; as the sink side).
+xrtp YP XP1 VSS rppd w=0.5u l=1062u b=0
+xmcbp YP XP1 ZP VDD sg13_lv_pmos w=0.45u l=0.5u ng=1
 * Source reference: unit of the main source, w=3u l=4u (0.17 uA/um, gm/ID ~ 14); gate YP.
 xmpr ZP YP VDD VDD sg13_lv_pmos w=3u l=4u ng=1
 * Cascode bias decoupling: absorbs the cascode gate charge at each switching edge.
@@ -50,12 +50,13 @@ xmns XN YN VSS VSS sg13_lv_nmos w=18u l=8u ng=9
 * Main source: 9 fingers of the reference unit (w=27u l=4u ng=9, 108 um2); gate YP.
 xmps XS YP VDD VDD sg13_lv_pmos w=27u l=4u ng=9
 * Cascode switches, 9 fingers of the replicas. Sink: w=4.05u l=1u (1.1 uA/um, gm/ID ~ 15),
-* source: w=8.1u l=1u. l=1u keeps their gate charge (moved through VCN/VCP at every turn-on)
-* small; gm ro ~ 35 gives the sink side 56 nS of output conductance (dac_iso, tt).
+* source: w=4.05u l=0.5u. Short gates keep the charge moved through VCN/VCP at every turn-on
+* small (source l=1u: VCP +78 mV with CLK running at tt; l=0.5u: +44 mV); gm ro ~ 35 gives
+* the sink side 56 nS of output conductance (dac_iso, tt).
 xmkp OUTP GKNP XN VSS sg13_lv_nmos w=4.05u l=1u ng=9
 xmkn OUTN GKNN XN VSS sg13_lv_nmos w=4.05u l=1u ng=9
-xmcp OUTP GCPP XS VDD sg13_lv_pmos w=8.1u l=1u ng=9
-xmcn OUTN GCPN XS VDD sg13_lv_pmos w=8.1u l=1u ng=9
+xmcp OUTP GCPP XS VDD sg13_lv_pmos w=4.05u l=0.5u ng=9
+xmcn OUTN GCPN XS VDD sg13_lv_pmos w=4.05u l=0.5u ng=9
 * Switch logic (sg13_lv, static CMOS)
 xiclk CLK CLKB VDD VSS lavrin_dac_inv
 * negative-edge toggle flip-flop: A toggles at CLK fall, so it is stable for the whole RZ phase
@@ -66,7 +67,7 @@ xaoin CLK A CLKB Q SNB VDD VSS lavrin_dac_aoi22
 xisp SPB SP VDD VSS lavrin_dac_inv
 xisn SNB SN VDD VSS lavrin_dac_inv
 * gate drivers. The cascode gate charge moves between two nodes of the same reference branch,
-* so the reference current is untouched; only R_t's drop changes (VCN -40 mV, VCP +78 mV with
+* so the reference current is untouched; only R_t's drop changes (VCN -40 mV, VCP +44 mV with
 * CLK running at tt, dac_iso vcn/vcp_clocked_shift_mv): PMOS cascode gate
 * swings ZP (off: the source reference's drain, VSG ~ 0) to VCP = XP1 (on); NMOS cascode gate
 * swings ZN (off: the sink reference's drain, VGS ~ 0) to VCN = XN1 (on). With rail off-levels

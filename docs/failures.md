@@ -196,21 +196,30 @@ one-point operating-point decks with the kit's corner libraries (corners as in
   0.07 uA (sink) and 0.21 uA (source) of the 0.5 uA references, on average. Fix: the drivers
   swing between two nodes of the same branch (off level = the reference's drain, VGS ~ 0), so
   the charge stays in the branch: -304.5 / +313.2 fC (D = 1), +303.1 / -307.2 fC (D = 0).
-  Left open: the charge now bypasses R_t, so VCN falls 40 mV and VCP rises 78 mV with CLK
-  running (tt), and the mirror margins shrink by as much (static margins 66 and 80 mV). Fix
-  needed: a stiff on-level (a follower on VCN/VCP) or less gate charge.
+  Left open: the charge now bypasses R_t, so VCN falls 40 mV and VCP rose 78 mV with CLK
+  running (tt), and the mirror margins shrink by as much. Partial fix: source cascodes
+  l=0.5u (from l=1u): VCP +45 mV at tt. Fix needed: a stiff on-level (a follower on VCN,
+  which needs 0.9 V at ss_cold; VCP has no room for one below it) or less gate charge.
 - **Start-up timer inverted, then too fast.** What failed: block current 13.9 uA (the boost
   on in the operating point), then no boost at all in the VDD ramp. Cause: the first timer
   inverters' outputs were named as their complements; the timer PMOS took its current while
   VBP followed the ramp. Fix: the start-up circuit went with the filter; without it the DAC
   reaches 90 % of its current 3.15 us after the ramp starts (dac_iso, tt).
 - **dac_iso RZ operating point did not converge.** What failed: g_pn_rz_ns = 575667 at tt,
-  "gmin stepping failed". Cause: the RZ operating point was sought from the D = 0 solution
-  with the clock input above VDD. Fix: the RZ sweep runs first, from its own operating point,
-  CLK at VDD; the sweeps use reltol 1e-6 (1e-7 and 1e-8 stalled in gmin stepping).
-- **Isolation rows miss at tt and ff_hot (open).** What failed: g_pn_rz 0.13, g_pn_d1 0.18,
-  g_pn_d0 0.16 nS at tt and 3.7, 3.5, 3.2 nS at ff_hot (limit 0.1; signoff sim dac_iso); met
-  at ss_cold, sf_cold, fs_cold (except d1 0.118 at fs_cold). Cause: the off cascode now sits at VGS ~ 0, so its
+  "gmin stepping failed"; later 362419 at tt after a 2 mV change of R_tp (dc sweep). Cause:
+  the toggle flip-flop is bistable with CLK held high, and the sweep restarted in the other
+  RZ state (4.5 uA moved to the other node within the sweep). Fix: RZ first, CLK at VDD, and
+  1 kohm from A to VDD during the DC analyses (lifted to 1e15 ohm before the transient).
+  Tighter tolerances (1e-7, 1e-8, 1e-9) fail to converge; two separate operating points per
+  slope scatter by +-0.2 nS, so the slopes stay dc sweeps at reltol 1e-6.
+- **Two-point isolation slopes scatter.** What failed: at tt two separate operating points
+  gave g_pn_d1 -0.021 / d0 -0.071 nS, at ss_cold +0.225 / -0.109, where the dc sweeps give
+  0.194 / 0.160 and 0.007 / 0.005 nS. Cause: 0.1 nS over 20 mV is 2 pA of 4.5 uA (4e-7),
+  at the tolerance of independent solutions; a sweep continues from its previous point. Fix:
+  dc sweeps (see the entry above).
+- **Isolation rows miss at tt, ff_hot, fs_cold (open).** What failed: g_pn_rz / d1 / d0 =
+  0.198 / 0.194 / 0.160 nS at tt, 3.76 / 3.65 / 3.20 at ff_hot, 0.111 / 0.128 / 0.082 at
+  fs_cold (limit 0.1; signoff sim dac_iso); met at ss_cold and sf_cold. Cause: the off cascode now sits at VGS ~ 0, so its
   subthreshold current (nA, more when hot) depends on the shared source node, which follows
   the other output through the on cascode. A denser sink cascode replica (ZN 50 mV below XN)
   gave 0.9 nS at ff_hot, but an unconverged RZ point at tt; on the source side it moved the
