@@ -40,10 +40,10 @@ Icsp 0 CSP dc 0 ac 0
 * spice/lavrin_gain.spice, line for line, with xrfp's GN terminal on YB
 xmr RAIL VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 m=3
 xcr RAIL VSS cap_cmim w=30u l=30u
-xnp GN SP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xnp GN SP VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xpp GN SP RAIL RAIL sg13_lv_pmos w=4u l=0.13u ng=1
 xrfp SP YB VSS rppd w=0.5u l=300u b=0
-xnn GP SN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xnn GP SN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xpn GP SN RAIL RAIL sg13_lv_pmos w=4u l=0.13u ng=1
 xrfn SN GP VSS rppd w=0.5u l=300u b=0
 cwire_sp SP VSS 5f
