@@ -22,96 +22,78 @@
 * (ss_cold) since it follows the booster NMOS's VGS; the sink (ff_hot) and MC at v1 = 0.45 V
 * (ss_cold) lose their margins at the ends.
 * Sizes from tables/gmid_nmos.csv and gmid_pmos.csv (tt, 27 C); operating points from gm_hd.
+* Parallel units are written as one device of w = n x unit w with ng = n (each finger the unit's
+* width, as the matched layout draws them), series unit resistors as one rppd of the summed
+* length at the same width: 40 instances and the 2 loop-break sources (76 and 2 with the replica
+* resistors as 19 series pieces each). The kit's mismatch model scales the sigma of delvto and
+* factuo by 1/sqrt(m w l), the same for n units or n fingers. The fingered devices carry less
+* extrinsic gate capacitance in the kit's PSP than n separate units (MC most), so the booster
+* loop's unity-gain frequency is 3.8 to 6.6% higher than with separate units and its phase
+* margin 0.1 to 0.8 degree lower (signoff sim signoff/lavrin.toml gm_loop, five corners). The
+* replica resistors' two heads (35 ohm each, not scaled by 19) leave i_cm 2.7 to 3.4 nA higher
+* than with 19 series copies (signoff sim signoff/lavrin.toml gm_hd, five corners).
 * VBP, VBN: lavrin_bias unit diodes (PMOS w=1u l=4u to VDD, NMOS w=1u l=4u), 0.5 uA each.
 .subckt lavrin_gm INP INN OUTP OUTN VCM VBP VBN VDD VSS
 * side P
 * R_in: 50 kohm (rsh 260 ohm/sq, 194 squares); with the 1 kohm driver G_in = 19.6 uS at tt.
 * w=1u: body capacitance about 30 fF at X, 194 um2 for matching between sides.
 xrip INP XP VSS rppd w=1u l=194u b=0
-* MC: W/L = 90 (36 units of the replica MC), weak inversion at 4.5 uA (gm/ID ~ 28): lowest
-* VGS (0.18 V at tt) leaves the booster PMOS its margin (R21); gm 120 uS sets the X pole.
+* MC: W/L = 90 as one device of 36 fingers of the replica MC's 2.5u (w = 36 x 2.5u), weak
+* inversion at 4.5 uA (gm/ID ~ 28): lowest VGS (0.18 V at tt) leaves the booster PMOS its
+* margin (R21); gm 120 uS sets the X pole.
 * vbkp: 0 V loop-break point between booster output and MC gate for benches/gm_loop.sp.
 vbkp GPB GP DC 0 AC 0
-xmcp OUTP GP XP VSS sg13_lv_nmos w=2.5u l=1u ng=1 m=36
-* sink: 19 units of the replica sink, 228 um2 (offset), gm/ID ~ 20 so vdsat ~ 0.11 V;
+xmcp OUTP GP XP VSS sg13_lv_nmos w=90u l=1u ng=36
+* sink: 19 fingers of the replica sink's 3u (w = 19 x 3u), 228 um2 (offset), gm/ID ~ 20
+* so vdsat ~ 0.11 V;
 * degeneration 33 kohm (127 squares, 1/19 of the replica's): 0.155 V, noise ~ 28 nV/rtHz input-referred.
-xmsp XP VBNL SSP VSS sg13_lv_nmos w=3u l=4u ng=1 m=19
+xmsp XP VBNL SSP VSS sg13_lv_nmos w=57u l=4u ng=19
 xrsp SSP VSS VSS rppd w=1u l=127u b=0
-* source: 19 units of the PMOS reference, 380 um2, gm/ID ~ 10, gm/gds ~ 450 at L = 8u;
+* source: 19 fingers of the replica source's 2.5u (w = 19 x 2.5u), 380 um2, gm/ID ~ 10,
+* gm/gds ~ 450 at L = 8u;
 * degeneration 52 kohm (200 squares, 1/19 of the reference's): 0.25 V, noise ~ 24 nV/rtHz; gout = gds/(1 + gm R).
-xmop OUTP VBPL SOP VDD sg13_lv_pmos w=2.5u l=8u ng=1 m=19
+xmop OUTP VBPL SOP VDD sg13_lv_pmos w=47.5u l=8u ng=19
 xrop VDD SOP VSS rppd w=1u l=200u b=0
-* booster: 4 units each of the replica's, 40 um2 (N) and 80 um2 (P) per device (offset),
+* booster: 4 fingers each of the replica's unit width (w = 4 x 2u N, 4 x 2.5u P), 40 um2 (N)
+* and 80 um2 (P) per device (offset),
 * 0.44 uA, weak inversion (gm/ID ~ 25 N, ~ 22 P); NMOS L = 5u for gm/gds; PMOS L = 8u
 * (W/L 0.31) for VSG above MC's VGS: booster PMOS margin +22 mV over L = 4u (gm_hd).
-xbnp CBP XP VSB VSS sg13_lv_nmos w=2u l=5u ng=1 m=4
+xbnp CBP XP VSB VSS sg13_lv_nmos w=8u l=5u ng=4
 * booster cascode: gate on GR (the replica's MC gate), so its source sits near X and the
-* booster NMOS keeps X - VSB ~ 0.2 V; raises the booster gain from ~65 to the PMOS's gds limit.
-xbcp GPB GR CBP VSS sg13_lv_nmos w=2.5u l=1u ng=1 m=4
-xbpp GPB XP RAILB RAILB sg13_lv_pmos w=2.5u l=8u ng=1 m=4
+* booster NMOS keeps X - VSB ~ 0.2 V; raises the booster gain from ~65 to the PMOS's gds limit;
+* 4 fingers of the replica MC's 2.5u (w = 4 x 2.5u), so its VGS tracks GR's.
+xbcp GPB GR CBP VSS sg13_lv_nmos w=10u l=1u ng=4
+xbpp GPB XP RAILB RAILB sg13_lv_pmos w=10u l=8u ng=4
 * compensation: MC gate to VSS, dominant pole of the booster loop (gm_loop).
 xcgp GP VSS cap_cmim w=18u l=18u
 * side N (same sizes)
 xrin INN XN VSS rppd w=1u l=194u b=0
 vbkn GNB GN DC 0 AC 0
-xmcn OUTN GN XN VSS sg13_lv_nmos w=2.5u l=1u ng=1 m=36
-xmsn XN VBNL SSN VSS sg13_lv_nmos w=3u l=4u ng=1 m=19
+xmcn OUTN GN XN VSS sg13_lv_nmos w=90u l=1u ng=36
+xmsn XN VBNL SSN VSS sg13_lv_nmos w=57u l=4u ng=19
 xrsn SSN VSS VSS rppd w=1u l=127u b=0
-xmon OUTN VBPL SON VDD sg13_lv_pmos w=2.5u l=8u ng=1 m=19
+xmon OUTN VBPL SON VDD sg13_lv_pmos w=47.5u l=8u ng=19
 xron VDD SON VSS rppd w=1u l=200u b=0
-xbnn CBN XN VSB VSS sg13_lv_nmos w=2u l=5u ng=1 m=4
-xbcn GNB GR CBN VSS sg13_lv_nmos w=2.5u l=1u ng=1 m=4
-xbpn GNB XN RAILB RAILB sg13_lv_pmos w=2.5u l=8u ng=1 m=4
+xbnn CBN XN VSB VSS sg13_lv_nmos w=8u l=5u ng=4
+xbcn GNB GR CBN VSS sg13_lv_nmos w=10u l=1u ng=4
+xbpn GNB XN RAILB RAILB sg13_lv_pmos w=10u l=8u ng=4
 xcgn GN VSS cap_cmim w=18u l=18u
 * replica conveyor, 1/19 of a side in current, fed by one unit of the side sources (gate
-* VBPL, degenerated by 19 series copies of the side source's resistor): its sink unit then
-* carries the source unit's current by KCL, and every side sink (19 units of VBNL) matches its
-* side source (19 units of VBPL) by construction, up to mismatch and Vds, whatever VBPL is.
+* VBPL, degenerated by 19 x the side source's resistor): its sink unit then
+* carries the source unit's current by KCL, and every side sink (19 fingers on VBNL) matches its
+* side source (19 fingers on VBPL) by construction, up to mismatch and Vds, whatever VBPL is.
 * The sink unit's gate is its cascoded drain (VBNL), and the replica booster holds its drain
 * node (VCM) as the side boosters hold X. MC replica: 4 units at 1/19 of the current, so its
-* VGS stays near MC's while its drain (VBNL) is only ~0.05 V above VCM.
+* VGS stays near MC's while its drain (VBNL) is only ~0.05 V above VCM (4 fingers of 2.5u).
 xmra VBNL VBPL SRA VDD sg13_lv_pmos w=2.5u l=8u ng=1
-xrra0 VDD SP1 VSS rppd w=1u l=200u b=0
-xrra1 SP1 SP2 VSS rppd w=1u l=200u b=0
-xrra2 SP2 SP3 VSS rppd w=1u l=200u b=0
-xrra3 SP3 SP4 VSS rppd w=1u l=200u b=0
-xrra4 SP4 SP5 VSS rppd w=1u l=200u b=0
-xrra5 SP5 SP6 VSS rppd w=1u l=200u b=0
-xrra6 SP6 SP7 VSS rppd w=1u l=200u b=0
-xrra7 SP7 SP8 VSS rppd w=1u l=200u b=0
-xrra8 SP8 SP9 VSS rppd w=1u l=200u b=0
-xrra9 SP9 SP10 VSS rppd w=1u l=200u b=0
-xrra10 SP10 SP11 VSS rppd w=1u l=200u b=0
-xrra11 SP11 SP12 VSS rppd w=1u l=200u b=0
-xrra12 SP12 SP13 VSS rppd w=1u l=200u b=0
-xrra13 SP13 SP14 VSS rppd w=1u l=200u b=0
-xrra14 SP14 SP15 VSS rppd w=1u l=200u b=0
-xrra15 SP15 SP16 VSS rppd w=1u l=200u b=0
-xrra16 SP16 SP17 VSS rppd w=1u l=200u b=0
-xrra17 SP17 SP18 VSS rppd w=1u l=200u b=0
-xrra18 SP18 SRA VSS rppd w=1u l=200u b=0
-xmcr VBNL GR VCM VSS sg13_lv_nmos w=2.5u l=1u ng=1 m=4
+* degeneration: one resistor of 19 x 200u = 3800u at the side's width w = 1u, so its body
+* is 19 x the side source's exactly; only its two heads (2 x 35 ohm) are not scaled by 19.
+xrra VDD SRA VSS rppd w=1u l=3800u b=0
+xmcr VBNL GR VCM VSS sg13_lv_nmos w=10u l=1u ng=4
 xmsr VCM VBNL SSR VSS sg13_lv_nmos w=3u l=4u ng=1
-* 19 series copies of the side sink's resistor: the ratio to a side is 19 exactly
-xrsr0 SSR SN1 VSS rppd w=1u l=127u b=0
-xrsr1 SN1 SN2 VSS rppd w=1u l=127u b=0
-xrsr2 SN2 SN3 VSS rppd w=1u l=127u b=0
-xrsr3 SN3 SN4 VSS rppd w=1u l=127u b=0
-xrsr4 SN4 SN5 VSS rppd w=1u l=127u b=0
-xrsr5 SN5 SN6 VSS rppd w=1u l=127u b=0
-xrsr6 SN6 SN7 VSS rppd w=1u l=127u b=0
-xrsr7 SN7 SN8 VSS rppd w=1u l=127u b=0
-xrsr8 SN8 SN9 VSS rppd w=1u l=127u b=0
-xrsr9 SN9 SN10 VSS rppd w=1u l=127u b=0
-xrsr10 SN10 SN11 VSS rppd w=1u l=127u b=0
-xrsr11 SN11 SN12 VSS rppd w=1u l=127u b=0
-xrsr12 SN12 SN13 VSS rppd w=1u l=127u b=0
-xrsr13 SN13 SN14 VSS rppd w=1u l=127u b=0
-xrsr14 SN14 SN15 VSS rppd w=1u l=127u b=0
-xrsr15 SN15 SN16 VSS rppd w=1u l=127u b=0
-xrsr16 SN16 SN17 VSS rppd w=1u l=127u b=0
-xrsr17 SN17 SN18 VSS rppd w=1u l=127u b=0
-xrsr18 SN18 VSS VSS rppd w=1u l=127u b=0
+* degeneration: one resistor of 19 x 127u = 2413u at the side's width w = 1u, so its body is
+* 19 x the side sink's exactly; only its two heads (2 x 35 ohm) are not scaled by 19.
+xrsr SSR VSS VSS rppd w=1u l=2413u b=0
 * replica booster: one unit of the side boosters (1/4), same current density
 xbnr CBR VCM VSB VSS sg13_lv_nmos w=2u l=5u ng=1
 xbcr GR GR CBR VSS sg13_lv_nmos w=2.5u l=1u ng=1
@@ -128,8 +110,9 @@ xmnc2 NC1 VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 xmpr VBPL VBPL SPR VDD sg13_lv_pmos w=2.5u l=8u ng=1
 xrpr VDD SPR VSS rppd w=0.5u l=1890u b=0
 xcbp VBPL VDD cap_cmim w=10u l=10u
-* booster rail: 2 PMOS units of VBP (1.0 uA, the power trim) shared by the three boosters (4:4:1)
-xmf RAILB VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1 m=2
+* booster rail: 2 PMOS units of VBP as one device of 2 fingers of 1u (1.0 uA, the power trim)
+* shared by the three boosters (4:4:1)
+xmf RAILB VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=2
 * shared booster source node VSB: 1.0 uA into 94 kohm (183 squares of w = 0.5u) = 0.09 V,
 * which puts X at 0.31 V at tt; decoupled, as is the rail.
 xrsb VSB VSS VSS rppd w=0.5u l=183u b=0
