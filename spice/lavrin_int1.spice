@@ -49,14 +49,14 @@ xa1pp V1P V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa1pn V1P V1P ea1p VSS sg13_lv_nmos w=2u l=50u
 * Re: rppd 0.5u x 25u (about 13 kohm): cancels about half of the node's g0 at tt with the
 * transconductor's and the DAC's output conductances on the node (bench gnet prints it).
-xrea1p ea1p SN1 VSS rppd w=0.5u l=25u b=0
+xrea1p ea1p SN1 VSS rppd w=0.5u l=70u b=0
 * A2, side p: input from V1N, output on V1P: -G_A2.
 xa2pp V1P V1N RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa2pn V1P V1N SN1 VSS sg13_lv_nmos w=2u l=50u
 * A1, side n.
 xa1np V1N V1N RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa1nn V1N V1N ea1n VSS sg13_lv_nmos w=2u l=50u
-xrea1n ea1n SN1 VSS rppd w=0.5u l=25u b=0
+xrea1n ea1n SN1 VSS rppd w=0.5u l=70u b=0
 * A2, side n.
 xa2np V1N V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa2nn V1N V1P SN1 VSS sg13_lv_nmos w=2u l=50u
@@ -73,6 +73,6 @@ xg1snp OSN V1N RAIL1 RAIL1 sg13_lv_pmos w=8u l=2.5u m=2
 xg1snn OSN V1N SN1 VSS sg13_lv_nmos w=1u l=25u m=2
 * SN1: diode-connected NMOS w=2u l=2u (weak/moderate inversion at 1.5 uA, about 0.26 V at
 * tt), decoupled by 0.6 pF.
-xsn SN1 SN1 VSS VSS sg13_lv_nmos w=2u l=2u
+xsn SN1 SN1 VSS VSS sg13_lv_nmos w=3u l=2u
 xcsn SN1 VSS cap_cmim w=20u l=20u
 .ends lavrin_int1
