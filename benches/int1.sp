@@ -1,8 +1,13 @@
-* int1: lavrin_int1 alone (extracted), DC gain of the first integrator
-* The block with the loads it sees: VBP from a unit PMOS diode (w=1u l=4u to VDD) fed by a
-* 0.5 uA sink, as lavrin_bias gives it; O2P/O2N held at 0.5 V (int2's nodes) and OSP/OSN at
-* 0.45 V (the gain stage's summing nodes) by voltage sources, so the output currents are
-* short-circuit currents. A floating source Vx forces x1 = v1p - v1n over -40..+40 mV and
+* int1: lavrin_int1 (extracted), DC gain of the first integrator, with the loads it sees:
+* on node 1 the transconductor lavrin_gm (inputs at VCM through the fixture's 1 kohm, from
+* VCVSs that draw no current from VCM) and the DAC lavrin_dac held in its D = 1 state (clock
+* stopped), both schematics, biased by lavrin_bias; the enhancement resistor cancels part of
+* their output conductances, so the block without them has a negative node conductance
+* (-17 nS at tt) by design. The DAC's switching charge (about 20 nS at tt, benches/gnet.sp)
+* is left out here: it adds conductance, so this gain is the higher estimate; the row
+* int1_gain of the modulator (bench intgain) holds it. O2P/O2N are held at 0.5 V (int2's
+* nodes) and OSP/OSN at 0.44 V (the gain stage's summing nodes) by voltage sources, so the
+* output currents are short-circuit currents. A floating source Vx forces x1 = v1p - v1n over -40..+40 mV and
 * leaves the common mode to the block.
 * g = -2 dI/dx of Vx (the net node conductance g0 + G_A1 - G_A2 of one side, sign kept);
 * G12 = d(i_in(O2P) - i_in(O2N)) / dx1, i_in the short-circuit current into the block's
@@ -14,12 +19,24 @@
 * Figures: int1_gain_db, gnet1_ns (g at x1 = 0), gnet1_min_ns (least g over the sweep),
 * g12_us, v1_cm_v (common mode at x1 = 0).
 Vdd VDD 0 {vdd}
-Ib VBP 0 0.5u
-Xbias VBP VBP VDD VDD sg13_lv_pmos w=1u l=4u
+.include $ROOT/spice/lavrin_bias.spice
+.include $ROOT/spice/lavrin_gm.spice
+.include $ROOT/spice/lavrin_dac.spice
+Ib IBIAS 0 0.5u
+xbias IBIAS VBP VBN VDD 0 lavrin_bias
+Einp INPS 0 VCM 0 1
+Rinp INPS INP 1k
+Einn INNS 0 VCM 0 1
+Rinn INNS INN 1k
+xgm INP INN V1P V1N VCM VBP VBN VDD 0 lavrin_gm
+Vq Q 0 {vdd}
+Vqb QB 0 0
+Vclk CLK 0 0
+xdac Q QB CLK V1P V1N VBP VBN VDD 0 lavrin_dac
 Vo2p O2P 0 0.5
 Vo2n O2N 0 0.5
-Vosp OSP 0 0.45
-Vosn OSN 0 0.45
+Vosp OSP 0 0.44
+Vosn OSN 0 0.44
 Vx V1P V1N dc 0
 xdut V1P V1N O2P O2N OSP OSN VBP VDD 0 lavrin_int1
 * Tolerances: the node's own current is about 0.13 nA at 40 mV against 0.09 uA units, and a

@@ -1,24 +1,27 @@
-* Shared fixture of the whole-modulator benches (dc, offset, power, overload; design review
+* Shared fixture of the whole-modulator benches (dc, offset, power, overload, startup; design review
 * R14, R16): supply from {vdd}, 0.5 uA sunk from IBIAS, the input from ideal sources
 * referred to the modulator's own VCM (the VCVSs draw no current from VCM) through 1 kohm
-* per side, and CLK from a pulse source through two of the kit's inverters (sg13g2_inv_1),
+* per side (a constant {vin}, or a waveform set by alter on the pwl of Vinp and Vinn), and CLK from a pulse source through two of the kit's inverters (sg13g2_inv_1),
 * 12.8 MHz, 10 ns high, first rise at 78.125 ns. CLK is high from t = 0, so the operating
 * point is taken with the DAC in return-to-zero. Two switches hold v1p = v1n and v2p = v2n
 * (1 ohm) during the operating point and open at 0.5..1 ns (1e15 ohm, 1e-6 nS): the loop
 * starts from zero integrator states and free common modes, not from latched integrators.
 .include $ROOT/spice/lavrin.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vin=0
-Vdd VDD 0 {vdd}
+.param vin=0 ramp=0
+* Supply: {vdd}, or a ramp from 0 over 1 us when ramp = 1 (benches/startup.sp).
+Vdd VDD 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 Ib IBIAS 0 0.5u
+* The clock driver has a supply of its own, so that the power bench counts the modulator only.
+Vddc VDDC 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 Vclk CLKS 0 pulse({vdd} 0 9.9n 0.2n 0.2n 67.925n 78.125n)
-xclk1 CLKB CLKS VDD 0 sg13g2_inv_1
-xclk2 CLK CLKB VDD 0 sg13g2_inv_1
+xclk1 CLKB CLKS VDDC 0 sg13g2_inv_1
+xclk2 CLK CLKB VDDC 0 sg13g2_inv_1
 Einp INPS 0 VCM 0 1
-Vinp INPV INPS dc {vin/2}
+Vinp INPV INPS dc {vin/2} pwl(0 {vin/2} 1 {vin/2})
 Rinp INPV INP 1k
 Einn INNS 0 VCM 0 1
-Vinn INNS INNV dc {vin/2}
+Vinn INNS INNV dc {vin/2} pwl(0 {vin/2} 1 {vin/2})
 Rinn INNV INN 1k
 xdut VDD 0 INP INN VCM CLK IBIAS D lavrin
 Vstart STRT 0 pwl(0 1 0.5n 1 1n 0)

@@ -17,8 +17,11 @@ Ib IBIAS 0 0.5u
 xbias IBIAS VBP VBN VDD 0 lavrin_bias
 * input: VIN split around VCM, 1 kohm per side
 Vin VIN 0 dc 0 ac 1
-Ep INPS VCM VIN 0 0.5
-En INNS VCM VIN 0 -0.5
+* (a buffered copy of VCM: VCM is the transconductor's replica node, and a load on it
+* moves its sinks' reference)
+Ecm VCMB 0 VCM 0 1
+Ep INPS VCMB VIN 0 0.5
+En INNS VCMB VIN 0 -0.5
 Rdp INPS INP 1k
 Rdn INNS INN 1k
 xgm INP INN v1p v1n VCM VBP VBN VDD 0 lavrin_gm

@@ -1,46 +1,36 @@
 """Post script of the startup bench: reads startup_wave.txt from the run folder.
-startup_clocks: the first clock after which every 16-clock window holds both values of D
-(300 when the stream never settles to toggling). Also prints first_toggle_ns (time of the
-first change of D after the supply ramp), x1_at_toggle_mv and x1_end_mv (x1 at the last
-clock), analog quantities beside the count. D is read at the middle of each clock against half of the supply at that time.
+startup_clocks: the first clock from which every 16-clock window holds both values of D
+(220, the run's length, when the stream never settles to toggling). Also prints
+first_toggle_ns (time of the first change of D after the supply ramp), x1_at_toggle_mv and
+x1_end_mv (x1 = v1p - v1n at the last clock), analog quantities beside the count. D is read
+at the middle of each clock against half of the supply at that time.
 A missing or short waveform is an error (non-zero exit)."""
 import os
 import sys
 
 import numpy as np
 
-sys.path.insert(0, os.getcwd())
-from lavrin.measure import MeasureError, _vector, read_wave  # noqa: E402
+sys.path.insert(0, os.environ.get("ROOT", os.getcwd()))
+from lavrin.measure import MeasureError, _vector, read_wave, toggling_from  # noqa: E402
 
 PERIOD = 78.125e-9
 FIRST_RISE = 78.125e-9
-CLOCKS = 300
+CLOCKS = 220
 WINDOW = 16
 
 
 def main():
     wave = read_wave(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup_wave.txt"))
     t, d, x1, vdd = (_vector(wave, n) for n in ("time", "d", "x1", "vddv"))
-    rise = FIRST_RISE + np.arange(CLOCKS) * PERIOD
-    t_d = rise + PERIOD / 2
+    t_d = FIRST_RISE + np.arange(CLOCKS) * PERIOD + PERIOD / 2
     if t_d[-1] > t[-1]:
         raise MeasureError(f"startup_wave.txt: ends at {t[-1]:.4g} s, needs {t_d[-1]:.4g} s")
     bits = np.interp(t_d, t, d) > 0.5 * np.interp(t_d, t, vdd)
-    start = CLOCKS
-    for k in range(CLOCKS - WINDOW, -1, -1):
-        w = bits[k:k + WINDOW]
-        if w.all() or not w.any():
-            break
-        start = k
-    print(f"startup_clocks = {start}")
+    print(f"startup_clocks = {toggling_from(bits, WINDOW)}")
     changes = np.nonzero(bits[1:] != bits[:-1])[0]
-    if changes.size:
-        k = changes[0] + 1
-        print(f"first_toggle_ns = {t_d[k] * 1e9:.2f}")
-        print(f"x1_at_toggle_mv = {np.interp(t_d[k], t, x1) * 1e3:.3f}")
-    else:
-        print("first_toggle_ns = 23437.5")
-        print(f"x1_at_toggle_mv = {np.interp(t_d[-1], t, x1) * 1e3:.3f}")
+    k = changes[0] + 1 if changes.size else CLOCKS - 1
+    print(f"first_toggle_ns = {t_d[k] * 1e9:.2f}")
+    print(f"x1_at_toggle_mv = {np.interp(t_d[k], t, x1) * 1e3:.3f}")
     print(f"x1_end_mv = {np.interp(t_d[-1], t, x1) * 1e3:.4f}")
 
 

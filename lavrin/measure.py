@@ -246,6 +246,21 @@ def corrected_mean(d, x1, K, discard=64, n=512):
         raise MeasureError("corrected_mean: d must be +1 or -1")
     return float(d[discard:discard + n].sum() / n + K * (x1[discard + n] - x1[discard]) / n)
 
+def toggling_from(bits, window=16):
+    """First clock k from which every `window`-clock stretch of `bits` (booleans, one per
+    clock) holds both values; len(bits) when the last stretch does not (startup and
+    overload benches: the stream toggles normally from clock k on)."""
+    bits = np.asarray(bits, dtype=bool)
+    if len(bits) < window:
+        raise MeasureError(f"toggling_from: {len(bits)} clocks, fewer than the window {window}")
+    start = len(bits)
+    for k in range(len(bits) - window, -1, -1):
+        w = bits[k:k + window]
+        if w.all() or not w.any():
+            break
+        start = k
+    return start
+
 
 LOBE = 3      # Hann main lobe half-width counted as signal, bins
 DC_BINS = 3   # bins 0..2 hold DC and its window leakage, excluded

@@ -47,7 +47,7 @@ xc1nd V1N VSS cap_cmim w=80u l=50u
 * A1, side p: diode-connected unit; Re lowers G_A1 by about gm_n^2 Re.
 xa1pp V1P V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa1pn V1P V1P ea1p VSS sg13_lv_nmos w=2u l=50u
-* Re: rppd 0.5u x 25u (about 13 kohm): cancels about half of the node's g0 at tt with the
+* Re: rppd 0.5u x 70u (about 36 kohm): cancels 56% of the node's g0 at tt with the
 * transconductor's and the DAC's output conductances on the node (bench gnet prints it).
 xrea1p ea1p SN1 VSS rppd w=0.5u l=70u b=0
 * A2, side p: input from V1N, output on V1P: -G_A2.

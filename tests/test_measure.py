@@ -377,3 +377,19 @@ def test_cli_fails_naming_file(tmp_path):
     assert r.returncode != 0 and "short_wave.txt" in r.stderr and "m =" not in r.stdout
     r = run_cli("sndr", tmp_path / "absent.txt")
     assert r.returncode != 0 and "absent.txt" in r.stderr
+
+
+def test_corrected_mean_polarity_both_signs():
+    """Design review R12: x1 = v1p - v1n and D = 1 lowers x1. States of both signs inside
+    the window give the input's mean; the same stream read with the other sign of x1
+    (v1n - v1p) is off by twice the end correction, so a wiring error shows."""
+    K = k_design()
+    q = 1 / K
+    u = np.full(577, 0.3)
+    d, x1 = first_order_stream(u, q, x0=-0.7 * q)
+    assert (x1[64:577] > 0).any() and (x1[64:577] < 0).any()
+    dx = x1[576] - x1[64]
+    assert abs(dx) > 0.1 * q
+    assert corrected_mean(d, x1, K) == pytest.approx(0.3, abs=1e-9)
+    wrong = corrected_mean(d, -x1, K)
+    assert wrong - 0.3 == pytest.approx(-2 * K * dx / 512, abs=1e-9)
