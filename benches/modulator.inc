@@ -28,3 +28,7 @@ Vstart STRT 0 pwl(0 1 0.5n 1 1n 0)
 Sx1 xdut.v1p xdut.v1n STRT 0 swstart
 Sx2 xdut.v2p xdut.v2n STRT 0 swstart
 .model swstart sw vt=0.5 vh=0.1 ron=1 roff=1e15
+* Transient tolerance of the whole-modulator benches (design review R11): reltol 1e-3 with
+* the benches' 1 ns step, against the configuration's 1e-4; the accuracy check of this
+* setting against a reltol 1e-4 run is recorded in docs/review.md (row R11).
+.option method=gear reltol=1e-3

@@ -37,7 +37,7 @@ import numpy as np
 
 from lavrin.measure import corrected_mean, k_design, sndr_db
 
-# Fixed design numbers (lead's decisions).
+# Fixed design numbers (lavrin architecture, sections Signal flow and Timing).
 T = 78.125e-9          # clock period, s (fs = 12.8 MHz)
 FS = 1.0 / T
 RZ = 0.128             # CLK high (return to zero) as a fraction of T
@@ -50,7 +50,7 @@ U_FS = 0.4             # V differential full scale
 BAND = 25e3            # Hz
 Q = 2 * I_DAC * PULSE * T / C1   # x1 step of one DAC pulse, 25.5 mV
 
-# Built first integrator (lead): G12 = 13 uS, G1s = 6.5 uS per side.
+# First integrator of the first cut: G12 = 13 uS, G1s = 6.5 uS per side (the default of design()).
 G12_BUILT = 13e-6
 G1S_BUILT = 6.5e-6
 TD_DESIGN = 3e-9       # gain-stage delay budget (architecture.md, decision budget)
@@ -86,7 +86,7 @@ def design(G12=G12_BUILT, G1s=G1S_BUILT, G2s=G2S_CHOSEN, td=TD_DESIGN, leak=LEAK
     }
 
 
-# ----------------------------------------------------------------------------- exact steps
+# Exact steps.
 
 def _expm(m):
     """Matrix exponential by scaling and squaring of a Taylor series (small matrices)."""
@@ -192,7 +192,7 @@ def _run(c, n, uat, steps, fine, segs, offs, x0):
     return {"d": d, "x1r": x1r, "x2r": x2r, "is_dec": isd, "x1pk": pk1, "x2pk": pk2}
 
 
-# ----------------------------------------------------------------------------- linearised NTF
+# Linearised NTF.
 
 def ntf_linear(c, f, kq=1.0):
     """Linearised NTF at frequencies f (Hz) for the ideal loop (g1 = g2 = 0). The
@@ -217,7 +217,7 @@ def ntf_linear(c, f, kq=1.0):
     return 1.0 / (1.0 + L)
 
 
-# ----------------------------------------------------------------------------- figures
+# Figures.
 
 def figures(c, n_sine=2 ** 16, n_dc=4096, bin_sig=23):
     out = {}

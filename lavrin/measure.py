@@ -28,7 +28,7 @@ import sys
 
 import numpy as np
 
-# Design values (lead's fixed numbers, docs: architecture.md).
+# Design values (lavrin architecture, sections Signal flow and Benches and figures).
 C1 = 24e-12          # F per side
 I_DAC = 4.5e-6       # A per side
 T_CLK = 78.125e-9    # s, fs = 12.8 MHz
@@ -46,7 +46,7 @@ def k_design():
     return C1 / (2.0 * I_DAC * PULSE * T_CLK)
 
 
-# ----------------------------------------------------------------------------- waves
+# Waves.
 
 class Wave:
     """Columns of an ngspice wrdata file. `names` lists the columns as written;
@@ -163,7 +163,7 @@ def sample_stream(wave, period, first_rise, vdd, n_clocks, d_name="d", x1_name="
     return d, x1
 
 
-# ----------------------------------------------------------------------------- stream file
+# Stream file.
 
 def write_stream(path, d, x1):
     """Write a bitstream file, format v1."""
@@ -226,7 +226,7 @@ def read_stream(path):
     return d, x1
 
 
-# ----------------------------------------------------------------------------- figures
+# Figures.
 
 def corrected_mean(d, x1, K, discard=64, n=512):
     """m = sum(d[discard:discard+n])/n + K (x1[discard+n] - x1[discard])/n.
@@ -351,7 +351,7 @@ def worst_case(results, key="value", lower_is_worse=True):
     return scored[0][2], scored[0][3]
 
 
-# ----------------------------------------------------------------------------- CLI
+# CLI.
 
 def _main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m lavrin.measure", description=__doc__,

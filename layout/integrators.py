@@ -165,7 +165,7 @@ class Block:
         self.lands = []        # (channel, net, x, y): a terminal to join to the net's track
         self.tracks = {}       # (channel, net) -> y of its Metal3 track
 
-    # Drawing helpers.
+    # Drawing functions.
     def rect(self, layer, x0, y0, x1, y1):
         self.top.add(gdstk.rectangle((g5(min(x0, x1)), g5(min(y0, y1))),
                                      (g5(max(x0, x1)), g5(max(y0, y1))),

@@ -9,7 +9,7 @@
 * per side, 5.4 to 6.2 mV differential (tt / ss_cold, benches/decision.sp), enough for the
 * StrongARM latch. A second gain stage was not used: the rppd's own capacitance sets the TIA
 * delay (0.69 Rf C), and a second inverter stage on a share of 1.5 uA has an output time
-* constant of tens of ns (see docs/failures-latchhelp.md).
+* constant of tens of ns (docs/failures.md, section Gain stage).
 * Supply: a current-fed local rail RAIL: three unit P mirrors of VBP (3 x 0.5 uA = 1.5 uA),
 * decoupled by cap_cmim; the two inverters share it, so their current follows IBIAS, not VDD.
 * Rail sits at ~0.79 V (tt) and ~0.96 V (ss_cold), SP/SN at ~0.44 V / 0.51 V,

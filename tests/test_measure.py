@@ -21,7 +21,7 @@ BAND = 25e3
 K_SIG = 25  # coherent bin, 4.88 kHz
 
 
-# ------------------------------------------------------------------ helpers
+# Test streams and files.
 
 def sine_plus_noise(amp, sigma, seed=1):
     n = np.arange(N)
@@ -81,7 +81,7 @@ def synthetic_wave(d, x1, period=78.125e-9, first_rise=78.125e-9, vdd=1.2,
     return ngspice_text(np.array(t), {d_name: np.array(dv), x1_name: np.array(xv)})
 
 
-# ------------------------------------------------------------------ 1. known SNDR
+# 1. known SNDR.
 
 def test_sndr_matches_known_value():
     amp, sigma = 0.5, 1e-3
@@ -141,7 +141,7 @@ def test_sndr_rejects_bad_input():
         sndr_db(s + w, FS, BAND, f_sig=100e3)    # signal outside the band
 
 
-# ------------------------------------------------------------------ 2. inverted stream
+# 2. inverted stream.
 
 def test_inverted_stream():
     q = 1 / k_design()
@@ -153,7 +153,7 @@ def test_inverted_stream():
     assert sndr_db(-(s + w), FS, BAND) == pytest.approx(sndr_db(s + w, FS, BAND), abs=1e-9)
 
 
-# ------------------------------------------------------------------ 3. known states and mean
+# 3. known states and mean.
 
 def test_k_design():
     q = 2 * 4.5e-6 * 0.872 * 78.125e-9 / 24e-12
@@ -196,7 +196,7 @@ def test_dc_figures():
         dc_figures(-0.5, float("nan"), 0.5)
 
 
-# ------------------------------------------------------------------ 4. worst-case pick
+# 4. worst-case pick.
 
 def test_worst_case_order_independent():
     sndr = {"tt": 81.2, "ss_cold": 78.4, "ff_hot": 79.9, "sf_cold": 80.3, "fs_cold": 78.9}
@@ -225,7 +225,7 @@ def test_worst_case_rejects():
             worst_case(bad, "sndr_db")
 
 
-# ------------------------------------------------------------------ 5. files
+# 5. files.
 
 def make_stream_file(tmp_path, n=577):
     q = 1 / k_design()
@@ -345,7 +345,7 @@ def test_real_ngspice_header_layout(tmp_path):
     assert w["x1"][1] == 1e-3 and w["d"][1] == 1.2
 
 
-# ------------------------------------------------------------------ command line
+# Command line.
 
 def run_cli(*args):
     return subprocess.run([sys.executable, "-m", "lavrin.measure", *map(str, args)],

@@ -5,7 +5,7 @@
    passes a size through a subcircuit parameter that the netlist given to the run does not
    define. Fix: open; sizes go in as numbers in the block files (pending: offset).
 
-## Transconductor and DAC (block benches, scratch wrappers)
+## Transconductor and DAC, first cut (block benches, scratch wrappers)
 
 All figures from `ngspice -b` on scratch wrappers (tt = mos_tt, 1.2 V, 27 C; ss_cold = mos_ss,
 1.08 V, 0 C, res/cap wcs; ff_hot = mos_ff, 1.32 V, 70 C, res/cap bcs) around
@@ -20,7 +20,7 @@ All figures from `ngspice -b` on scratch wrappers (tt = mos_tt, 1.2 V, 27 C; ss_
   per device. The rail sits at 0.97 V at tt. The rail feed then has only 0.08 V at ss_cold,
   where the current falls to 3.1 uA and gin to 17.4 uS. Still open: 4 uA needs a lower
   per-device G, e.g. output current steered in a fixed ratio to OUTP/OUTN by saturated
-  cascodes, or a different topology. This is a decision for the lead.
+  cascodes, or a different topology. Superseded: the conveyor of the rebuild (R9, below).
 
 ### lavrin_gm: HD3 is -50 dBc, not -92 dBc
 - Failed: gm_hd at tt gives hd3_dbc = -50.1 (ss_cold -47.0, ff_hot -46.2). G per side falls
@@ -36,7 +36,8 @@ All figures from `ngspice -b` on scratch wrappers (tt = mos_tt, 1.2 V, 27 C; ss_
   about 0.7 mS (rail impedance about 1.4 kohm up to 3f). A 2 pF cap gives nothing at 10 kHz.
   The ideal-rail run measured this term as about 3 dB at this level. It comes to dominate once
   cause 1 is fixed.
-- Fix: not done. Candidates: a flipped-voltage-follower rail (0.5 uA bias, loop gain ~100,
+- Fix in the rebuild: the conveyor (R9, below) replaced the class-AB inverter. Candidates first
+  considered: a flipped-voltage-follower rail (0.5 uA bias, loop gain ~100,
   rail impedance ~ 0.3 kohm at 10 kHz) whose reference is set by the current-fed replica,
   so that the current still follows IBIAS; devices in strong inversion with beta_n = beta_p
   once headroom allows it (see the entry above).
@@ -89,7 +90,8 @@ All figures from `ngspice -b` on scratch wrappers (tt = mos_tt, 1.2 V, 27 C; ss_
   one is missing or failed.
 - **Rail headroom at ss_cold (open).** The gain stage's local rail sits at 0.90 V with
   VDD = 1.08 V, so the l=4u rail mirror has ~0.18 V and gives 1.43 uA instead of 1.5 uA
-  (benches/decision.sp, ss_cold). Not yet fixed; a wider inverter lowers the trip point.
+  (benches/decision.sp, ss_cold). With the rebuild's narrower NMOS (trip point 0.44 V at tt)
+  the rail is at 0.96 V at ss_cold and the stage draws 1.28 uA there (decision bench).
 
 ## Measurement software
 
@@ -99,10 +101,9 @@ All figures from `ngspice -b` on scratch wrappers (tt = mos_tt, 1.2 V, 27 C; ss_
   checked the field count but not the end of the file. Fix: `read_wave` and `read_stream`
   raise MeasureError when the file does not end in a newline (`test_wave_errors`,
   `test_truncated_stream_file`).
-- **`read_wave` raised TypeError on every file.** What failed: two sessions edited
-  `lavrin/measure.py` at the same time, and a trailing `Wave = dict` replaced the `Wave`
-  class, so `Wave(path, names, data)` failed. Cause: edits to the same file from more than
-  one session. Fix: the trailing override and the duplicate `dc_figures` were removed; one
+- **`read_wave` raised TypeError on every file.** What failed: two concurrent edits of
+  `lavrin/measure.py` left a trailing `Wave = dict` that replaced the `Wave`
+  class, so `Wave(path, names, data)` failed. Cause: concurrent edits of one file. Fix: the trailing override and the duplicate `dc_figures` were removed; one
   `Wave` class and one `dc_figures` are left (`pytest --noconftest tests`: 33 passed).
 - **Two test mistakes were hidden as xfail.** What failed: `test_dc_figures` expected
   inl 0.4 % where the formula gives 0.6 % (|0.004 - (0.51 - 0.49)/2|), and
@@ -110,8 +111,8 @@ All figures from `ngspice -b` on scratch wrappers (tt = mos_tt, 1.2 V, 27 C; ss_
   the true mean, which at -0.5 it does not. Cause: arithmetic in the tests; they were
   listed in `tests/known_misses.txt`, which `tests/conftest.py` turns into non-strict
   xfail, so the run did not show them as failures. Fix: the expected value was corrected
-  and the extra check was removed. Both tests now pass without the conftest. Left open: the
-  xfail list must be removed (see the report to the lead).
+  and the extra check was removed. Both tests now pass without the conftest; the xfail list
+  and its conftest were removed.
 - **Bitstream round trip was not exact.** What failed: `write_stream` writes x1 as
   `%.9e` (10 significant digits), so the re-read x1 differs by up to 5e-10 relative.
   Effect on the corrected mean: under 1e-9 (K = 39.1 /V, n = 512). Fix: the round-trip
@@ -119,7 +120,7 @@ All figures from `ngspice -b` on scratch wrappers (tt = mos_tt, 1.2 V, 27 C; ss_
 - **Bench post scripts lost `_vector`.** What failed: `benches/dc_post.py`,
   `startup_post.py` and `gnet_post.py` import `lavrin.measure._vector`, which the rewrite
   of `read_wave` (a `Wave` class) had dropped, so each would stop at import. Cause: the
-  helper was renamed without a search of its callers. Fix: `_vector(wave, name)` is back
+  function was renamed without a search of its callers. Fix: `_vector(wave, name)` is back
   (returns `wave[name]`, MeasureError naming the file when the column is absent), covered
   by `test_real_ngspice_header_layout`.
 - **Exact (1-z^-1)^2 loop swings x1 past 40 mV.** What failed: with G2s = 19.97 uS per side
@@ -130,7 +131,7 @@ All figures from `ngspice -b` on scratch wrappers (tt = mos_tt, 1.2 V, 27 C; ss_
   Fix: G2s = 13 uS (G1s/G2s = 0.5): x1 peak 38.8 mV, SQNR 99.0 dB at -6 dBFS; x1 peak at
   -0.2 V DC is 40.4 mV, still 0.4 mV over the R5 target (left open).
 
-## Whole modulator (lead)
+## Whole modulator, first cut (gnet in the running loop; superseded by the static bench)
 
 - **dc bench voided: `$vv.txt` read as a variable.** What failed: `signoff sim ... dc`:
   "Error: vv.txt: no such variable". Cause: in ngspice's control language `wrdata
@@ -151,9 +152,8 @@ All figures from `ngspice -b` on scratch wrappers (tt = mos_tt, 1.2 V, 27 C; ss_
   (scratch, reltol 1e-6, 20 mV steps). Cause: the forcing source carries the DAC's 3.7 uA
   average; a node term of 1 nA is 3e-4 of it, near the scatter of a run at reltol 1e-4. A
   run at reltol 1e-6 with 20 mV steps and the latch running still scattered by +-2 uS and
-  took 4.5 minutes (too long for 150 mismatch runs). Fix: open; next, take the DAC's charge
-  out of the forcing path (measure with the DAC's average subtracted per clock from its own
-  output currents) or force x1 with D held by the bench.
+  took 4.5 minutes (too long for 150 mismatch runs). Fix: the static open-loop bench of
+  design review R10 and R18 (benches/gnet.sp, below).
 
 ## DAC rebuild (R12 polarity, R17 bias low-pass, R4 headroom)
 
@@ -229,3 +229,71 @@ one-point operating-point decks with the kit's corner libraries (corners as in
   10 nS averaged over a clock; the source side gives 2.9). Cause: l=1u NMOS cascodes (gm ro
   ~ 35) on a mirror with 0.2 V of Vds. Fix: open (longer cascodes add gate charge, see the
   entry above).
+
+## Rebuild of the front end: conveyor, integrators, loop, benches
+
+Figures from `signoff sim signoff/lavrin.toml BENCH --corner C` unless a scratch run is
+named (scratch: `ngspice -b` on the blocks with the kit's corner sections, as the sign-off
+tool's header gives them).
+
+- **Conveyor: VCM replica 21..26 mV above X.** What failed: a booster with input tied to
+  output put VCM 26 mV above X at tt, so 0.4..0.5 uA of common-mode current went into v1.
+  Cause: its output sat about 0.25 V below the side boosters' outputs, its PMOS at another
+  Vsd. Fix: a 1/19 replica conveyor whose booster drives a replica MC: VCM - X under 1 mV.
+- **Conveyor: HD3 -88.2 dBc without a booster cascode.** Cause: booster DC gain about 65
+  (NMOS gm/gds about 50). Fix: a cascode on the booster NMOS: -100.8 dBc at tt, -96.1 at ff_hot.
+- **Conveyor: I_B below 1.15 x the full-scale peak.** 18 units gave 1.127. Fix: 19 units (1.20).
+- **Conveyor: common-mode output current up to -293 nA (ss_cold).** Cause: sources on VBP and
+  sinks on VBN, two references 6% apart over corners. A first fix (a PMOS diode fed by a
+  cascoded sink unit) left -106 nA at ss_cold: the diode's drain sat below the sinks' drain
+  and the slave cascode left saturation. Fix: the replica conveyor is fed by one source
+  unit, so its sink unit carries the source unit's current by KCL, and the side sinks mirror
+  it: within 8 nA at every corner and at v1 = 0.45, 0.5, 0.6 V.
+- **Conveyor: booster rail trim cost booster PMOS margin.** With the rail at 1.0 uA the margin
+  at sf_cold fell to -32.5 mV. Fix: booster PMOS L 4u -> 8u: -13.1 mV, still open with the
+  spread of the hold point X (0.234 V at ff_hot to 0.373 V at ss_cold).
+- **Conveyor: unit fingers move the booster loop's crossover.** Writing the m-unit groups as
+  one device of ng fingers raised the booster loop's unity-gain frequency 3.8..6.6% (the
+  kit's PSP gives fingers less gate capacitance than separate units: MC 197 against 232 fF);
+  phase margin moved under 1 degree. Accepted. One resistor of 19 times the length in place
+  of 19 pieces moves the replica ratio by 0.13..0.20 % (end resistance), about 3 nA of
+  common-mode current. Accepted.
+- **Integrators: 80 nS of g_net sigma from mismatch (R19).** What failed: the first cut's
+  units (NMOS 0.15u x 8u, PMOS 2u x 2u) gave g_net from -162 to +99 nS over 8 seeds at tt
+  (scratch, int1 alone). Cause: tiny devices in weak inversion: a threshold spread moves gm by
+  dVt / (n UT). Fix: A units of PMOS 32u x 10u and NMOS 2u x 50u: sigma 7..8 nS over 16 seeds
+  (scratch, int1 alone); the output units stay small (below).
+- **Integrators: common mode below the R4 window with NMOS sources at VSS.** The large unit
+  NMOS sat at 0.31 V at its current (v1 0.31 V at tt). Fix: all NMOS sources on a shared
+  node SN held by a diode (0.25 V), not by a resistor: a 150 kohm resistor spread less over
+  corners (0.07 against 0.16 V) but degenerated the common-mode conductance about 4.5 times,
+  and the transconductor's and the DAC's common-mode error currents (68 nA at tt) then moved
+  v1 by 0.13 V (scratch operating points with series probes).
+- **Loop oscillated: G12's gate-drain capacitance kicked x2 against the integration.** What
+  failed: at zero input the stream ran in groups of 8..12 equal bits and x1 swung +-95 mV
+  (signoff sim, 100 clocks at tt). Cause: with full-size output units (32u x 10u PMOS, 2u x 50u
+  NMOS) 1.6 pF coupled v1 into v2 (ac of int1 alone); each DAC pulse moved x1 by 17 mV and
+  x2 by 4 mV the other way, which a fit of x2's steps against x1 and D showed. Fix: output
+  units at a quarter of the A unit's lengths (PMOS 8u x 2.5u, NMOS 1u x 25u): 0.23 pF, and the
+  stream toggles (0011 at zero input). While this was searched, G2s went from four units to
+  three (the comparator's input measured 0.26 x1 + 0.6 x2, a ratio near the exact one); three
+  are kept.
+- **Gain stage input too low for the output units.** SP/SN at 0.37 V at tt left the G1s NMOS
+  0.1 V of drain voltage above SN1, and the feed-forward gm fell. Fix: gain stage NMOS
+  w=0.6u: SP/SN at 0.44 V (tt), 0.35 (ff_hot), 0.51 (ss_cold); decision 5.62 ns at ss_cold.
+- **Static gnet bench: spurious common-mode solutions.** abstol 1e-15 A gave single sweep
+  points at -236 and +295 nS with the common mode jumping 0.1 V (int1 alone, scratch). Fix:
+  abstol 1e-13, reltol 1e-6.
+- **Static gnet bench: the DAC's switching charge drifted.** The per-clock charge of the
+  second DAC fell 3% over 12 clocks (its bias settling), and windows on opposite data phases
+  read -2318 nS. Fix: a-b-a windows of one data period each, all on the same data phase,
+  equally spaced, so that a linear drift cancels (gsw 22 nS at tt).
+- **Static gnet bench: the input resistors loaded VCM.** Under mismatch the transconductor
+  gave +-1.1 uA of common-mode current and v1 ran to 0.31..0.87 V (30 seeds at tt). Cause:
+  the bench tied INP/INN to VCM through 1 kohm; VCM is the replica's node and a load on it
+  moves the sinks' reference. Fix: VCVSs from VCM (as in the modulator fixture); also in the
+  noise bench. Then v1 0.41..0.58 V over 31 runs at tt.
+- **Whole-modulator transient cost.** 0.83 s of CPU a clock at reltol 1e-4 and a 1 ns step
+  (100 clocks, tt), 0.44 s at reltol 1e-3; a 4 ns maximum step left D half-way at a decision
+  (the latch's regeneration unresolved). Kept: 1 ns, reltol 1e-3, checked against a reltol
+  1e-4 run (docs/review.md, R11).
