@@ -1,19 +1,43 @@
 # Design-review findings and the test or run that covers each
 
-Findings from "lavrin design review of the plan (2026-12-22)", R1 to R8. Result now: the
-state at the commit that carries this file; "not built" means the test does not exist yet
-and is listed in `signoff/pending`.
+Findings R1 to R21 of "lavrin design review of the plan (2026-12-22)" (the plan, the first
+cut, the revised plan read once more), and the four cases of "Cases from a second review of
+the plan" (C1 to C4). Each row names the test or run and its result at the commit that
+carries this file. Runs are `signoff sim signoff/lavrin.toml BENCH --corner C` (one bench,
+one corner; `--samples N` for mismatch) or the whole `signoff run signoff/lavrin.toml`
+(report in build/signoff/lavrin/report.json); "pending" names the key in `signoff/pending`.
 
 | Finding | Test or run | Result now |
 |---|---|---|
-| R1 SNDR budget | `benches/noise.sp` + `benches/noise_post.py` (bench noise, row noise_band, max 94 nV/rtHz, every corner): .noise of bias, gm, DAC, int1 into v1, four DAC states, shares printed; the model's sndr row | bench built; needs the conveyor gm; 1375 nV/rtHz at tt with the old gm (pending: noise_band, sndr) |
-| R2 input transconductor linearity | `benches/gm_hd.sp`: HD2, HD3 at -6 dBFS and G_in | first-cut bench, not yet run under signoff (pending: bench_gm_hd) |
-| R3 g0 cancellation over corners | `benches/gnet.sp` (bench gnet, and bench intgain with `gnet_post.py intgain`) at all five corners; the cancelled fraction is not printed yet | bench built; node 1 below the simulator's resolution (pending: gnet, int1_gain) |
-| R4 DAC sink headroom at node 1 | v1 common mode printed by `benches/gnet.sp`; four DAC margins (Vds - vdss at v1 0.43 / 0.62 V, VDD 1.08 V) from `benches/dac_iso.sp`, row dac_headroom (min 50 mV, every corner) | DAC: 51.0 mV (ff_hot) .. 83.2 mV, met at every corner (signoff sim dac_iso); with CLK running the margins shrink by 35..51 mV (pending: dac_clocked_bias); v1 common mode not rerun |
-| R5 C1 size and x1 swing | C1 = 24 pF a side in `spice/lavrin_int1.spice`; x1 and x2 peaks at +-half scale printed by `benches/dc_post.py` | C1 built; the dc bench runs at tt (peaks in its log) |
-| R6 DAC RZ path between v1p and v1n | `benches/dac_iso.sp` (bench dac_iso): g_pn_rz_ns, g_pn_d1_ns, g_pn_d0_ns; rows dac_iso_rz, dac_iso_d1, dac_iso_d0 (max 0.1 nS, every corner) | met at ss_cold and sf_cold; tt 0.16..0.20, fs_cold 0.08..0.13, ff_hot 3.2..3.8 nS (pending) |
-| R7 gnet/intgain forcing a high-gain node | voltage forcing (floating sources on x1, x2) with the clock running in `benches/gnet.sp`, sign kept; `[[fault]]` patch G_A1 > G_A2 + g0 | bench built, fault not built (pending: gnet, fault_r7) |
-| R8 G_in arithmetic | gain error at tt within +-2 % from `benches/dc.sp` | +2.16 % at tt (`signoff sim signoff/lavrin.toml dc --corner tt`): not within 2 % (pending: r8_gain_error) |
-| R12 sign of x1 | `spice/lavrin_dac.spice` header: Q = 1 puts the sink on OUTP (lowers x1); dac_iso prints q_d1_fc < 0, q_d0_fc > 0 | DAC: q_d1_fc -310.0 fC, q_d0_fc +306.9 fC at tt (signoff sim dac_iso) |
-| R17 DAC multiplies the bias noise | gate low-pass in `spice/lavrin_dac.spice`; `benches/noise.sp` share_bias_nv, share_dac_nv | no filter: three attempts failed on gate leakage (docs/failures.md); bias share 846 nV/rtHz at tt (pending: dac_r17_filter, noise_band) |
-| R15 feedback loops' stability | `benches/gain_loop.sp` (bench gain_loop, row gain_loop_pm, min 45 degrees, every corner): Tian double injection on a cut copy of lavrin_gain checked against the cell | 58.0 (ss_cold) .. 63.4 (ff_hot) degrees, met at every corner (signoff sim gain_loop); gm_loop elsewhere |
+| R1 SNDR budget | bench noise (`benches/noise.sp`, `noise_post.py`): .noise of bias, gm, DAC and int1 into v1 in the four DAC states, time-weighted, shares printed; row noise_band (max 94 nV/rtHz, every corner); the model's sndr row | not met: 1345 nV/rtHz at tt (DAC 1054, bias 830, gm 96, int1 20; `signoff sim ... noise --corner tt`), flicker of the DAC's 0.5 uA references multiplied by 9 (pending: noise_band, dac_r17_filter); sndr not built (pending) |
+| R2 class-AB transconductor not linear | replaced by R9's conveyor; bench gm_hd | see R9 |
+| R3 cancellation over corners | bench gnet (`benches/gnet.sp`, `gnet_post.py`): cancel_frac, g_net at x1 = 0 and over +-40 mV at every corner; rows gnet, cancel_tt (>= 0.5 at tt) | cancel_frac 0.56 at tt; g_net 51.6 nS (tt), 59.9 (sf_cold), 86.8 (ff_hot) at x1 = 0 (`signoff sim ... gnet --corner C --samples 0`); every corner in the CI report |
+| R4 node-1 headroom | row v1_cm (gnet.v1_cm_v, 0.45..0.6 V, every corner); DAC margins in dac_iso, row dac_headroom (min 50 mV); transconductor margins printed by gm_hd | v1 CM 0.535 V (tt), 0.456 (ff_hot), 0.620 (sf_cold: over by 20 mV; pending v1_cm); DAC static margins 51..83 mV, less 35..51 mV with CLK running (pending: dac_clocked_bias); conveyor sink -47.7 mV at ff_hot, MC -23.2 mV at v1 = 0.45 V ss_cold (pending: gm_hold_point) |
+| R5 C1 and x1's swing | C1 = 24 pF of MIM a side (plus about 4 pF of unit gates); dc prints x1 and x2 peaks inside the counted window at +-half scale | x1 peaks 46.7 / 47.0 mV, x2 22.3 / 22.8 mV at -0.2 / +0.2 V (tt, reltol 1e-3 run of the dc deck, commit 7c748f4); the gnet sweeps show g_net positive over +-40 mV |
+| R6 DAC path between v1p and v1n | bench dac_iso: g_pn in RZ, D = 1, D = 0; rows dac_iso_rz/d1/d0 (max 0.1 nS, every corner) | met at ss_cold, sf_cold; 0.16..0.20 nS at tt, 3.2..3.8 at ff_hot, 0.08..0.13 at fs_cold (off cascode at VGS ~ 0 leaks; pending) |
+| R7 forcing a high-gain node | gnet forces voltage (floating sources) with the DAC in each state; `[[fault]]` tests/faults/int1_gnet_negative.patch (int1's Re almost six times too long: G_A2 > G_A1 + g0, the plan's "G_A1 > G_A2 + g0" read with the sign that makes g_net negative), fails = spec:gnet | the patched copy reads gnet -103 nS at tt (`signoff sim` in a patched copy); the fault's result at every corner in the CI report |
+| R8 G_in arithmetic | row gain_error_tt (dc.gain_error_pct within +-2 % at tt); gain_error reported at every corner | +0.53 % at tt (reltol 1e-3 run of the dc deck, commit 7c748f4) |
+| R9 conveyor transconductor | `spice/lavrin_gm.spice`; bench gm_hd (hd2, hd3, gin, DC transfer, X and margins at both -6 dBFS peaks, i_cm), row gm_hd3 (<= -90 dBc, every corner) | HD3 -100.2 (tt), -101.6 (ss_cold), -96.0 (ff_hot), -101.5 (sf_cold), -100.7 dBc (fs_cold); G_in 19.63 uS at tt; hold point X 0.234..0.373 V, outside 0.3..0.4 at ff_hot (pending: gm_hold_point); 13.1 uW at tt |
+| R10 gnet cannot resolve node 1 | gnet and intgain rebuilt as static open-loop sweeps: clock stopped, DAC held by its logic in each state, x2 held while x1 sweeps and the reverse | rows gnet, gnet_mismatch, int1_gain; int1_gain_db from G12 15 uS over g_net (44 to 49 dB at the five corners, `signoff sim ... gnet`) |
+| R11 CI time | the whole `signoff run` timed (docs: README, CI time); whole-modulator transients at reltol 1e-3 with a 1 ns step, checked against a reltol 1e-4 run of the same deck | accuracy check and times: see "CI time" in the README |
+| R12 sign of x1 | x1 = v1p - v1n, D = 1 lowers x1, stated in each block's header; dc prints dx1 over clocks whose bit is 1 and -1, row polarity; pytest test_corrected_mean_polarity_both_signs | dx1_d1 -20.8 mV, dx1_d0 +21.0 mV, sign -1 at tt (commit 7c748f4); the test passes (the stream read with the other sign is off by twice the end correction) |
+| R13 decimator wraps | not built (the decimator comes with the logic) | pending: decimator, lavrin:spec:decimator |
+| R14 ideal bench sources | `benches/modulator.inc`: input from VCVSs on VCM through 1 kohm a side, CLK through two sg13g2_inv_1 on a supply of their own; used by dc, offset, power, overload, startup | built; every whole-modulator bench includes it |
+| R15 loop stability | benches gm_loop (Tian probe, worst of DC inputs 0 and +-0.2 V, +-0.4 V printed) and gain_loop (Tian double injection, loaded by the latch); rows gm_loop_pm and gain_loop_pm (>= 45 degrees, every corner) | gm_loop 88.2..89.4 degrees (+-0.4 V: 78.0..83.4); gain_loop 58.0..63.4 degrees |
+| R16 latched start, overload | the fixture holds v1p = v1n and v2p = v2n during the operating point (switches open at 1 ns) and starts with CLK high (DAC in RZ); peaks inside the counted window; bench overload (+-0.48 V for 200 clocks, then zero; row overload_recovery <= 200 clocks, watched 64 clocks) | first bits toggle from clock 0 at zero input (tt); overload at every corner in the CI report |
+| R17 DAC multiplies the bias noise | a 10 Hz gate low-pass in lavrin_dac; noise's share_bias_nv and share_dac_nv | not built: three recorded attempts failed on thin-oxide gate leakage (docs/failures.md); pending: dac_r17_filter, noise_band |
+| R18 open-loop transient cannot resolve g_net | gnet as .dc sweeps (reltol 1e-6, abstol 1e-13) in each DAC state, time-weighted 0.436/0.436/0.064/0.064, plus the DAC's switching charge from a transient of a second DAC alone (a circuit of its own at the same corner and seed, a-b-a windows on one data phase) | gsw 22 nS at tt (-12..50 nS over the corners); comparison with one long open-loop transient at tt: not run (pending: gnet_transient_check) |
+| R19 g_net mismatch | A1/A2 units PMOS 32u x 10u, NMOS 2u x 50u; gnet over 30 seeds at tt (`signoff sim ... gnet --corner tt --samples 30`) | g_net at x1 = 0: mean 55.7, sigma 21 nS, least 8.2 nS, all 31 runs positive at tt; sigma over the 13 nS target (v1's common mode spreads 0.41..0.58 V with the DAC's 2.5 % source/sink mismatch; pending: gnet_sigma) |
+| R20 booster margin at the signal peaks | gm_loop at 0, +-0.2 V (the row) and +-0.4 V (printed) | met, see R15 |
+| R21 hold point | booster and replica NMOS sources on a shared node (VSB, 0.09 V); MC w=90u l=1u (W/L 90); gm_hd prints X and the margins | X 0.31 V at tt, 0.234 (ff_hot) to 0.373 V (ss_cold); see R4 (pending: gm_hold_point) |
+| C1 class-AB transconductor without headroom | bench gm_hd on the conveyor (R9) | fixed: HD3 <= -96 dBc at every corner, class A at 4.7 uA a side |
+| C2 gnet measured the closed loop | gnet and intgain as open-loop static sweeps (R10, R18); fault int1_gnet_negative | fixed: the negative-g_net copy reads -103 nS and fails the row |
+| C3 19-bit decimator wraps at +FS | not built yet: the 20-bit decimator (R13) comes with the logic | not built (pending: decimator) |
+| C4 sign of x1 in the corrected mean | R12: x1 = v1p - v1n, the dc bench's sign check, the pytest case | fixed |
+
+Seeds move the devices: at tt the booster trip-point difference of the
+transconductor has sigma 0.61 mV and its common-mode current 23.9 nA
+(`signoff sim signoff/lavrin.toml gm_hd --corner tt --samples 10`, 10 seeds), the DAC's
+source/sink ratio moves -2.4..+2.6 % over 6 seeds (`... dac_iso --corner tt --samples 6`),
+and int1's node conductance spreads with sigma 21 nS over 30 seeds (`... gnet --corner tt
+--samples 30`).
