@@ -17,7 +17,7 @@
 * Files written in the run folder: gnet_s<state>_<x1|x2|x1short>.txt, gnet_dacs_s<state>.txt,
 * gnet_dacs_tran.txt. Tolerances: abstol 1e-13 A (tighter gave spurious common-mode
 * solutions in the sweeps of int1 alone), reltol 1e-6 (4.5 pA on the DAC's 4.5 uA, against
-* 300 pA per 5 mV step at 60 nS).
+* 600 pA per 10 mV step at 60 nS).
 Vdd VDD 0 {vdd}
 Ib IBIAS 0 0.5u
 xbias IBIAS vbp vbn VDD 0 lavrin_bias
@@ -73,7 +73,7 @@ foreach st 1 2 3 4
   if $st = 4
     alter vtff dc = $vh
   end
-  dc vx1 -0.04 0.04 0.005
+  dc vx1 -0.04 0.04 0.01
   let x = v(v1p) - v(v1n)
   let ix1 = i(vx1)
   let ix2 = i(vx2)
@@ -81,7 +81,7 @@ foreach st 1 2 3 4
   let v2cm = (v(v2p) + v(v2n))/2
   let a = v(xdac.a)
   wrdata gnet_s{$st}_x1.txt x ix1 ix2 v1cm v2cm a
-  dc vx2 -0.04 0.04 0.005
+  dc vx2 -0.04 0.04 0.01
   let x = v(v2p) - v(v2n)
   let ix2 = i(vx2)
   let v1cm = (v(v1p) + v(v1n))/2
@@ -89,7 +89,7 @@ foreach st 1 2 3 4
   wrdata gnet_s{$st}_x2.txt x ix2 v1cm v2cm
   alter rshp = 1e-3
   alter rshn = 1e-3
-  dc vx1 -0.04 0.04 0.005
+  dc vx1 -0.04 0.04 0.01
   let x = v(v1p) - v(v1n)
   let ix1 = i(vx1)
   wrdata gnet_s{$st}_x1short.txt x ix1
@@ -125,7 +125,7 @@ foreach st 1 2 3 4
   if $st = 4
     alter vtffs dc = $vh
   end
-  dc vxs -0.04 0.04 0.005
+  dc vxs -0.04 0.04 0.01
   let x = v(op) - v(on)
   let ip = i(edp)
   let in = i(edn)

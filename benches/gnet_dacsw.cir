@@ -7,6 +7,8 @@
 * The static sweeps of the same DAC in each state come first (the clock and data held).
 Vdd VDD 0 {vdd}
 Ib IBIAS 0 0.5u
+* the bias source's own capacitance, as in the modulator fixture
+Cib IBIAS VDD 1p
 xbias IBIAS vbp vbn VDD 0 lavrin_bias
 Vcms CMS 0 {vcms}
 Vxs XS 0 DC 0 PWL(0 -0.02 468.75n -0.02 468.85n 0.02 781.25n 0.02 781.35n -0.02 1093.75n -0.02)

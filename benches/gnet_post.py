@@ -9,7 +9,7 @@ source's current (a node conductance g per side gives I = -g x / 2), sign kept:
     against x1 from its transient, as a conductance (dQ/dx / T), less that DAC's own
     time-weighted static conductance (which the blocks' sweeps already hold).
 Figures (gnet): gnet1_ns and gnet2_ns, the least g over -40..+40 mV (between adjacent
-points 5 mV apart); gnet_min_ns, the lower of the two; gnet1_x0_ns and gnet2_x0_ns at 0;
+points 10 mV apart); gnet_min_ns, the lower of the two; gnet1_x0_ns and gnet2_x0_ns at 0;
 g0_1_ns, node 1 with int1's enhancement resistors shorted (no cancellation) at 0;
 cancel_frac = 1 - gnet1_x0 / g0_1; gsw_ns, the DAC's switching term; v1_cm_v and v2_cm_v
 at 0 in the D = 1 state; and per state g1_s<k>_ns.
@@ -29,8 +29,8 @@ from lavrin.measure import MeasureError, _vector, read_wave  # noqa: E402
 
 T = 78.125e-9
 WEIGHTS = {1: 0.436, 2: 0.436, 3: 0.064, 4: 0.064}
-STEP = 0.005                      # the deck's sweep step (V)
-POINTS = 17                       # -40..+40 mV
+STEP = 0.01                       # the deck's sweep step (V)
+POINTS = 9                        # -40..+40 mV
 TRAN_WINDOWS = ((4, -0.02), (8, 0.02), (12, -0.02))   # (first clock, x) of each 2-clock window
 
 

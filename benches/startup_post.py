@@ -1,6 +1,7 @@
 """Post script of the startup bench: reads startup_wave.txt from the run folder.
-startup_clocks: the first clock from which every 16-clock window holds both values of D
-(220, the run's length, when the stream never settles to toggling). Also prints
+startup_clocks: the first clock from which every 16-clock window of the 100 clocks simulated
+holds both values of D; a stream that does not toggle so by clock 84 is counted as 201 (not
+seen to start within the run: the row, at most 200, fails rather than passes unseen). Also prints
 first_toggle_ns (time of the first change of D after the supply ramp), x1_at_toggle_mv and
 x1_end_mv (x1 = v1p - v1n at the last clock), analog quantities beside the count. D is read
 at the middle of each clock against half of the supply at that time.
@@ -15,8 +16,9 @@ from lavrin.measure import MeasureError, _vector, read_wave, toggling_from  # no
 
 PERIOD = 78.125e-9
 FIRST_RISE = 78.125e-9
-CLOCKS = 220
+CLOCKS = 100
 WINDOW = 16
+NOT_SEEN = 201
 
 
 def main():
@@ -26,7 +28,8 @@ def main():
     if t_d[-1] > t[-1]:
         raise MeasureError(f"startup_wave.txt: ends at {t[-1]:.4g} s, needs {t_d[-1]:.4g} s")
     bits = np.interp(t_d, t, d) > 0.5 * np.interp(t_d, t, vdd)
-    print(f"startup_clocks = {toggling_from(bits, WINDOW)}")
+    k = toggling_from(bits, WINDOW)
+    print(f"startup_clocks = {k if k <= CLOCKS - WINDOW else NOT_SEEN}")
     changes = np.nonzero(bits[1:] != bits[:-1])[0]
     k = changes[0] + 1 if changes.size else CLOCKS - 1
     print(f"first_toggle_ns = {t_d[k] * 1e9:.2f}")

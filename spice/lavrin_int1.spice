@@ -19,8 +19,8 @@
 * NMOS w=2u l=50u (100 um2, R19; moderate inversion, gm/ID about 15 S/A; gm/gds about 70
 * gives most of int1's own g0).
 * SN1: the NMOS sources sit on a diode-connected NMOS (w=2u l=2u, about 0.26 V at 1.5 uA)
-* that carries the whole rail current, so that v1's common mode is about 0.52 V at tt
-* (0.42 at ff_hot, 0.59 at ss_cold, int1 alone; R4 asks 0.45..0.6) while the unit NMOS
+* that carries the whole rail current, so that v1's common mode is about 0.53 V at tt
+* (0.44 at ff_hot, 0.58 at ss_cold in the gnet bench; R4 asks 0.45..0.6) while the unit NMOS
 * stays at the current density of its matched size. A resistor there (150 kohm) spread less over corners (0.07 V against 0.16 V)
 * but degenerated the common-mode conductance about 4.5 times (I R / (n UT) at 0.23 V): the
 * transconductor's and DAC's common-mode error currents then moved v1 by 0.13 V at tt
@@ -47,16 +47,16 @@ xc1nd V1N VSS cap_cmim w=80u l=50u
 * A1, side p: diode-connected unit; Re lowers G_A1 by about gm_n^2 Re.
 xa1pp V1P V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa1pn V1P V1P ea1p VSS sg13_lv_nmos w=2u l=50u
-* Re: rppd 0.5u x 70u (about 36 kohm): cancels 56% of the node's g0 at tt with the
+* Re: rppd 0.5u x 95u (about 48 kohm): cancels 52% of the node's g0 at tt with the
 * transconductor's and the DAC's output conductances on the node (bench gnet prints it).
-xrea1p ea1p SN1 VSS rppd w=0.5u l=70u b=0
+xrea1p ea1p SN1 VSS rppd w=0.5u l=95u b=0
 * A2, side p: input from V1N, output on V1P: -G_A2.
 xa2pp V1P V1N RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa2pn V1P V1N SN1 VSS sg13_lv_nmos w=2u l=50u
 * A1, side n.
 xa1np V1N V1N RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa1nn V1N V1N ea1n VSS sg13_lv_nmos w=2u l=50u
-xrea1n ea1n SN1 VSS rppd w=0.5u l=70u b=0
+xrea1n ea1n SN1 VSS rppd w=0.5u l=95u b=0
 * A2, side n.
 xa2np V1N V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa2nn V1N V1P SN1 VSS sg13_lv_nmos w=2u l=50u
@@ -73,6 +73,6 @@ xg1snp OSN V1N RAIL1 RAIL1 sg13_lv_pmos w=8u l=2.5u m=2
 xg1snn OSN V1N SN1 VSS sg13_lv_nmos w=1u l=25u m=2
 * SN1: diode-connected NMOS w=2u l=2u (weak/moderate inversion at 1.5 uA, about 0.26 V at
 * tt), decoupled by 0.6 pF.
-xsn SN1 SN1 VSS VSS sg13_lv_nmos w=3u l=2u
+xsn SN1 SN1 VSS VSS sg13_lv_nmos w=2u l=2u
 xcsn SN1 VSS cap_cmim w=20u l=20u
 .ends lavrin_int1
