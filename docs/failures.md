@@ -297,3 +297,21 @@ tool's header gives them).
   (100 clocks, tt), 0.44 s at reltol 1e-3; a 4 ns maximum step left D half-way at a decision
   (the latch's regeneration unresolved). Kept: 1 ns, reltol 1e-3, checked against a reltol
   1e-4 run (docs/review.md, R11).
+- **Whole-modulator runs stopped with "timestep too small" at node ibias.** What failed: the
+  dc bench at ss_cold, ff_hot and fs_cold (reltol 1e-3) and a reltol 1e-4 run at tt stopped
+  at 21..35 us ("trouble with node ibias"; first whole `signoff run`, commit 208b8ef). Cause:
+  the bias pin had only the diode's gate and a small rppd on it, fed by the ideal 0.5 uA
+  source. Fix: the fixture gives the bias source 1 pF to VDD (its own capacitance); the
+  ss_cold case that stopped at 21.34 us then runs through (scratch rerun of its deck to 22 us).
+- **Cancellation fell below half once the gnet inputs stopped loading VCM.** With the inputs
+  from VCVSs, node 1 at tt read g0 112 nS, g_net 67 nS, cancel_frac 0.40 (Re 70u). Fix: Re
+  95u: 0.52 at tt, g_net 53 nS; SN1's diode 3u -> 2u to raise v1's common mode (0.41 ->
+  0.44 V at ff_hot, still under 0.45: pending v1_cm).
+- **The bias capacitance was not enough at sf_cold and fs_cold.** What failed: with the
+  fixture's 1 pF on IBIAS, the dc bench still stopped at 6.49 us (sf_cold, -0.2 V) and at
+  0.86 us (fs_cold) with "timestep too small" at node ibias (the clean-clone CI run of commit
+  ccc998d). Cause: the rppd (0.5u x 0.5u, the kit's three-terminal OSDI model) that joined
+  lavrin_bias's IBIAS and VBP ports; its model warns of terminal voltages beyond its vmax.
+  Fix: a 1 ohm resistor for that piece of net; the sf_cold case runs through to 8 us, as
+  it also does with the rppd replaced by a 0 V source or with 10 pF on IBIAS (scratch reruns
+  of the CI's deck).
