@@ -12,9 +12,9 @@
 * Supply: {vdd}, or a ramp from 0 over 1 us when ramp = 1 (benches/startup.sp).
 Vdd VDD 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 Ib IBIAS 0 0.5u
-* the bias source's own capacitance (1 pF to VDD): without it a reltol 1e-4 run stopped at
-* 24 us with "timestep too small" at node ibias (tt, +0.2 V)
-Cib IBIAS VDD 1p
+* the bias source's own capacitance (10 pF to VDD): with none, or with 1 pF, runs stopped
+* with "timestep too small" at node ibias (docs/failures.md)
+Cib IBIAS VDD 10p
 * The clock driver has a supply of its own, so that the power bench counts the modulator only.
 Vddc VDDC 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 Vclk CLKS 0 pulse({vdd} 0 9.9n 0.2n 0.2n 67.925n 78.125n)

@@ -10,11 +10,8 @@ xmp1 VBN IBIAS VDD VDD sg13_lv_pmos w=1u l=4u ng=1
 * NMOS reference diode: the unit N device, same reasoning.
 xmn0 VBN VBN VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 * VBP is the diode node itself; decoupled against VDD so switching blocks do not kick it.
-* IBIAS and VBP are one net; two ports of one net need an element, here a 1 ohm resistor
-* that stands for the metal between them (the block is not drawn). An rppd there (0.5u x
-* 0.5u) made whole-modulator transients stop with "timestep too small" at node ibias
-* (sf_cold, fs_cold; docs/failures.md).
-Rbp IBIAS VBP 1
+* IBIAS and VBP are one node through a short rppd (two ports of one net need an element).
+xrbp IBIAS VBP VSS rppd w=0.5u l=0.5u b=0
 xcbp VBP VDD cap_cmim w=10u l=10u
 xcbn VBN VSS cap_cmim w=10u l=10u
 .ends lavrin_bias

@@ -309,9 +309,14 @@ tool's header gives them).
   0.44 V at ff_hot, still under 0.45: pending v1_cm).
 - **The bias capacitance was not enough at sf_cold and fs_cold.** What failed: with the
   fixture's 1 pF on IBIAS, the dc bench still stopped at 6.49 us (sf_cold, -0.2 V) and at
-  0.86 us (fs_cold) with "timestep too small" at node ibias (the clean-clone CI run of commit
-  ccc998d). Cause: the rppd (0.5u x 0.5u, the kit's three-terminal OSDI model) that joined
-  lavrin_bias's IBIAS and VBP ports; its model warns of terminal voltages beyond its vmax.
-  Fix: a 1 ohm resistor for that piece of net; the sf_cold case runs through to 8 us, as
-  it also does with the rppd replaced by a 0 V source or with 10 pF on IBIAS (scratch reruns
-  of the CI's deck).
+  0.86 us (fs_cold) with "timestep too small" at node ibias, and 8 of the 30 offset seeds
+  and 1 of the 31 start-up runs at tt stopped likewise (the clean-clone CI run of commit
+  ccc998d). Tried: the rppd that joins lavrin_bias's IBIAS and VBP ports (0.5u x 0.5u, the
+  kit's three-terminal model, which warns of terminal voltages beyond its vmax) replaced by
+  a 1 ohm resistor: sf_cold then ran through 8 us, but fs_cold still stopped at 8.6 and
+  10.9 us (commit 91e39f1). Fix: 10 pF on IBIAS in the fixture (the rppd kept, so that the
+  mismatch draws stay those of the CI run): the sf_cold case runs through 8 us and fs_cold
+  through 14 us at all three inputs (scratch reruns of the CI's decks); the runs that had
+  stopped are rerun in the run named in the README. Still open: with 10 pF the dc bench stops
+  at 37 us (sf_cold) and 34 us (fs_cold), and offset seeds 1 and 16 at tt at 14.1 and 23.5 us,
+  at node ibias; cause not found (pending offset, linearity, polarity, offset_mismatch).
