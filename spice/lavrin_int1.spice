@@ -15,7 +15,8 @@
 * RAIL1 and a source node SN1.
 * A unit: PMOS w=32u l=10u (320 um2, weak inversion at about 0.09 uA: gm/ID about 27 S/A; the
 * area keeps the threshold spread, which moves a weak-inversion gm by dVt/(n UT), at about
-* 0.7% of G_A: g_net sigma about 7 nS at tt, design review R19, scratch runs over 16 seeds);
+* 0.7% of G_A: g_net sigma about 7 nS at tt for int1 alone, scratch runs over 16 seeds; in
+* the gnet bench with the DAC and transconductor on the node, about 21 nS: pending gnet_sigma);
 * NMOS w=2u l=50u (100 um2, R19; moderate inversion, gm/ID about 15 S/A; gm/gds about 70
 * gives most of int1's own g0).
 * SN1: the NMOS sources sit on a diode-connected NMOS (w=2u l=2u, about 0.26 V at 1.5 uA)

@@ -11,15 +11,15 @@ one corner; `--samples N` for mismatch) or the whole `signoff run signoff/lavrin
 |---|---|---|
 | R1 SNDR budget | bench noise (`benches/noise.sp`, `noise_post.py`): .noise of bias, gm, DAC and int1 into v1 in the four DAC states, time-weighted, shares printed; row noise_band (max 94 nV/rtHz, every corner); the model's sndr row | not met: 1345 nV/rtHz at tt (DAC 1054, bias 830, gm 96, int1 20; `signoff sim ... noise --corner tt`), flicker of the DAC's 0.5 uA references multiplied by 9 (pending: noise_band, dac_r17_filter); sndr not built (pending) |
 | R2 class-AB transconductor not linear | replaced by R9's conveyor; bench gm_hd | see R9 |
-| R3 cancellation over corners | bench gnet (`benches/gnet.sp`, `gnet_post.py`): cancel_frac, g_net at x1 = 0 and over +-40 mV at every corner; rows gnet, cancel_tt (>= 0.5 at tt) | cancel_frac 0.56 at tt; g_net 51.6 nS (tt), 59.9 (sf_cold), 86.8 (ff_hot) at x1 = 0 (`signoff sim ... gnet --corner C --samples 0`); every corner in the CI report |
-| R4 node-1 headroom | row v1_cm (gnet.v1_cm_v, 0.45..0.6 V, every corner); DAC margins in dac_iso, row dac_headroom (min 50 mV); transconductor margins printed by gm_hd | v1 CM 0.535 V (tt), 0.456 (ff_hot), 0.620 (sf_cold: over by 20 mV; pending v1_cm); DAC static margins 51..83 mV, less 35..51 mV with CLK running (pending: dac_clocked_bias); conveyor sink -47.7 mV at ff_hot, MC -23.2 mV at v1 = 0.45 V ss_cold (pending: gm_hold_point) |
+| R3 cancellation over corners | bench gnet (`benches/gnet.sp`, `gnet_post.py`): cancel_frac, g_net at x1 = 0 and over +-40 mV at every corner; rows gnet, cancel_tt (>= 0.5 at tt) | cancel_frac 0.52 at tt (0.39..0.46 at the other corners, printed); g_net least over +-40 mV 53.1 (tt), 59.9 (ss_cold), 91.7 (ff_hot), 65.0 (sf_cold), 81.5 nS (fs_cold) (clean-clone CI run of commit ccc998d) |
+| R4 node-1 headroom | row v1_cm (gnet.v1_cm_v, 0.45..0.6 V, every corner); DAC margins in dac_iso, row dac_headroom (min 50 mV); transconductor margins printed by gm_hd | v1 CM 0.526 V (tt), 0.579 (ss_cold), 0.438 (ff_hot: under by 12 mV; pending v1_cm), 0.575 (sf_cold), 0.508 (fs_cold) (CI run of commit ccc998d); DAC static margins 51..83 mV, less 35..51 mV with CLK running (pending: dac_clocked_bias); conveyor sink -47.7 mV at ff_hot, MC -23.2 mV at v1 = 0.45 V ss_cold (pending: gm_hold_point) |
 | R5 C1 and x1's swing | C1 = 24 pF of MIM a side (plus about 4 pF of unit gates); dc prints x1 and x2 peaks inside the counted window at +-half scale | x1 peaks 46.7 / 47.0 mV, x2 22.3 / 22.8 mV at -0.2 / +0.2 V (tt, reltol 1e-3 run of the dc deck, commit 7c748f4); the gnet sweeps show g_net positive over +-40 mV |
 | R6 DAC path between v1p and v1n | bench dac_iso: g_pn in RZ, D = 1, D = 0; rows dac_iso_rz/d1/d0 (max 0.1 nS, every corner) | met at ss_cold, sf_cold; 0.16..0.20 nS at tt, 3.2..3.8 at ff_hot, 0.08..0.13 at fs_cold (off cascode at VGS ~ 0 leaks; pending) |
 | R7 forcing a high-gain node | gnet forces voltage (floating sources) with the DAC in each state; `[[fault]]` tests/faults/int1_gnet_negative.patch (int1's Re four times too long: G_A2 > G_A1 + g0, the plan's "G_A1 > G_A2 + g0" read with the sign that makes g_net negative), fails = spec:gnet | the patched copy reads gnet -103 nS at tt (`signoff sim` in a patched copy); the fault's result at every corner in the CI report |
 | R8 G_in arithmetic | row gain_error_tt (dc.gain_error_pct within +-2 % at tt); gain_error reported at every corner | +0.53 % at tt (reltol 1e-3 run of the dc deck, commit 7c748f4) |
 | R9 conveyor transconductor | `spice/lavrin_gm.spice`; bench gm_hd (hd2, hd3, gin, DC transfer, X and margins at both -6 dBFS peaks, i_cm), row gm_hd3 (<= -90 dBc, every corner) | HD3 -100.2 (tt), -101.6 (ss_cold), -96.0 (ff_hot), -101.5 (sf_cold), -100.7 dBc (fs_cold); G_in 19.63 uS at tt; hold point X 0.234..0.373 V, outside 0.3..0.4 at ff_hot (pending: gm_hold_point); 13.1 uW at tt |
-| R10 gnet cannot resolve node 1 | gnet and intgain rebuilt as static open-loop sweeps: clock stopped, DAC held by its logic in each state, x2 held while x1 sweeps and the reverse | rows gnet, gnet_mismatch, int1_gain; int1_gain_db from G12 15 uS over g_net (44 to 49 dB at the five corners, `signoff sim ... gnet`) |
-| R11 CI time | the whole `signoff run` timed (docs: README, CI time); whole-modulator transients at reltol 1e-3 with a 1 ns step, checked against a reltol 1e-4 run of the same deck | accuracy check and times: see "CI time" in the README |
+| R10 gnet cannot resolve node 1 | gnet and intgain rebuilt as static open-loop sweeps: clock stopped, DAC held by its logic in each state, x2 held while x1 sweeps and the reverse | rows gnet, gnet_mismatch, int1_gain; int1_gain_db 48.9 (tt), 47.2, 43.6, 47.5, 45.8 dB (ss_cold, ff_hot, sf_cold, fs_cold; CI run of commit ccc998d) |
+| R11 CI time | the whole `signoff run` timed (README, CI time); whole-modulator transients at reltol 1e-3 with a 1 ns step, checked against reltol 1e-4 and 1e-5 runs of the same deck | not met: about 63 min on 8 cores and 450..500 CPU-minutes (run stopped before its end, commit ccc998d); 0.15 %FS off the reltol 1e-5 mean at zero input (pending ci_time, r11_accuracy) |
 | R12 sign of x1 | x1 = v1p - v1n, D = 1 lowers x1, stated in each block's header; dc prints dx1 over clocks whose bit is 1 and -1, row polarity; pytest test_corrected_mean_polarity_both_signs | dx1_d1 -20.8 mV, dx1_d0 +21.0 mV, sign -1 at tt (commit 7c748f4); the test passes (the stream read with the other sign is off by twice the end correction) |
 | R13 decimator wraps | not built (the decimator comes with the logic) | pending: decimator, lavrin:spec:decimator |
 | R14 ideal bench sources | `benches/modulator.inc`: input from VCVSs on VCM through 1 kohm a side, CLK through two sg13g2_inv_1 on a supply of their own; used by dc, offset, power, overload, startup | built; every whole-modulator bench includes it |
