@@ -12,9 +12,6 @@
 * Supply: {vdd}, or a ramp from 0 over 1 us when ramp = 1 (benches/startup.sp).
 Vdd VDD 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 Ib IBIAS 0 0.5u
-* the bias source's own capacitance (10 pF to VDD): with none, or with 1 pF, runs stopped
-* with "timestep too small" at node ibias (docs/failures.md)
-Cib IBIAS VDD 10p
 * The clock driver has a supply of its own, so that the power bench counts the modulator only.
 Vddc VDDC 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 Vclk CLKS 0 pulse({vdd} 0 9.9n 0.2n 0.2n 67.925n 78.125n)
@@ -28,6 +25,12 @@ Vinn INNS INNV dc {vin/2} pwl(0 {vin/2} 1 {vin/2})
 Rinn INNV INN 1k
 xdut VDD 0 INP INN VCM CLK IBIAS D lavrin
 Vstart STRT 0 pwl(0 1 0.5n 1 1n 0)
+* The latch powers up in one of its two states, as a chip does: its operating point is taken
+* with D = 1 (StrongARM outputs OP low, ON high; SR latch QI high, QBI low) and released at
+* t = 0. Left free, the operating point found both latches balanced at mid-rail, and their
+* late regeneration stopped transients with "timestep too small" (docs/failures.md). With
+* ramp = 1 the values are 0, as the rails (startup bench, uic).
+.ic v(xdut.xlatch.op)=0 v(xdut.xlatch.on)={vdd*(1-ramp)} v(xdut.xlatch.qbi)=0 v(xdut.xlatch.qi)={vdd*(1-ramp)}
 Sx1 xdut.v1p xdut.v1n STRT 0 swstart
 Sx2 xdut.v2p xdut.v2n STRT 0 swstart
 .model swstart sw vt=0.5 vh=0.1 ron=1 roff=1e15
