@@ -1,8 +1,9 @@
 * lavrin_dac: RZ complementary current-steering DAC (lavrin architecture, section DAC (R6)).
 * A PMOS source and an NMOS sink of I_DAC = 4.5 uA, both always on, each steered by a pair of
 * cascode devices that double as switches: the cascode whose gate sits at its bias (VCP / VCN)
-* conducts, the other has its gate at its reference's drain level (VGS ~ 0) and is off. Only saturated or off devices touch
-* OUTP/OUTN, so no conducting path joins OUTP and OUTN in any phase.
+* conducts, the other is off: the PMOS at VSG ~ 0 (its reference's drain level), the NMOS with
+* its gate pushed about 0.2 V below its source (see "NMOS off level" below). Only saturated or
+* off devices touch OUTP/OUTN, so no conducting path joins OUTP and OUTN in any phase.
 * Polarity (design review R12): x1 = v(OUTP) - v(OUTN).
 *   CLK low, Q = 1: SINK on OUTP, SOURCE on OUTN (lowers x1); Q = 0: source on OUTP, sink on OUTN.
 *   CLK high (RZ, 10 ns): source AND sink on the same node A, which a negative-edge toggle
@@ -20,6 +21,16 @@
 * gigaohms either shifts the mirror ratio by its leakage drop, or, matched on the reference
 * side, brings the drop's shot noise n U_T sqrt(2 q / I_leak) (microvolts) onto the gates.
 * Three filters were tried and all made the noise bench worse (docs/failures.md).
+* NMOS off level (design review R6): an sg13_lv NMOS cascode at VGS = 0 leaks 0.16 nA at tt and
+* 3.4 nA at ff_hot, and the isolation rows read up to 3.8 nS. Each NMOS cascode gate is therefore
+* either joined to VCN through a PMOS switch (on) or left floating (off): when the switch opens,
+* a kick capacitor C_k, driven from the logic rail by a delayed copy of the on command, pulls the
+* floating gate down by VDD C_k / (C_k + C_gate), from VCN to about 0 V (-0.07 V at ff_hot,
+* +0.10 V at ss_cold), and lifts it back before or as the switch closes again. The gate thus
+* only ever trades charge with VCN, and all of it returns: the reference branch keeps its
+* current and VCN does not move with CLK running (rail off levels took 20 % of the sink's
+* reference, docs/failures.md). An always-off long NMOS holds a floating gate at VSS for DC
+* (time constant of microseconds, against a refresh at least every two clocks).
 .subckt lavrin_dac Q QB CLK OUTP OUTN VBP VBN VDD VSS
 * Sink reference branch (0.5 uA, exact unit of the bias diode VBP: w=1u l=4u as lavrin_bias).
 xmru XN1 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
@@ -66,16 +77,21 @@ xaoip CLK A CLKB QB SPB VDD VSS lavrin_dac_aoi22
 xaoin CLK A CLKB Q SNB VDD VSS lavrin_dac_aoi22
 xisp SPB SP VDD VSS lavrin_dac_inv
 xisn SNB SN VDD VSS lavrin_dac_inv
-* gate drivers. The cascode gate charge moves between two nodes of the same reference branch,
-* so the reference current is untouched; only R_t's drop changes (VCN -40 mV, VCP +44 mV with
-* CLK running at tt, dac_iso vcn/vcp_clocked_shift_mv): PMOS cascode gate
-* swings ZP (off: the source reference's drain, VSG ~ 0) to VCP = XP1 (on); NMOS cascode gate
-* swings ZN (off: the sink reference's drain, VGS ~ 0) to VCN = XN1 (on). With rail off-levels
-* the charge left the branch: -14 % sink, -43 % source charge per clock (docs/failures.md).
+* gate drivers. PMOS cascode gate swings ZP (off: the source reference's drain, VSG ~ 0) to
+* VCP = XP1 (on): its charge moves between two nodes of the same reference branch, so the
+* reference current is untouched; only R_tp's drop changes (VCP +33..+48 mV with CLK running,
+* dac_iso vcp_clocked_shift_mv). With rail off levels the charge left the branch: -14 % sink,
+* -43 % source charge per clock (docs/failures.md).
 xdpp SP GCPP ZP XP1 VSS lavrin_dac_drv
 xdpn SPB GCPN ZP XP1 VSS lavrin_dac_drv
-xdnp SNB GKNP XN1 ZN VSS lavrin_dac_drv
-xdnn SN GKNN XN1 ZN VSS lavrin_dac_drv
+* NMOS cascode gates: switch to VCN and kick capacitor (lavrin_dac_drvk). KP / KN are the on
+* commands of GKNP (SN) / GKNN (SNB) delayed by three inverters after the switch's own gate
+* signal, so that each gate is already floating when its kick falls.
+xdnp SNB GKNP XN1 KP VSS lavrin_dac_drvk
+xdnn SN GKNN XN1 KN VSS lavrin_dac_drvk
+xkd1 SN KPB VDD VSS lavrin_dac_inv
+xkd2 KPB KP VDD VSS lavrin_dac_inv
+xkd3 KP KN VDD VSS lavrin_dac_inv
 * wire-load capacitors (schematic only; removed once drawn)
 cw1 SP VSS 2f
 cw2 SPB VSS 2f
@@ -89,6 +105,8 @@ cw9 A VSS 2f
 cw10 CLKB VSS 2f
 cw11 XS VSS 5f
 cw12 XN VSS 5f
+cw13 KP VSS 2f
+cw14 KN VSS 2f
 .ends lavrin_dac
 
 * minimum logic inverter: n w=0.5u, p w=1u (p/n mobility ratio ~2), l=0.13u
@@ -96,6 +114,19 @@ cw12 XN VSS 5f
 xp OUT IN VH VH sg13_lv_pmos w=1u l=0.13u ng=1
 xn OUT IN VL VL sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends lavrin_dac_inv
+
+* NMOS cascode gate driver with a floating, kicked off level. A PMOS switch (minimum logic size,
+* own n-well at VON) joins OUT to VON = VCN while INB = 0. C_k = cap_cmim 3u x 3u (14 fF): with
+* about 15 fF of cascode gate, wire and junction on OUT it gives a kick of about 0.5 VDD, which
+* lands the off gate at -0.07 V (ff_hot) .. +0.10 V (ss_cold) from VCN 0.53 .. 0.68 V (scratch
+* transients of dac_iso's clocked window). The keeper is an always-off NMOS w=0.15u l=10u: it
+* defines the floating gate at VSS for DC (a leak of pA at tt, nA at ff_hot), small against the
+* gate charge per clock.
+.subckt lavrin_dac_drvk INB OUT VON K VSS
+xp OUT INB VON VON sg13_lv_pmos w=1u l=0.13u ng=1
+xck OUT K cap_cmim w=3u l=3u
+xkp OUT VSS VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+.ends lavrin_dac_drvk
 
 * cascode gate driver: inverter between two bias nodes VH (PMOS source, own n-well) and VL
 * (NMOS source, bulk on VSS: no isolated p-well); minimum logic sizes
