@@ -7,8 +7,11 @@
 *     and 100 (i_src - i_snk) / i_snk (their difference is a common-mode error current into v1).
 *   gout_p_ns, gout_n_ns: output conductance of OUTP (sink) and OUTN (source) at D = 1
 *     (static, CLK low), -d i / d v from 0.50 to 0.52 V.
+*   i_diff_na: i_src - i_snk in nA (the common-mode current into node 1; with i_mismatch_pct,
+*     the figure of the source/sink matching under mismatch samples).
 *   sink_mirror_margin_mv, sink_cascode_margin_mv, source_mirror_margin_mv,
 *     source_cascode_margin_mv: Vds - vdss (the model's saturation voltage) of each device at
+*     (the sink mirror is a stack of two devices: its top device's own Vds, XN - XNM, and vdss)
 *     D = 1 with VDD = 1.08 V, the sink's output (OUTP) at the lowest v1 0.43 V and the source's
 *     (OUTN) at the highest 0.62 V (lavrin architecture, section Node-1 headroom (R4));
 *     margin_min_mv = the least of the four.
@@ -61,6 +64,8 @@ let mis = 100*(isrc - isnk)/isnk
 echo "i_snk_ua = $&isnk"
 echo "i_src_ua = $&isrc"
 echo "i_mismatch_pct = $&mis"
+let idiff = 1000*(isrc - isnk)
+echo "i_diff_na = $&idiff"
 set isnkv = "$&isnk"
 set isrcv = "$&isrc"
 let vcn0 = v(xdac.xn1)
@@ -104,7 +109,7 @@ alter vdd dc = 1.08
 alter voutp dc = 0.43
 alter voutn dc = 0.62
 op
-let mns = 1000*(v(xdac.xn) - @n.xdac.xmns.nsg13_lv_nmos[vdss])
+let mns = 1000*(v(xdac.xn) - v(xdac.xnm) - @n.xdac.xmns.nsg13_lv_nmos[vdss])
 let mnc = 1000*(0.43 - v(xdac.xn) - @n.xdac.xmkp.nsg13_lv_nmos[vdss])
 let mps = 1000*(v(vdd) - v(xdac.xs) - @n.xdac.xmps.nsg13_lv_pmos[vdss])
 let mpc = 1000*(v(xdac.xs) - 0.62 - @n.xdac.xmcn.nsg13_lv_pmos[vdss])

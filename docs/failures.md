@@ -320,3 +320,49 @@ tool's header gives them).
   stopped are rerun in the run named in the README. Still open: with 10 pF the dc bench stops
   at 37 us (sf_cold) and 34 us (fs_cold), and offset seeds 1 and 16 at tt at 14.1 and 23.5 us,
   at node ibias; cause not found (pending offset, linearity, polarity, offset_mismatch).
+
+## DAC isolation, source/sink matching, output conductance (dac_iso)
+
+Figures from `signoff sim signoff/lavrin.toml dac_iso --corner C` unless a scratch run is
+named (scratch: `ngspice -b` on the bench deck or its DC part with the kit's corner sections
+as the sign-off tool's header gives them; mismatch scratch runs use the same header and seeds).
+
+- **Rail off level for the NMOS cascodes, tried again.** What failed: with the NMOS cascode
+  gates switched between VCN and VSS, isolation was met (g_pn 0.06 nS at ff_hot, under
+  0.012 nS elsewhere), but the sink's charge per clock fell from -306 to -243 fC and VCN by
+  70 mV with CLK running, and the source's (it copies the sink reference) to +263 fC (scratch,
+  tt). Cause: each turn-on takes the gate charge from VCN, a node of the sink reference
+  branch, and each turn-off gives it to VSS, outside the branch (about 0.1 uA of the 0.5 uA
+  reference at tt). Fix: the off gate floats and a kick capacitor, driven from the logic rail
+  by a delayed copy of the on command, pulls it from VCN to about 0 V; it only ever trades
+  charge with VCN, all of which returns. Isolation 0.06 nS at ff_hot, under 0.03 nS elsewhere;
+  VCN moves -0.2..+6.3 mV with CLK running (was -40 mV); charge per clock -305.8 fC at tt.
+- **Kick too large at ff_hot.** What failed: C_k 4.2u x 4.2u landed the off gate at -0.14 V
+  at ff_hot and VCN rose 10.5 mV with CLK running. Cause: below VSS the always-off keeper
+  conducts and brings charge from VSS. Fix: C_k 3.8u x 3.8u (-0.09 V at ff_hot, +0.06 V at
+  ss_cold, VCN +4.3 mV).
+- **Floating gate too weakly held for DC.** What failed: g_pn_d0_ns 1.28 nS at sf_cold with a
+  keeper of w=0.15u l=10u; the sweep's current was flat from its third point on, and the first
+  two points differed by 25 pA. Cause: the off gate's DC level rested on pA leakages, and the
+  first sweep points did not settle. Fix: keeper l=5u (0.002 nS at sf_cold).
+- **Source/sink spread 1.6 % sigma (improved, open).** What failed: i_mismatch_pct -2.4..+2.6 %
+  over 10 seeds at tt, sigma 1.6 % (`dac_iso --corner tt --samples 10`). Cause, from scratch
+  runs of the same seeds with the mismatch of all but one group switched off (mm_ok=0): the
+  NMOS copy xmnc (16 um2) 0.91 %, the PMOS reference xmpr (12 um2) 0.63 %, the main sink 0.40 %,
+  the main source 0.24 %, the cascodes 0.18 %; the sink reference cancels (0.01 %). The devices
+  that carry the 0.5 uA references are 1/9 of the mains, so they dominate. Fix: the NMOS unit
+  is two devices in series of 2 x 2.5u x 10u (100 um2 per 0.5 uA): see the figure in the
+  header: sigma 0.92 % (41 nA), -1.66..+1.26 % over 10 seeds at tt; shares now (same scratch
+  method): xmpr 0.63 %, xmnc 0.58 %, xmps 0.24 %, main sink 0.19 %. Pending dac_mismatch.
+- **Deeper stacks lost the headroom.** What failed: NMOS units of four l=8u devices and PMOS of
+  three l=4u (sigma 0.54 %, scratch, 10 seeds) left the top device of the sink stack 8 mV and
+  of the source stack 16 mV above vdss at ff_hot; three NMOS l=10u devices with cascodes four
+  times wider still left the cascode 30 mV. Cause: the stack's lower devices take 0.06..0.07 V
+  of the mirror's Vds, and the cascode's vdss stays about 0.15 V at any width. Fix: two
+  devices in series and cascodes twice wider (margins 50.7 mV at ff_hot, least).
+- **Large PMOS reference slowed the start-up.** What failed: a PMOS unit of w=7.5u l=10u
+  (sigma 0.63 % with the NMOS stack, scratch) left the source at 250 of 306 fC per clock at
+  7 us and under 0.1 uA at 3 us (tt). Cause: 750 um2 of PMOS gate on YP, charged by the 0.5 uA
+  copy through R_tp. Fix: PMOS kept at w=3u l=4u; start-up to 90 % now 5.1..5.7 us against
+  2.4..3.6 us before (the NMOS gates on YN are 6 times larger): open, the whole-modulator
+  startup bench is to be rerun (pending dac_startup).

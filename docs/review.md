@@ -12,9 +12,9 @@ one corner; `--samples N` for mismatch) or the whole `signoff run signoff/lavrin
 | R1 SNDR budget | bench noise (`benches/noise.sp`, `noise_post.py`): .noise of bias, gm, DAC and int1 into v1 in the four DAC states, time-weighted, shares printed; row noise_band (max 94 nV/rtHz, every corner); the model's sndr row | not met: 1345 nV/rtHz at tt (DAC 1054, bias 830, gm 96, int1 20; `signoff sim ... noise --corner tt`), flicker of the DAC's 0.5 uA references multiplied by 9 (pending: noise_band, dac_r17_filter); sndr not built (pending) |
 | R2 class-AB transconductor not linear | replaced by R9's conveyor; bench gm_hd | see R9 |
 | R3 cancellation over corners | bench gnet (`benches/gnet.sp`, `gnet_post.py`): cancel_frac, g_net at x1 = 0 and over +-40 mV at every corner; rows gnet, cancel_tt (>= 0.5 at tt) | cancel_frac 0.52 at tt (0.39..0.46 at the other corners, printed); g_net least over +-40 mV 53.1 (tt), 59.9 (ss_cold), 91.7 (ff_hot), 65.0 (sf_cold), 81.5 nS (fs_cold) (clean-clone CI run of commit ccc998d) |
-| R4 node-1 headroom | row v1_cm (gnet.v1_cm_v, 0.45..0.6 V, every corner); DAC margins in dac_iso, row dac_headroom (min 50 mV); transconductor margins printed by gm_hd | v1 CM 0.526 V (tt), 0.579 (ss_cold), 0.438 (ff_hot: under by 12 mV; pending v1_cm), 0.575 (sf_cold), 0.508 (fs_cold) (CI run of commit ccc998d); DAC static margins 51..83 mV, less 35..51 mV with CLK running (pending: dac_clocked_bias); conveyor sink -47.7 mV at ff_hot, MC -23.2 mV at v1 = 0.45 V ss_cold (pending: gm_hold_point) |
+| R4 node-1 headroom | row v1_cm (gnet.v1_cm_v, 0.45..0.6 V, every corner); DAC margins in dac_iso, row dac_headroom (min 50 mV); transconductor margins printed by gm_hd | v1 CM 0.526 V (tt), 0.579 (ss_cold), 0.438 (ff_hot: under by 12 mV; pending v1_cm), 0.575 (sf_cold), 0.508 (fs_cold) (CI run of commit ccc998d); DAC margins 50.7 (ff_hot) .. 80.4 mV (fs_cold) (`signoff sim signoff/lavrin.toml dac_iso --corner C`); with CLK running VCN now moves -0.2..+6.3 mV, VCP still 32..51 mV (pending: dac_clocked_bias); conveyor sink -47.7 mV at ff_hot, MC -23.2 mV at v1 = 0.45 V ss_cold (pending: gm_hold_point) |
 | R5 C1 and x1's swing | C1 = 24 pF of MIM a side (plus about 4 pF of unit gates); dc prints x1 and x2 peaks inside the counted window at +-half scale | x1 peaks 46.7 / 47.0 mV, x2 22.3 / 22.8 mV at -0.2 / +0.2 V (tt, reltol 1e-3 run of the dc deck, commit 7c748f4); the gnet sweeps show g_net positive over +-40 mV |
-| R6 DAC path between v1p and v1n | bench dac_iso: g_pn in RZ, D = 1, D = 0; rows dac_iso_rz/d1/d0 (max 0.1 nS, every corner) | met at ss_cold, sf_cold; 0.16..0.20 nS at tt, 3.2..3.8 at ff_hot, 0.08..0.13 at fs_cold (off cascode at VGS ~ 0 leaks; pending) |
+| R6 DAC path between v1p and v1n | bench dac_iso: g_pn in RZ, D = 1, D = 0; rows dac_iso_rz/d1/d0 (max 0.1 nS, every corner) | met at every corner: at most 0.060 nS (ff_hot RZ), 0.026 (fs_cold D = 1), under 0.014 elsewhere (`signoff sim signoff/lavrin.toml dac_iso --corner C`); NMOS off gates kicked to about 0 V |
 | R7 forcing a high-gain node | gnet forces voltage (floating sources) with the DAC in each state; `[[fault]]` tests/faults/int1_gnet_negative.patch (int1's Re four times too long: G_A2 > G_A1 + g0, the plan's "G_A1 > G_A2 + g0" read with the sign that makes g_net negative), fails = spec:gnet | the patched copy reads gnet -103 nS at tt (`signoff sim` in a patched copy); the fault's result at every corner in the CI report |
 | R8 G_in arithmetic | row gain_error_tt (dc.gain_error_pct within +-2 % at tt); gain_error reported at every corner | +0.53 % at tt (reltol 1e-3 run of the dc deck, commit 7c748f4) |
 | R9 conveyor transconductor | `spice/lavrin_gm.spice`; bench gm_hd (hd2, hd3, gin, DC transfer, X and margins at both -6 dBFS peaks, i_cm), row gm_hd3 (<= -90 dBc, every corner) | HD3 -100.2 (tt), -101.6 (ss_cold), -96.0 (ff_hot), -101.5 (sf_cold), -100.7 dBc (fs_cold); G_in 19.63 uS at tt; hold point X 0.234..0.373 V, outside 0.3..0.4 at ff_hot (pending: gm_hold_point); 13.1 uW at tt |
@@ -38,6 +38,6 @@ one corner; `--samples N` for mismatch) or the whole `signoff run signoff/lavrin
 Seeds move the devices: at tt the booster trip-point difference of the
 transconductor has sigma 0.61 mV and its common-mode current 23.9 nA
 (`signoff sim signoff/lavrin.toml gm_hd --corner tt --samples 10`, 10 seeds), the DAC's
-source/sink ratio moves -2.4..+2.6 % over 6 seeds (`... dac_iso --corner tt --samples 6`),
+source/sink ratio moves -1.66..+1.26 % over 10 seeds, sigma 0.92 % (`... dac_iso --corner tt --samples 10`; -2.4..+2.6 % before the DAC's mirror units grew),
 and int1's node conductance spreads with sigma 21 nS over 30 seeds (`... gnet --corner tt
 --samples 30`).
