@@ -366,3 +366,19 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   copy through R_tp. Fix: PMOS kept at w=3u l=4u; start-up to 90 % now 5.1..5.7 us against
   2.4..3.6 us before (the NMOS gates on YN are 6 times larger): open, the whole-modulator
   startup bench is to be rerun (pending dac_startup).
+- **The stops at node ibias were the latch's balanced operating point.** What failed: with
+  10 pF on IBIAS the whole `signoff run` of commit aec2dbc still stopped with "timestep too
+  small" at node ibias (overload at tt at 6.4 ns, dc at ss_cold at 0.39 us, 10 of 30 offset
+  seeds), and start-up grew to 201 clocks at four corners and 28 of 30 seeds. Cause: the
+  operating point found both of lavrin_latch's loops (the StrongARM's OP/ON at 0.60 V and
+  the NOR SR latch's QI/QBI at 0.46 V) balanced at mid-rail, drawing 43 uA more than the
+  running modulator (64 against 21 uA); their regeneration then came at a time set by
+  numerical noise, and at the benches' 1 ns step its edge failed to converge; ngspice blamed
+  ibias, the node of largest error (a dump of every node between the operating point and
+  3.5 ns, overload deck at tt, showed the latch nodes moving and ibias still to 1 uV). The
+  capacitance on IBIAS only moved the stop. Fix: the fixture takes the operating point with
+  the latch in the D = 1 state (.ic on OP, ON, QI, QBI, released at t = 0), as a chip powers
+  up in one of its states; the 10 pF is removed. Then overload at tt runs through (17 clocks),
+  offset seeds 1 and 2 at tt read 0.506 and 0.128 %FS, and start-up at tt reads 0 clocks
+  (signoff sim signoff/lavrin.toml overload|offset --samples 2|startup --corner tt, commit
+  a6c3938).
