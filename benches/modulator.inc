@@ -36,5 +36,8 @@ Sx2 xdut.v2p xdut.v2n STRT 0 swstart
 .model swstart sw vt=0.5 vh=0.1 ron=1 roff=1e15
 * Transient tolerance of the whole-modulator benches (design review R11): reltol 1e-3 with
 * the benches' 1 ns step, against the configuration's 1e-4; the accuracy check of this
-* setting against a reltol 1e-4 run is recorded in docs/review.md (row R11).
-.option method=gear reltol=1e-3
+* setting against tighter runs is recorded in docs/review.md (row R11). trtol 1 (against
+* ngspice's 7) holds the truncation error to its bound at the latch's regeneration: with 7,
+* steps of 0.2 ns across a near-balanced decision left a point from which no step
+* converged ("timestep too small", docs/failures.md); it costs about 30 % more CPU.
+.option method=gear reltol=1e-3 trtol=1

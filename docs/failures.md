@@ -373,12 +373,26 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   operating point found both of lavrin_latch's loops (the StrongARM's OP/ON at 0.60 V and
   the NOR SR latch's QI/QBI at 0.46 V) balanced at mid-rail, drawing 43 uA more than the
   running modulator (64 against 21 uA); their regeneration then came at a time set by
-  numerical noise, and at the benches' 1 ns step its edge failed to converge; ngspice blamed
-  ibias, the node of largest error (a dump of every node between the operating point and
-  3.5 ns, overload deck at tt, showed the latch nodes moving and ibias still to 1 uV). The
+  numerical noise, and at the benches' 1 ns step its edge failed to converge; ngspice named
+  ibias, the first node of its list that failed the convergence test, while a dump of every
+  node between the operating point and 3.5 ns (overload deck at tt) showed the latch nodes
+  moving and ibias still to 1 uV. The
   capacitance on IBIAS only moved the stop. Fix: the fixture takes the operating point with
   the latch in the D = 1 state (.ic on OP, ON, QI, QBI, released at t = 0), as a chip powers
   up in one of its states; the 10 pF is removed. Then overload at tt runs through (17 clocks),
   offset seeds 1 and 2 at tt read 0.506 and 0.128 %FS, and start-up at tt reads 0 clocks
   (signoff sim signoff/lavrin.toml overload|offset --samples 2|startup --corner tt, commit
   a6c3938).
+- **Stops inside a running transient at a near-balanced decision.** What failed: with the
+  latch's start fixed, the dc bench at sf_cold (zero input) still stopped at 8.5 us and one
+  start-up seed of 30 at tt (seed 21) at 4.8 us, again "at node ibias" (signoff sim
+  signoff/lavrin.toml dc --corner sf_cold; startup --corner tt, commit a6c3938). Cause: a
+  dump of the last points (sf_cold) shows CLK just risen and the StrongARM's OP and ON rising
+  together (0.47 and 0.57 V): a near-balanced decision, crossed in a 0.21 ns step that
+  ngspice's truncation-error test accepted at its default trtol of 7; from that point no step
+  converged, even with itl4 = 100 (the stop came at the same time to the picosecond), while
+  stopping at 8.514 us and resuming with the same options ran through: the accepted point,
+  not the circuit, was at fault. Fix: trtol 1 in the fixture; both cases then run through
+  (scratch reruns of their decks). Cost: the dc deck at tt, one seed, took 386k Newton
+  iterations against 239k (549 s of CPU against 428 under the same load), and its corrected
+  mean moved from 0.506 to 0.566 %FS, toward the tighter runs of R11.
