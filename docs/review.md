@@ -26,7 +26,7 @@ one corner; `--samples N` for mismatch) or the whole `signoff run signoff/lavrin
 | R15 loop stability | benches gm_loop (Tian probe, worst of DC inputs 0 and +-0.2 V, +-0.4 V printed) and gain_loop (Tian double injection, loaded by the latch); rows gm_loop_pm and gain_loop_pm (>= 45 degrees, every corner) | gm_loop 88.2..89.4 degrees (+-0.4 V: 78.0..83.4); gain_loop 58.0..63.4 degrees |
 | R16 latched start, overload | the fixture holds v1p = v1n and v2p = v2n during the operating point (switches open at 1 ns) and starts with CLK high (DAC in RZ); peaks inside the counted window; bench overload (+-0.48 V for 200 clocks, then zero; row overload_recovery <= 200 clocks, watched 64 clocks) | first bits toggle from clock 0 at zero input (tt); overload at every corner in the CI report |
 | R17 DAC multiplies the bias noise | a 10 Hz gate low-pass in lavrin_dac; noise's share_bias_nv and share_dac_nv | not built: three recorded attempts failed on thin-oxide gate leakage (docs/failures.md); pending: dac_r17_filter, noise_band |
-| R18 open-loop transient cannot resolve g_net | gnet as .dc sweeps (reltol 1e-6, abstol 1e-13) in each DAC state, time-weighted 0.436/0.436/0.064/0.064, plus the DAC's switching charge from a transient of a second DAC alone (a circuit of its own at the same corner and seed, a-b-a windows on one data phase) | gsw 22 nS at tt (-12..50 nS over the corners); comparison with one long open-loop transient at tt: not run (pending: gnet_transient_check) |
+| R18 open-loop transient cannot resolve g_net | gnet as .dc sweeps (reltol 1e-6, abstol 1e-13) in each DAC state, time-weighted 0.436/0.436/0.064/0.064, plus the DAC's switching charge from a transient of a second DAC alone (a circuit of its own at the same corner and seed, a-b-a windows on one data phase); beside it bench gnet_tran (`benches/gnet_tran.sp`): the same blocks with the clock running, the DAC driven 1010..., x1 forced -20/+20/-20 mV for 64 clocks each, the forcing current averaged over the last 32 clocks of each window (reltol 1e-5), row gnet_tran_tt (> 0 at tt) | the two methods differ by tens of nS in the DAC's switching term. With the DAC of commit a6c3938: static 53.1 nS at x1 = 0 (blocks 30.1, switching 23.1), transient 95.4 nS (drift between the outer windows 0.03 nA); with the DAC held in D = 1 (clock stopped) the transient reads 31.8 nS against the static 30.1, so the methods agree where nothing switches. With the DAC of commit 09bdf5d (cascode gates kicked off): static 83.8 nS (blocks 18.8, switching 64.9), transient 63.6 nS (`signoff sim signoff/lavrin.toml gnet|gnet_tran --corner tt`). The second DAC alone, with ideal sources on its outputs, does not give the switching charge that the DAC gives on node 1 with int1 and the transconductor on it; the gnet rows keep the static method (its sign agreed in both), the transient row stands beside it at tt (pending: gnet_methods) |
 | R19 g_net mismatch | A1/A2 units PMOS 32u x 10u, NMOS 2u x 50u; gnet over 30 seeds at tt (`signoff sim ... gnet --corner tt --samples 30`) | g_net at x1 = 0: mean 55.7, sigma 21 nS, least 8.2 nS, all 31 runs positive at tt; sigma over the 13 nS target (v1's common mode spreads 0.41..0.58 V with the DAC's 2.5 % source/sink mismatch; pending: gnet_sigma) |
 | R20 booster margin at the signal peaks | gm_loop at 0, +-0.2 V (the row) and +-0.4 V (printed) | met, see R15 |
 | R21 hold point | booster and replica NMOS sources on a shared node (VSB, 0.09 V); MC w=90u l=1u (W/L 90); gm_hd prints X and the margins | X 0.31 V at tt, 0.234 (ff_hot) to 0.373 V (ss_cold); see R4 (pending: gm_hold_point) |
