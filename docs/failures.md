@@ -320,3 +320,28 @@ tool's header gives them).
   stopped are rerun in the run named in the README. Still open: with 10 pF the dc bench stops
   at 37 us (sf_cold) and 34 us (fs_cold), and offset seeds 1 and 16 at tt at 14.1 and 23.5 us,
   at node ibias; cause not found (pending offset, linearity, polarity, offset_mismatch).
+
+## Conveyor hold point: VSB servo
+
+Figures from `signoff sim signoff/lavrin.toml gm_hd --corner C` and `gm_loop` unless a scratch
+run is named.
+
+- **Conveyor: booster PMOS out of saturation at sf_cold.** What failed: margin -15.5 mV at
+  v1 = 0.45 V. Cause: its Vsd is its VSG less MC's VGS, whatever X is; a 2.5u x 8u finger
+  gave too little VSG. Fix: fingers of 1.25u x 24u: +45.7 mV at sf_cold (lowest corner),
+  and booster gain up; doubling MC instead gave only +5.1 mV.
+- **Conveyor: VSB servo with too little loop gain.** What failed: a servo of VSB (error
+  amplifier: a 16:1 PMOS pair comparing VCM with SVR = 0.25 uA into an rppd on the
+  mirror's sources; a 1u x 16u NMOS on VSB) holds X at 0.2992 (ff_hot) .. 0.3353 V
+  (ss_cold), not 0.3..0.33: loop gain 1.8 at tt, 0.34..8.0 across corners (gm_loop
+  servo_t_dc). Cause: SVR (0.21 V) lifts the mirror, so the amplifier's output (~0.5 V)
+  sits 0.07 V under the pair's common source (PMOS in triode), and the servo NMOS works at
+  VSB ~ 0.1 V (triode); the pair's offset is in moderate inversion and spreads 0.094
+  (fs_cold) .. 0.126 V (sf_cold) instead of tracking n UT ln 16. Fix: open: an amplifier
+  whose output has room (SVR made apart from the mirror, or an NMOS pair on a level
+  shift), a servo device that stays saturated at VSB ~ 0.05 V, a pair deep in weak
+  inversion. A wider pair (8u x 2u fingers) cut the PMOS spread only to 0.087..0.125 V, and
+  with a weak-inversion mirror HD3 fell to -88.4 dBc at ff_hot.
+- **Conveyor: the window for X is 43 mV wide at ff_hot.** Sink (I_B R_s + 4.5 UT) needs
+  0.282 V, MC at v1 = 0.45 V allows 0.3245 V: 30 mV on both is not reachable there with
+  the 0.155 V degeneration (its noise share) and MC in weak inversion (its vdss ~ 4.3 UT).
