@@ -9,9 +9,10 @@
 * (vs = +-0.1 V, the -6 dBFS peaks) give phase_margin_deg (worst of the three); +-0.4 V
 * (vs = +-0.2 V, full scale) gives pm_fs_deg. Side P carries I_B - i_in at vs > 0 and
 * I_B + i_in at vs < 0, so both signs cover both sides.
-* The VSB servo's loop (VCM -> error amplifier -> VSB -> VCM) is broken at the cell's vbks
-* (amplifier output SVE -> servo gate SVG) with the same probe at vs = 0: servo_t_dc (loop gain at
-* 10 Hz) and, where it exceeds 1, servo_pm_deg = 180 - |phase| at its unity-gain crossing.
+* The loop that holds the booster source node VSB (a flipped voltage follower: follower NMOS
+* source on VSB, its drain SVE driving the gate SVG of the NMOS that sinks VSB's current) is broken
+* at the cell's vbks (SVE -> SVG) with the same probe at vs = 0: vsb_t_dc (loop gain at 10 Hz) and,
+* where it exceeds 1, vsb_pm_deg = 180 - |phase| at its unity-gain crossing, vsb_ugf_khz.
 * A missing unity-gain crossing leaves its measure undefined and voids the run.
 Vdd VDD 0 {vdd}
 Vddg VDDG 0 {vdd}
@@ -28,7 +29,7 @@ Voutp OUTP 0 0.5
 Voutn OUTN 0 0.5
 xgm INP INN OUTP OUTN VCM VBP VBN VDDG 0 lavrin_gm
 Ii 0 xgm.gpb DC 0 AC 0
-Isv 0 xgm.sve DC 0 AC 0
+Ivsb 0 xgm.sve DC 0 AC 0
 .option method=gear reltol=1e-6 abstol=1e-14 vntol=1e-9
 .control
 set num_threads=1
@@ -154,13 +155,13 @@ echo "ugf_m04_mhz = $&fu"
 echo "t_dc_m04 = $&tdc"
 alter ii acmag = 0
 alter vs dc = 0
-* VSB servo loop (VCM -> error amplifier -> servo NMOS gate -> VSB -> boosters -> VCM), vs = 0:
-* Tian probe at the cell's 0 V break source vbks (amplifier output SVE -> servo gate SVG)
+* VSB follower loop (VSB -> follower NMOS drain SVE -> sink NMOS gate SVG -> VSB), vs = 0:
+* Tian probe at the cell's 0 V break source vbks (SVE -> SVG)
 alter v.xgm.vbks acmag = 1
-alter isv acmag = 0
+alter ivsb acmag = 0
 ac dec 20 10 1g
 alter v.xgm.vbks acmag = 0
-alter isv acmag = 1
+alter ivsb acmag = 1
 ac dec 20 10 1g
 let v1 = ac11.v(xgm.sve)
 let i1 = ac11.i(v.xgm.vbks)
@@ -170,16 +171,16 @@ let t = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
 let tm = mag(t)
 let tp = 180/pi*cph(t)
 let tdc = tm[0]
-echo "servo_t_dc = $&tdc"
+echo "vsb_t_dc = $&tdc"
 if tdc > 1
-meas ac ugf_sv when tm=1 fall=1
-meas ac ph_sv find tp at=ugf_sv
-let pm = 180 - abs(ph_sv)
-let fu = 1e-3*ugf_sv
-echo "servo_pm_deg = $&pm"
-echo "servo_ugf_khz = $&fu"
+meas ac ugf_vsb when tm=1 fall=1
+meas ac ph_vsb find tp at=ugf_vsb
+let pm = 180 - abs(ph_vsb)
+let fu = 1e-3*ugf_vsb
+echo "vsb_pm_deg = $&pm"
+echo "vsb_ugf_khz = $&fu"
 end
-alter isv acmag = 0
+alter ivsb acmag = 0
 let pmw = min(min($pm_0, $pm_p02), $pm_m02)
 let pmf = min($pm_p04, $pm_m04)
 echo "phase_margin_deg = $&pmw"

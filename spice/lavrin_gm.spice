@@ -16,22 +16,26 @@
 * the replica conveyor is fed by one source unit of VBPL, so the sinks are slaved to the
 * sources: i_cm (mean of the two outputs' currents at zero input) within 8 nA at every
 * corner and v1 = 0.45..0.6 V (signoff sim signoff/lavrin.toml gm_hd --corner C, i_cm_*_na).
-* Supply before the servo: 10.95 uA (13.1 uW) at tt (signoff sim signoff/lavrin.toml gm_hd --corner tt,
-* i_gm_ua): sides 2 x 4.72, booster rail 1.0, references 0.5.
-* Supply with the VSB servo: 11.19 uA at tt (signoff sim signoff/lavrin.toml gm_hd --corner tt, i_gm_ua).
-* Hold point: a servo sets VSB so that the replica's X (VCM) sits at VREF = I*R + dV: SVR = 0.25 uA
-* (two stacked VBP units) in an rppd, plus the offset of a 16:1 PMOS pair. X = 0.3147 (tt), 0.3353
-* (ss_cold), 0.2992 (ff_hot), 0.3309 (sf_cold), 0.3020 V (fs_cold); least margins over v1 = 0.45,
-* 0.5, 0.6 V and both -6 dBFS peaks: sink 18.4 mV (ff_hot), MC 14.4 mV (ss_cold), booster PMOS
-* 45.7 mV (sf_cold), source 83.9 mV (ss_cold) (signoff sim signoff/lavrin.toml gm_hd, five corners).
-* Open: X 0.8 mV under 0.3 V at ff_hot; x_room_045 -5.3 mV (ss_cold) and -0.9 mV (sf_cold); the
-* servo's loop gain is only 1.8 (tt) .. 8.0 (ss_cold: 0.40, sf_cold: 0.34 at 10 Hz), since the
-* amplifier's input PMOS (drain SVE ~ 0.5 V, source SVT ~ 0.57 V) and the servo NMOS (VSB ~ 0.1 V)
-* sit in triode, and the offset of the 16:1 pair spreads 0.094 (fs_cold) .. 0.126 V (sf_cold)
-* (moderate inversion) (signoff sim signoff/lavrin.toml gm_loop, servo_t_dc, five corners).
-* Booster loop phase margin 79.0 (sf_cold) .. 84.2 deg (ff_hot); servo 122 deg at tt (gm_loop).
-* HD3 -93.7 (ff_hot) .. -99.4 dBc (ss_cold); output conductance 24.4 (ff_hot) .. 42.0 nS (sf_cold)
-* per side; source/sink error sigma 0.293 % of I_B over 10 seeds at tt (gm_hd --samples 10).
+* Hold point: X = VSB + VGS of the booster NMOS. VSB is held by a flipped voltage follower whose
+* follower NMOS (the booster NMOS's finger, 16 fingers at 1/14 of its current density) has its
+* gate on SVR = 0.125 uA x rppd, so X = SVR + n UT ln 14: the threshold cancels, the rppd term
+* follows the sheet corner and the ln term is PTAT, and together they keep X in the middle of
+* the window that the sink (I_B R_s + vdss) and MC at v1 = 0.45 V (0.45 - vdss) leave.
+* X = 0.3138 (tt), 0.3253 (ss_cold), 0.3040 (ff_hot), 0.3057 (sf_cold), 0.3032 V (fs_cold),
+* against 0.234..0.373 V with VSB from a resistor; least margins over v1 = 0.45, 0.5, 0.6 V and
+* both -6 dBFS peaks: sink 23.2 mV (ff_hot), MC 20.3 mV (ff_hot), booster PMOS 50.1 mV (sf_cold),
+* source 83.9 mV (ss_cold); x_room_045 4.7 mV at ss_cold (signoff sim signoff/lavrin.toml gm_hd,
+* five corners). The 30 mV aim for sink and MC cannot both hold at ff_hot: the window there is
+* 0.2808..0.3244 V (43 mV).
+* VSB loop: gain 43 (sf_cold) .. 278 (ff_hot) at 10 Hz, phase margin 50.3 (ff_hot) .. 80.4 deg
+* (ss_cold), unity gain at 283..550 kHz (signoff sim signoff/lavrin.toml gm_loop, vsb_*, five
+* corners). Its noise moves VSB, common to both sides and the replica, so X and VCM move together.
+* Booster loop phase margin 70.9 (sf_cold) .. 79.1 deg (ff_hot); HD3 -95.4 (ff_hot) .. -100.4 dBc
+* (ss_cold); G_in 19.637 uS at tt (gm_hd, gm_loop, five corners).
+* Supply: 11.19 uA (13.4 uW) at tt (signoff sim signoff/lavrin.toml gm_hd --corner tt, i_gm_ua):
+* sides 2 x 4.72, booster rail 1.0, references 0.5, VSB follower and SVR 0.25.
+* Open: output conductance 24.5 (ff_hot) .. 41.7 nS (sf_cold) per side against 30 nS, mostly the
+* sources' (gm_hd gout_p_ns); source/sink error sigma about 0.3 % of I_B at tt against 0.1 %.
 * Sizes from tables/gmid_nmos.csv and gmid_pmos.csv (tt, 27 C); operating points from gm_hd.
 * Parallel units are written as one device of w = n x unit w with ng = n (each finger the unit's
 * width, as the matched layout draws them), series unit resistors as one rppd of the summed
@@ -67,9 +71,9 @@ xmop OUTP VBPL SOP VDD sg13_lv_pmos w=47.5u l=8u ng=19
 xrop VDD SOP VSS rppd w=1u l=200u b=0
 * booster: 4 fingers each of the replica's unit width (w = 4 x 2u N, 4 x 1.25u P), 40 um2 (N)
 * and 120 um2 (P) per device (offset),
-* 0.44 uA, weak inversion N (gm/ID ~ 25); NMOS L = 5u for gm/gds; PMOS 1.25u x 24u fingers
-* (W/L 0.05) for VSG above MC's VGS: booster PMOS margin at sf_cold -15.5 mV with 2.5u x 8u,
-* +45.7 mV with 1.25u x 24u (gm_hd at sf_cold); it also raises the booster gain at sf_cold.
+* 0.44 uA, weak inversion N (gm/ID ~ 25); NMOS L = 5u for gm/gds; PMOS fingers 1.25u x 24u
+* (W/L 0.05) for VSG above MC's VGS: booster PMOS margin at sf_cold -15.5 mV with 2.5u x 8u
+* fingers, +50.1 mV with 1.25u x 24u (gm_hd at sf_cold), and a higher booster gain there.
 xbnp CBP XP VSB VSS sg13_lv_nmos w=8u l=5u ng=4
 * booster cascode: gate on GR (the replica's MC gate), so its source sits near X and the
 * booster NMOS keeps X - VSB ~ 0.2 V; raises the booster gain from ~65 to the PMOS's gds limit;
@@ -125,31 +129,34 @@ xcbp VBPL VDD cap_cmim w=10u l=10u
 * booster rail: 2 PMOS units of VBP as one device of 2 fingers of 1u (1.0 uA, the power trim)
 * shared by the three boosters (4:4:1)
 xmf RAILB VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=2
-* shared booster source node VSB: the 1.0 uA rail into 240 kohm (924 squares of w = 0.5u) and the
-* servo NMOS xmsv, which takes 0.3..0.7 uA of it, so VSB can move 0.07..0.14 V (gm_hd op).
-xrsb VSB VSS VSS rppd w=0.5u l=462u b=0
-* VSB servo: error amplifier (PMOS pair, NMOS mirror) compares VCM with SVR; its output SVG
-* drives the servo NMOS on VSB: VCM up -> SVG up -> VSB down -> VCM down. Its noise moves VSB,
-* common to both sides and the replica, so X and VCM move together.
-* vbks: 0 V loop-break point for benches/gm_loop.sp (servo_t_dc, servo_pm_deg).
+* shared booster source node VSB, held by a flipped voltage follower: xf1 (gate SVR, source VSB)
+* carries the fixed 0.125 uA of xfi, and xf2 sinks the booster rail's 1.0 uA plus that, its gate
+* driven by xf1's drain SVE. VSB = SVR - VGS(xf1): 0.059 (ss_cold) .. 0.148 V (ff_hot) (gm_hd op).
+* vbks: 0 V loop-break point (SVE -> SVG) for benches/gm_loop.sp (vsb_t_dc, vsb_pm_deg).
 vbks SVE SVG DC 0 AC 0
-* servo NMOS: W/L 1/16 so that its gate sits near 0.5 V, above the mirror's source SVR.
-xmsv VSB SVG VSS VSS sg13_lv_nmos w=1u l=16u ng=1
-* tail: two stacked VBP units, about 0.25 uA; it also feeds SVR through the mirror.
-xsvt SVT VBP SVT2 VDD sg13_lv_pmos w=1u l=4u ng=1
-xsvt2 SVT2 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
-* pair: VCM side 16 fingers, SVR side 1 finger of 2u x 2u; balance at VCM = SVR + dV, dV about
-* 0.10 V at tt (the 16:1 density ratio); bulk on the common source.
-xsv1 SVD VCM SVT SVT sg13_lv_pmos w=32u l=2u ng=16
-xsv2 SVE SVR SVT SVT sg13_lv_pmos w=2u l=2u ng=1
-* mirror load: 1u x 8u; its sources on SVR, so the tail current also sets SVR.
-xsv3 SVD SVD SVR VSS sg13_lv_nmos w=1u l=8u ng=1
-xsv4 SVE SVD SVR VSS sg13_lv_nmos w=1u l=8u ng=1
-* SVR: 0.25 uA into 860 kohm (3310 squares of w = 0.5u) = 0.211 V at tt (the I*R part of VREF).
-xrsv SVR VSS VSS rppd w=0.5u l=1655u b=0
-xcsr SVR VSS cap_cmim w=10u l=10u
-* SVR decoupling above; SVE: the servo loop's dominant pole (1.35 pF).
+* follower: 16 fingers of the booster NMOS's 2u x 5u at 0.125 uA, 1/14 of the boosters' current
+* density (0.11 uA a finger): X - SVR = n UT ln 14 = 0.092 V at tt (PTAT), weak inversion, its
+* threshold and body effect (source on VSB, as the boosters') cancel those of the boosters.
+* Drain margin 9 mV at ff_hot (vds 0.132 V, vdss 0.122 V, gm_hd op), 0.15..0.27 V elsewhere.
+xf1 SVE SVR VSB VSS sg13_lv_nmos w=32u l=5u ng=16
+* sink of VSB: W/L 0.5 so that its gate SVE sits 0.28..0.43 V, above xf1's source; in triode
+* at VSB = 0.06 V (ss_cold), which only lowers the loop's gain.
+xf2 VSB SVG VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+* xf1's current: four stacked VBP units (1u x 4u each, as a 1u x 16u), about 0.125 uA.
+xfi0 SVE VBP FI1 VDD sg13_lv_pmos w=1u l=4u ng=1
+xfi1 FI1 VBP FI2 VDD sg13_lv_pmos w=1u l=4u ng=1
+xfi2 FI2 VBP FI3 VDD sg13_lv_pmos w=1u l=4u ng=1
+xfi3 FI3 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+* SVE to VSS (1.35 pF): the loop's dominant pole (phase margin 50 deg at ff_hot, gm_loop).
 xcsv SVE VSS cap_cmim w=30u l=30u
-xcsb VSB VSS cap_cmim w=20u l=20u
+* SVR: four stacked VBP units (0.125 uA) into 1.76 Mohm (6926 squares of w = 0.5u): 0.221 V at
+* tt, 0.242 (ss_cold, rppd +10 %), 0.202 V (ff_hot, rppd -10 %) (gm_hd op); decoupled.
+xsr0 SVR VBP SR1 VDD sg13_lv_pmos w=1u l=4u ng=1
+xsr1 SR1 VBP SR2 VDD sg13_lv_pmos w=1u l=4u ng=1
+xsr2 SR2 VBP SR3 VDD sg13_lv_pmos w=1u l=4u ng=1
+xsr3 SR3 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+xrsv SVR VSS VSS rppd w=0.5u l=3463u b=0
+xcsr SVR VSS cap_cmim w=10u l=10u
+* booster rail decoupling
 xcrb RAILB VSS cap_cmim w=20u l=20u
 .ends lavrin_gm

@@ -321,27 +321,43 @@ tool's header gives them).
   at 37 us (sf_cold) and 34 us (fs_cold), and offset seeds 1 and 16 at tt at 14.1 and 23.5 us,
   at node ibias; cause not found (pending offset, linearity, polarity, offset_mismatch).
 
-## Conveyor hold point: VSB servo
+## Conveyor hold point: VSB servo and follower
 
 Figures from `signoff sim signoff/lavrin.toml gm_hd --corner C` and `gm_loop` unless a scratch
-run is named.
+run is named (scratch: the bench's deck without its transient, run by `ngspice -b` with the
+kit's corner sections as the sign-off tool writes them).
 
 - **Conveyor: booster PMOS out of saturation at sf_cold.** What failed: margin -15.5 mV at
-  v1 = 0.45 V. Cause: its Vsd is its VSG less MC's VGS, whatever X is; a 2.5u x 8u finger
-  gave too little VSG. Fix: fingers of 1.25u x 24u: +45.7 mV at sf_cold (lowest corner),
-  and booster gain up; doubling MC instead gave only +5.1 mV.
-- **Conveyor: VSB servo with too little loop gain.** What failed: a servo of VSB (error
-  amplifier: a 16:1 PMOS pair comparing VCM with SVR = 0.25 uA into an rppd on the
-  mirror's sources; a 1u x 16u NMOS on VSB) holds X at 0.2992 (ff_hot) .. 0.3353 V
-  (ss_cold), not 0.3..0.33: loop gain 1.8 at tt, 0.34..8.0 across corners (gm_loop
-  servo_t_dc). Cause: SVR (0.21 V) lifts the mirror, so the amplifier's output (~0.5 V)
-  sits 0.07 V under the pair's common source (PMOS in triode), and the servo NMOS works at
-  VSB ~ 0.1 V (triode); the pair's offset is in moderate inversion and spreads 0.094
-  (fs_cold) .. 0.126 V (sf_cold) instead of tracking n UT ln 16. Fix: open: an amplifier
-  whose output has room (SVR made apart from the mirror, or an NMOS pair on a level
-  shift), a servo device that stays saturated at VSB ~ 0.05 V, a pair deep in weak
-  inversion. A wider pair (8u x 2u fingers) cut the PMOS spread only to 0.087..0.125 V, and
-  with a weak-inversion mirror HD3 fell to -88.4 dBc at ff_hot.
-- **Conveyor: the window for X is 43 mV wide at ff_hot.** Sink (I_B R_s + 4.5 UT) needs
-  0.282 V, MC at v1 = 0.45 V allows 0.3245 V: 30 mV on both is not reachable there with
-  the 0.155 V degeneration (its noise share) and MC in weak inversion (its vdss ~ 4.3 UT).
+  v1 = 0.45 V. Cause: its Vsd is its VSG less MC's VGS, whatever X is; 2.5u x 8u fingers
+  gave too little VSG. Fix: fingers of 1.25u x 24u: +50.1 mV at sf_cold (its lowest corner),
+  and more booster gain there; doubling MC instead gave only +5.1 mV.
+- **Conveyor: VSB servo with too little loop gain.** What failed: an error amplifier (16:1
+  PMOS pair comparing VCM with SVR = 0.25 uA into an rppd laid under its NMOS mirror) driving
+  a 1u x 16u NMOS on VSB held X at 0.2992 (ff_hot) .. 0.3353 V (ss_cold) only: loop gain 0.34
+  (sf_cold) .. 8.0 at 10 Hz (gm_loop). Cause: SVR lifted the mirror, so the amplifier's output
+  sat 0.07 V under the pair's common source (PMOS in triode), and the servo NMOS worked in
+  triode at VSB ~ 0.1 V. Fix: see the follower below.
+- **Conveyor: VSB servo that left the bench without an operating point.** What failed: with
+  its mirror on VSS and a weak-inversion servo NMOS, the servo reached loop gain 40..117 and
+  51..77 deg, but the gm_hd bench's `op` failed gmin and source stepping at one output level
+  or another (ff_hot at 0.6 V; ss_cold; 3 of 10 seeds at tt), and the transient operating
+  point that ngspice falls back to (10 us) ended before the slow servo had settled: X 0.43 V,
+  i_cm -0.56..-2.2 uA, I_B 2.7 uA. Cause: VCM, the servo's input, also sets the bench's input
+  sources (INP = VCM + vs), a global loop that Newton did not solve from scratch (with the
+  inputs on a fixed 0.31 V the same deck converged), and the servo has to be slow (the
+  replica's loop lies inside it). Fix: a flipped voltage follower holds VSB: its follower NMOS
+  is a set of the booster NMOS's fingers at 1/14 of their current density with its gate on
+  SVR, so X = SVR + n UT ln 14 with the threshold cancelled, a local loop without VCM: X
+  0.3032..0.3253 V, every margin 20.3 mV or more, loop 50.3..80.4 deg, and no convergence
+  failure at the five corners, 10 seeds at tt and 10 at ff_hot.
+- **Conveyor: the window for X is 43 mV wide at ff_hot.** The sink (I_B R_s + 4.5 UT) needs
+  0.281 V and MC at v1 = 0.45 V allows 0.3244 V, so 30 mV on both cannot hold there with the
+  0.155 V degeneration (its noise share) and MC in weak inversion (vdss about 4.3 UT): sink
+  23.2, MC 20.3 mV at ff_hot. Open.
+- **Conveyor: longer sources stop the bench converging.** What failed: sources of 95u x 16u
+  (38 fingers, reference and replica units 5u x 16u) cut the output conductance to 17.0..27.9
+  nS (five corners), but the operating point at v1 = 0.6 V failed at ff_hot, and without the
+  VBPL decoupling 3 of 10 seeds at ff_hot did. Cause: 15 pF of source gates on VBPL, fed
+  through the 1 Mohm degenerated reference, settle in about 15 us, longer than ngspice's
+  transient operating point; 47.5u x 16u gave 33.8..34.8 nS, 71.25u x 12u 31.5..33.4 nS.
+  Open (pending gm_gout).

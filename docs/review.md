@@ -17,19 +17,19 @@ one corner; `--samples N` for mismatch) or the whole `signoff run signoff/lavrin
 | R6 DAC path between v1p and v1n | bench dac_iso: g_pn in RZ, D = 1, D = 0; rows dac_iso_rz/d1/d0 (max 0.1 nS, every corner) | met at ss_cold, sf_cold; 0.16..0.20 nS at tt, 3.2..3.8 at ff_hot, 0.08..0.13 at fs_cold (off cascode at VGS ~ 0 leaks; pending) |
 | R7 forcing a high-gain node | gnet forces voltage (floating sources) with the DAC in each state; `[[fault]]` tests/faults/int1_gnet_negative.patch (int1's Re four times too long: G_A2 > G_A1 + g0, the plan's "G_A1 > G_A2 + g0" read with the sign that makes g_net negative), fails = spec:gnet | the patched copy reads gnet -103 nS at tt (`signoff sim` in a patched copy); the fault's result at every corner in the CI report |
 | R8 G_in arithmetic | row gain_error_tt (dc.gain_error_pct within +-2 % at tt); gain_error reported at every corner | +0.53 % at tt (reltol 1e-3 run of the dc deck, commit 7c748f4) |
-| R9 conveyor transconductor | `spice/lavrin_gm.spice`; bench gm_hd (hd2, hd3, gin, DC transfer, X and margins at both -6 dBFS peaks, i_cm), row gm_hd3 (<= -90 dBc, every corner) | HD3 -100.2 (tt), -101.6 (ss_cold), -96.0 (ff_hot), -101.5 (sf_cold), -100.7 dBc (fs_cold); G_in 19.63 uS at tt; hold point X 0.234..0.373 V, outside 0.3..0.4 at ff_hot (pending: gm_hold_point); 13.1 uW at tt |
+| R9 conveyor transconductor | `spice/lavrin_gm.spice`; bench gm_hd (hd2, hd3, gin, DC transfer, X and margins at both -6 dBFS peaks, i_cm), row gm_hd3 (<= -90 dBc, every corner) | HD3 -99.2 (tt), -100.4 (ss_cold), -95.4 (ff_hot), -99.3 (sf_cold), -99.4 dBc (fs_cold); G_in 19.64 uS at tt; hold point X 0.3032..0.3253 V (see R21); 13.4 uW at tt (gm_hd, five corners) |
 | R10 gnet cannot resolve node 1 | gnet and intgain rebuilt as static open-loop sweeps: clock stopped, DAC held by its logic in each state, x2 held while x1 sweeps and the reverse | rows gnet, gnet_mismatch, int1_gain; int1_gain_db 48.9 (tt), 47.2, 43.6, 47.5, 45.8 dB (ss_cold, ff_hot, sf_cold, fs_cold; CI run of commit ccc998d) |
 | R11 CI time | the whole `signoff run` timed (README, CI time); whole-modulator transients at reltol 1e-3 with a 1 ns step, checked against reltol 1e-4 and 1e-5 runs of the same deck | not met: about 63 min on 8 cores and 450..500 CPU-minutes (run stopped before its end, commit ccc998d); 0.15 %FS off the reltol 1e-5 mean at zero input (pending ci_time, r11_accuracy) |
 | R12 sign of x1 | x1 = v1p - v1n, D = 1 lowers x1, stated in each block's header; dc prints dx1 over clocks whose bit is 1 and -1, row polarity; pytest test_corrected_mean_polarity_both_signs | dx1_d1 -20.8 mV, dx1_d0 +21.0 mV, sign -1 at tt (commit 7c748f4); the test passes (the stream read with the other sign is off by twice the end correction) |
 | R13 decimator wraps | not built (the decimator comes with the logic) | pending: decimator, lavrin:spec:decimator |
 | R14 ideal bench sources | `benches/modulator.inc`: input from VCVSs on VCM through 1 kohm a side, CLK through two sg13g2_inv_1 on a supply of their own; used by dc, offset, power, overload, startup | built; every whole-modulator bench includes it |
-| R15 loop stability | benches gm_loop (Tian probe, worst of DC inputs 0 and +-0.2 V, +-0.4 V printed) and gain_loop (Tian double injection, loaded by the latch); rows gm_loop_pm and gain_loop_pm (>= 45 degrees, every corner) | gm_loop 88.2..89.4 degrees (+-0.4 V: 78.0..83.4); gain_loop 58.0..63.4 degrees |
+| R15 loop stability | benches gm_loop (Tian probe, worst of DC inputs 0 and +-0.2 V, +-0.4 V printed) and gain_loop (Tian double injection, loaded by the latch); rows gm_loop_pm and gain_loop_pm (>= 45 degrees, every corner) | gm_loop 70.9..79.1 degrees (+-0.4 V: 57.6..63.2; gm_loop, five corners); gain_loop 58.0..63.4 degrees |
 | R16 latched start, overload | the fixture holds v1p = v1n and v2p = v2n during the operating point (switches open at 1 ns) and starts with CLK high (DAC in RZ); peaks inside the counted window; bench overload (+-0.48 V for 200 clocks, then zero; row overload_recovery <= 200 clocks, watched 64 clocks) | first bits toggle from clock 0 at zero input (tt); overload at every corner in the CI report |
 | R17 DAC multiplies the bias noise | a 10 Hz gate low-pass in lavrin_dac; noise's share_bias_nv and share_dac_nv | not built: three recorded attempts failed on thin-oxide gate leakage (docs/failures.md); pending: dac_r17_filter, noise_band |
 | R18 open-loop transient cannot resolve g_net | gnet as .dc sweeps (reltol 1e-6, abstol 1e-13) in each DAC state, time-weighted 0.436/0.436/0.064/0.064, plus the DAC's switching charge from a transient of a second DAC alone (a circuit of its own at the same corner and seed, a-b-a windows on one data phase) | gsw 22 nS at tt (-12..50 nS over the corners); comparison with one long open-loop transient at tt: not run (pending: gnet_transient_check) |
 | R19 g_net mismatch | A1/A2 units PMOS 32u x 10u, NMOS 2u x 50u; gnet over 30 seeds at tt (`signoff sim ... gnet --corner tt --samples 30`) | g_net at x1 = 0: mean 55.7, sigma 21 nS, least 8.2 nS, all 31 runs positive at tt; sigma over the 13 nS target (v1's common mode spreads 0.41..0.58 V with the DAC's 2.5 % source/sink mismatch; pending: gnet_sigma) |
 | R20 booster margin at the signal peaks | gm_loop at 0, +-0.2 V (the row) and +-0.4 V (printed) | met, see R15 |
-| R21 hold point | booster and replica NMOS sources on a shared node (VSB, 0.09 V); MC w=90u l=1u (W/L 90); gm_hd prints X and the margins | X 0.31 V at tt, 0.234 (ff_hot) to 0.373 V (ss_cold); see R4 (pending: gm_hold_point) |
+| R21 hold point | booster and replica NMOS sources on a shared node VSB held by a flipped voltage follower (follower of the booster NMOS's fingers on SVR, X = SVR + n UT ln 14); MC w=90u l=1u (W/L 90); gm_hd prints X and the margins; gm_loop prints the VSB loop's gain and margin (vsb_*) | X 0.3138 V at tt, 0.3032 (fs_cold) to 0.3253 V (ss_cold); least margins sink 23.2, MC 20.3 mV (ff_hot), booster PMOS 50.1 mV (sf_cold); VSB loop 50.3..80.4 deg (gm_hd, gm_loop, five corners) |
 | C1 class-AB transconductor without headroom | bench gm_hd on the conveyor (R9) | fixed: HD3 <= -96 dBc at every corner, class A at 4.7 uA a side |
 | C2 gnet measured the closed loop | gnet and intgain as open-loop static sweeps (R10, R18); fault int1_gnet_negative | fixed: the negative-g_net copy reads -103 nS and fails the row |
 | C3 19-bit decimator wraps at +FS | not built yet: the 20-bit decimator (R13) comes with the logic | not built (pending: decimator) |
