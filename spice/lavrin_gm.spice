@@ -32,6 +32,8 @@
 * corners). Its noise moves VSB, common to both sides and the replica, so X and VCM move together.
 * Booster loop phase margin 70.9 (sf_cold) .. 79.1 deg (ff_hot); HD3 -95.4 (ff_hot) .. -100.4 dBc
 * (ss_cold); G_in 19.637 uS at tt (gm_hd, gm_loop, five corners).
+* Noise: the transconductor's share 98.1 nV/rtHz at tt against 96 before the follower and the
+* booster PMOS change (signoff sim signoff/lavrin.toml noise --schematic --corner tt, share_gm_nv).
 * Supply: 11.19 uA (13.4 uW) at tt (signoff sim signoff/lavrin.toml gm_hd --corner tt, i_gm_ua):
 * sides 2 x 4.72, booster rail 1.0, references 0.5, VSB follower and SVR 0.25.
 * Open: output conductance 24.5 (ff_hot) .. 41.7 nS (sf_cold) per side against 30 nS, mostly the

@@ -361,3 +361,13 @@ kit's corner sections as the sign-off tool writes them).
   through the 1 Mohm degenerated reference, settle in about 15 us, longer than ngspice's
   transient operating point; 47.5u x 16u gave 33.8..34.8 nS, 71.25u x 12u 31.5..33.4 nS.
   Open (pending gm_gout).
+- **Conveyor: sources long enough for 30 nS lose the bench's operating point.** What failed:
+  sources of 71.25u x 18u (19 fingers; reference and replica units 3.75u x 18u) gave 17.6
+  (ff_hot) .. 29.7 nS (sf_cold) with every margin positive, but at ff_hot 5 of 10 seeds fell
+  back to ngspice's transient operating point and read I_B and i_cm wrong (up to -2.1 uA).
+  Cause: as for 95u x 16u above (VBPL's gate load). Open; the sources stay 47.5u x 8u.
+- **Conveyor: sinks and resistors at four times the area for matching.** What failed: sinks
+  114u x 8u (replica 6u x 8u) and every degeneration rppd at w = 2u (same squares) moved
+  VCM 4 mV off X at ff_hot (i_cm -89 nA), HD3 -84.9 dBc and the booster loop's DC gain 43
+  (gm_hd, gm_loop at ff_hot), and ss_cold fell back to a transient operating point. Cause not
+  found in the time given. Open (pending gm_mismatch); expected sigma about 0.14 % of I_B.
