@@ -37,11 +37,12 @@
 * Supply: 11.19 uA (13.4 uW) at tt (signoff sim signoff/lavrin.toml gm_hd --corner tt, i_gm_ua):
 * sides 2 x 4.72, booster rail 1.0, references 0.5, VSB follower and SVR 0.25.
 * Open: output conductance 24.5 (ff_hot) .. 41.7 nS (sf_cold) per side against 30 nS, mostly the
-* sources' (gm_hd gout_p_ns); source/sink error sigma about 0.3 % of I_B at tt against 0.1 %.
+* sources' (gm_hd gout_p_ns); source/sink error sigma 0.293 % of I_B at tt against 0.1 %, and X
+* sigma 3.0 mV (signoff sim signoff/lavrin.toml gm_hd --corner tt --samples 10).
 * Sizes from tables/gmid_nmos.csv and gmid_pmos.csv (tt, 27 C); operating points from gm_hd.
 * Parallel units are written as one device of w = n x unit w with ng = n (each finger the unit's
 * width, as the matched layout draws them), series unit resistors as one rppd of the summed
-* length at the same width: 50 instances and the 3 loop-break sources (86 and 3 with the replica
+* length at the same width: 51 instances and the 3 loop-break sources (87 and 3 with the replica
 * resistors as 19 series pieces each). The kit's mismatch model scales the sigma of delvto and
 * factuo by 1/sqrt(m w l), the same for n units or n fingers. The fingered devices carry less
 * extrinsic gate capacitance in the kit's PSP than n separate units (MC most), so the booster
