@@ -20,9 +20,11 @@ Polarity: x1 = v1p - v1n; the transconductor is non-inverting; D = 1 lowers x1 (
 sinks I_DAC from v1p and sources it into v1n); D = 1 when the input is positive.
 
 Pins: VDD, VSS (1.2 V, 1.08..1.32 V); INP, INN (differential input, common mode = VCM,
-through the input resistors only); VCM (output: the transconductor's hold point, about
-0.23..0.37 V over corners; it must not be loaded: drive the inputs from buffers referred to
-it); CLK (12.8 MHz, 10 ns high); IBIAS (the bench sinks 0.5 uA through a source with 10 pF to VDD); D (bitstream).
+through the input resistors only); VCM (output: the transconductor's hold point, 0.303..0.325 V over
+corners (gm_hd); it must not be loaded: drive the inputs from buffers referred to it); CLK
+(12.8 MHz, 10 ns high); IBIAS (sinks 0.5 uA: the benches use an ideal source); D
+(bitstream). The latch has no reset: it powers up in either state (the benches take their
+operating point with D = 1).
 
 ## Status and results
 
