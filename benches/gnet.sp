@@ -14,6 +14,7 @@
 * x1 = -20, +20, -20 mV, less that DAC's own weighted static conductance.
 * The same sweeps of x1 are repeated with int1's enhancement resistors shorted (Rsh*): the
 * node conductance without cancellation, g0; the cancelled fraction is 1 - g_net / g0.
+* gcm1_us: node 1's common-mode conductance per side (50 nA into each node, x1 = 0, D = 1).
 * Files written in the run folder: gnet_s<state>_<x1|x2|x1short>.txt, gnet_dacs_s<state>.txt,
 * gnet_dacs_tran.txt. Tolerances: abstol 1e-13 A (tighter gave spurious common-mode
 * solutions in the sweeps of int1 alone), reltol 1e-6 (4.5 pA on the DAC's 4.5 uA, against
@@ -45,6 +46,9 @@ Vx2 v2p v2n 0
 * Shorts of int1's enhancement resistors, open (1 Tohm) except in the g0 sweeps.
 Rshp xint1.ea1p xint1.sn1 1e12
 Rshn xint1.ea1n xint1.sn1 1e12
+* Common-mode probe of node 1: equal currents into v1p and v1n (zero except in its op).
+Icmp 0 v1p dc 0
+Icmn 0 v1n dc 0
 .option method=gear reltol=1e-6 abstol=1e-13 vntol=1e-8
 .control
 set wr_singlescale
@@ -105,6 +109,17 @@ op
 let v1cm0 = (v(v1p) + v(v1n))/2
 set vc = "$&v1cm0"
 echo "v1_cm_x0_v = $vc"
+* Common-mode conductance of node 1 per side at x1 = 0, D = 1: 50 nA into each of v1p and
+* v1n (the size of the DAC's and the transconductor's common-mode error currents) over the
+* rise of v1's common mode.
+alter icmp dc = 50n
+alter icmn dc = 50n
+op
+let gcm1 = 50e-9 / ((v(v1p) + v(v1n))/2 - $vc) * 1e6
+set gc = "$&gcm1"
+echo "gcm1_us = $gc"
+alter icmp dc = 0
+alter icmn dc = 0
 * The second DAC alone is a circuit of its own (benches/gnet_dacsw.cir, same corner and
 * seed), so that its transient does not carry the blocks above: its static sweeps in each
 * state, then its transient.

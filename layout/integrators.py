@@ -10,7 +10,10 @@ a size changed in a schematic is drawn as it stands there.
 
 Floor plan of a block, bottom to top: the capacitors (checkerboard of the two nodes' pieces,
 the rail capacitor beside), one band of the output units (G12/G1s or G2s) with the rail
-mirror and the source node's diode and capacitor, one band of the A1/A2 units with Re. A
+mirror (and the other VBP mirrors, xm<name>, in its NWell) and the source node's sink (xsn)
+with the inner nodes' capacitors, one band of the A1/A2 units with Re and, where the block
+has them, a replica unit (xrpn/xrpp) beside the units and a series resistor chain
+(xrref01, xrref02, ...; each piece upright as Re, the chain's inner nets on the channels). A
 band is, bottom to top: NMOS gate and source channel, ptap strip, NMOS row, NMOS drain
 channel, PMOS source/drain channel, ntap strip, PMOS row, ntap strip, PMOS gate channel. The
 NMOS units stand turned (channel length upward: source at the bottom, drain at the top, gate
@@ -20,10 +23,10 @@ mirror pair at the middle), with a shorted dummy (gate, source and drain on the 
 supply) at each end; Re stands upright at the NMOS row's ends beside its side's units.
 Wiring: every vertical run is Metal2 (a stub from a terminal, or a trunk at the left edge),
 every horizontal run is Metal3 (a channel's track), so that no two nets meet on one layer.
-The source node (the diode's drain), which carries every NMOS current of the block, runs on
+The source node (the sink's drain), which carries every NMOS current of the block, runs on
 wide tracks and a wide trunk. Ports are labelled on their Metal2 trunks; the inner nets that
-benches probe (Re's node at A1's source, the source node, the rail) are labelled on their
-metal too.
+benches probe (Re's node at A1's source, the source node, the rail, the replica's gate and
+drain) are labelled on their metal too.
 """
 import argparse
 import math
@@ -289,9 +292,13 @@ class Block:
             self.lands.append((chan, net, g5(x), g5(y + w / 2)))
         return y + w
 
-    def band(self, y0, tag, ngroups, pgroups, res, mirror, diode=None, decap=None):
-        """A band of one NMOS row and one PMOS row; the source node's diode and capacitor,
-        when given, stand at the NMOS row's right end. Returns the band's top y."""
+    def band(self, y0, tag, ngroups, pgroups, res, mirror, diode=None, decaps=(), mirror_extra=(),
+             replica=None, chain=()):
+        """A band of one NMOS row and one PMOS row; the source node's sink (diode) and the
+        capacitors of the inner nodes, when given, stand at the NMOS row's right end. Other
+        VBP mirrors (mirror_extra) share the rail mirror's NWell. A replica unit ({"n", "p"}:
+        NMOS and PMOS) stands right of the row's Re, beside its pair's units, and a series
+        resistor chain right of it. Returns the band's top y."""
         vss = ngroups[0][1]["p"]["nodes"][3]
         rail = pgroups[0][1]["p"]["nodes"][3]
         nunits = self.row_order(ngroups)
@@ -305,11 +312,16 @@ class Block:
         if diode:
             nseq.append((diode, tuple(diode["nodes"][:3])))
         mseq = [(mirror, tuple(mirror["nodes"][:3]))] * mirror["m"] if mirror else []
+        mseq += [(d, tuple(d["nodes"][:3])) for d in mirror_extra]
+        rseq_n = [(replica["n"], tuple(replica["n"]["nodes"][:3]))] if replica else []
+        rseq_p = [(replica["p"], tuple(replica["p"]["nodes"][:3]))] if replica else []
+        pseq += rseq_p
         ch = {k: f"{tag}_{k}" for k in ("nb", "nt", "psd", "pg")}
         nets = {
-            "nb": {n[i] for _, n in nseq for i in (1, 2)} | {r["nodes"][0] for r in res.values()}
-            | {vss} | (set(decap["nodes"][:2]) if decap else set()),
-            "nt": {n[0] for _, n in nseq} | {r["nodes"][1] for r in res.values()},
+            "nb": {n[i] for _, n in nseq + rseq_n for i in (1, 2)}
+            | {r["nodes"][0] for r in list(res.values()) + list(chain)}
+            | {vss} | {n for d in decaps for n in d["nodes"][:2]},
+            "nt": {n[0] for _, n in nseq + rseq_n} | {r["nodes"][1] for r in list(res.values()) + list(chain)},
             "psd": {n[i] for _, n in pseq + mseq for i in (0, 2)},
             "pg": {n[1] for _, n in pseq + mseq} | {rail} | ({mirror["nodes"][3]} if mirror else set()),
         }
@@ -323,7 +335,8 @@ class Block:
                 y += TRACK + w - WIRE
             return y + 0.2
 
-        # NMOS side: Re, the row, Re; then the diode and the source node's capacitor.
+        # NMOS side: Re, the row, Re; then the replica's NMOS and the resistor chain, or the
+        # sink and the inner nodes' capacitors.
         y = channel("nb", y0)
         y_ptap = y + 0.6
         y_nact = g5(y_ptap + 0.78 + 1.1)
@@ -334,12 +347,17 @@ class Block:
         x = self.nmos_row(nseq, x, y_nact, ch["nb"], ch["nt"])
         if "n" in res:
             x, top = self.res(res["n"], x + GAP_RES, y_nact, ch["nb"], ch["nt"])
+        if rseq_n:
+            x = self.nmos_row(rseq_n, x + GAP_RES, y_nact, ch["nb"], ch["nt"])
+        for r in chain:
+            x, t = self.res(r, x + GAP_RES, y_nact, ch["nb"], ch["nt"])
+            top = max(top, t)
         self.tap("ptap1", -1.6, g5(x + 1.6), y_ptap, ch["nb"], vss)
-        h_n = max(span(boxes(self.mos_cell(d, rot=1), ACTIV))[3] for d, _ in nseq)
+        h_n = max(span(boxes(self.mos_cell(d, rot=1), ACTIV))[3] for d, _ in nseq + rseq_n)
         top = max(top, y_nact + h_n)
-        if decap:
+        if decaps:
             xc = g5(x + 4.0)
-            top = max(top, self.cap_row([decap], y_nact + 2.5, xc, ch["nb"]) + 0.6)
+            top = max(top, self.cap_row(list(decaps), y_nact + 2.5, xc, ch["nb"]) + 0.6)
         y = channel("nt", top + 0.4)
         # PMOS side: the units' NWell (bulk = rail), then the mirror's (bulk = VDD).
         # An ntap strip below and above the PMOS row: no P+ Activ farther than 20 um
@@ -463,7 +481,8 @@ class Block:
                 # An inner net of one channel: its label on its Metal3 track.
                 self.top.add(gdstk.Label(net, (g5((x0 + max(xs)) / 2), ty), layer=M3_TEXT[0],
                                          texttype=M3_TEXT[1]))
-        ytop = max(y for _, _, _, y in self.lands) + 3.0
+        # The trunks' top: above every terminal and every track that they join.
+        ytop = max(max(y for _, _, _, y in self.lands) + 3.0, max(self.tracks.values()) + 0.15)
         for net, x in tx.items():
             ys, h = reach[net], self.width(net) / 2
             self.rect(M2, x - h, min(ys) - 0.2, x + h, ytop)
@@ -478,30 +497,43 @@ class Block:
         a_p = self.groups(r"x(a[12])([pn])p")
         o_n = self.groups(r"x(g[0-9a-z]+?)([pn])n")
         o_p = self.groups(r"x(g[0-9a-z]+?)([pn])p")
-        res = {re.fullmatch(r"xre\w*([pn])", d["name"]).group(1): d
-               for d in self.devices if d["kind"] == "rppd"}
+        res = {m.group(1): d for d in self.devices if d["kind"] == "rppd"
+               for m in [re.fullmatch(r"xre\w*([pn])", d["name"])] if m}
+        # A reference resistor chain (xrref01, xrref02, ...) in series, in name order.
+        chain = sorted((d for d in self.devices if re.fullmatch(r"xrref\d+", d["name"])),
+                       key=lambda d: d["name"])
+        # A replica unit (xrpn NMOS, xrpp PMOS) and the other VBP mirrors (xm<name>).
+        replica = {k: d for d in self.devices for k in "np" if d["name"] == f"xrp{k}"} or None
+        if replica is not None and len(replica) != 2:
+            raise SystemExit(f"{self.name}: a replica unit needs xrpn and xrpp")
         mirror = next((d for d in self.devices if d["name"] == "xmr"), None)
         diode = next((d for d in self.devices if d["name"] == "xsn"), None)
         self.sn = diode["nodes"][0] if diode else None
         rail = mirror["nodes"][0] if mirror else None
         self.rail_cap = next((d for d in self.devices if d["kind"] == "cmim" and d["nodes"][0] == rail), None)
-        decap = next((d for d in self.devices if d["kind"] == "cmim" and d["nodes"][0] == self.sn), None)
-        # Inner nets labelled for benches: Re's node at A1's source, the source node, the rail.
+        mirror_extra = [d for d in self.devices if d["kind"] == "pmos" and d is not mirror
+                        and re.fullmatch(r"xm\w+", d["name"])]
+        # Capacitors of the inner nodes (not the ports, not the rail): the source node's first.
+        decaps = sorted((d for d in self.devices if d["kind"] == "cmim" and d["nodes"][0] not in self.ports
+                         and d is not self.rail_cap), key=lambda d: d["nodes"][0] != self.sn)
+        # Inner nets labelled for benches: Re's node at A1's source, the source node, the rail,
+        # the replica's gate (the reference) and drain.
         self.probed = {r["nodes"][0] for r in res.values()} | {self.sn, rail} - {None}
+        if replica:
+            self.probed |= set(replica["n"]["nodes"][:2])
         placed = {d["name"] for _, sides in a_n + a_p + o_n + o_p for d in sides.values()}
         placed |= {d["name"] for d in res.values()} | {d["name"] for d in self.devices
                                                        if d["kind"] == "cmim"}
         placed |= {d["name"] for d in (mirror, diode) if d}
+        placed |= {d["name"] for d in chain + mirror_extra} | {d["name"] for d in (replica or {}).values()}
         left = sorted({d["name"] for d in self.devices} - placed)
         if left:
             raise SystemExit(f"{self.name}: devices with no place in the floor plan: {left}")
-        unplaced_caps = [d["name"] for d in self.devices if d["kind"] == "cmim" and d["nodes"][0]
-                         not in self.ports and d is not self.rail_cap and d is not decap]
-        if unplaced_caps:
-            raise SystemExit(f"{self.name}: capacitors with no place in the floor plan: {unplaced_caps}")
+        if decaps and not diode:
+            raise SystemExit(f"{self.name}: inner capacitors {[d['name'] for d in decaps]} need the sink's row")
         y = self.caps(0.0)
-        y = self.band(y + 2.0, "out", o_n, o_p, {}, mirror, diode, decap)
-        self.band(y + 2.0, "a", a_n, a_p, res, None)
+        y = self.band(y + 2.0, "out", o_n, o_p, {}, mirror, diode, decaps, mirror_extra)
+        self.band(y + 2.0, "a", a_n, a_p, res, None, replica=replica, chain=chain)
         self.wire()
 
 

@@ -13,22 +13,35 @@
 * G12 units coupled 1.6 pF from v1 into v2, so each DAC pulse kicked x2 by 4 mV against
 * the integration and the loop oscillated (docs/failures.md); now 0.23 pF. The units share a current-fed rail
 * RAIL1 and a source node SN1.
-* A unit: PMOS w=32u l=10u (320 um2, weak inversion at about 0.09 uA: gm/ID about 27 S/A; the
-* area keeps the threshold spread, which moves a weak-inversion gm by dVt/(n UT), at about
-* 0.7% of G_A: g_net sigma about 7 nS at tt for int1 alone, scratch runs over 16 seeds; in
-* the gnet bench with the DAC and transconductor on the node, about 21 nS: pending gnet_sigma);
+* A unit: PMOS w=32u l=10u (320 um2, weak inversion at about 45 nA at tt (scratch operating
+* point): gm/ID about 27 S/A; the area keeps the threshold spread, which moves a weak-inversion
+* gm by dVt/(n UT), at about 0.7% of G_A: g_net sigma about 7 nS at tt for int1 alone, scratch
+* runs over 16 seeds; in the gnet bench with the DAC and transconductor on the node, 19.2 nS
+* over 10 seeds at tt: pending gnet_sigma. What remains is mostly the DAC's common-mode error
+* current, which the A units' NMOS carry: it moves A1's NMOS current and with it the
+* cancelling term gm_n^2 Re, -0.63 nS of g_net per nA into each side at tt, scratch);
 * NMOS w=2u l=50u (100 um2, R19; moderate inversion, gm/ID about 15 S/A; gm/gds about 70
 * gives most of int1's own g0).
-* SN1: the NMOS sources sit on a diode-connected NMOS (w=2u l=2u, about 0.26 V at 1.5 uA)
-* that carries the whole rail current, so that v1's common mode is about 0.53 V at tt
-* (0.44 at ff_hot, 0.58 at ss_cold in the gnet bench; R4 asks 0.45..0.6) while the unit NMOS
-* stays at the current density of its matched size. A resistor there (150 kohm) spread less over corners (0.07 V against 0.16 V)
-* but degenerated the common-mode conductance about 4.5 times (I R / (n UT) at 0.23 V): the
-* transconductor's and DAC's common-mode error currents then moved v1 by 0.13 V at tt
-* (docs/failures.md). The diode degenerates it about 1.5 times.
+* SN1: the NMOS sources sit on a node held by a replica loop (the end of the file): a copy of
+* the A unit with its gate on a reference REF1 (0.5 uA into an rppd chain) and its drain on
+* the gate of the SN1 sink puts SN1 one A-unit NMOS VGS below REF1, so v1's common mode is
+* REF1 within 5 mV: 0.525 V at tt, 0.481 at ff_hot, 0.567 at ss_cold, 0.521 at sf_cold,
+* 0.519 at fs_cold (R4 asks 0.45..0.6; `signoff sim signoff/lavrin.toml gnet --corner C`,
+* v1_cm_v), against 0.438..0.579 V with the former diode on SN1, whose VGS added to the
+* units' (docs/failures.md). REF1 spreads with rppd's corners (+-9.5%), no longer with the
+* NMOS threshold. The replica's PMOS sits on RAIL1, which follows v1's common mode, so the
+* loop also pulls v1 back: node 1's common-mode conductance is 4.78 uS a side at tt (4.74
+* ff_hot, 4.01 ss_cold, gnet's gcm1_us) against 1.02 uS with the diode (scratch operating
+* point, the same 50 nA a side), and over 10 seeds at tt v1's common mode spreads
+* 0.504..0.536 V (0.418..0.612 with the diode) and g_net 17.1..78.3 nS, sigma 19.2 nS
+* (-15.2..81.1, sigma 31.3; `signoff sim signoff/lavrin.toml gnet --corner tt --samples 10`).
+* A resistor for SN1 (150 kohm) had spread less over corners than the diode but degenerated
+* the common-mode conductance about 4.5 times (docs/failures.md).
 * For differential signals SN1 is a virtual ground (the p and n currents cancel in it).
 .subckt lavrin_int1 V1P V1N O2P O2N OSP OSN VBP VDD VSS
-* Local rail: 3 x 0.5 uA = 1.5 uA for 16 units (about 0.09 uA a unit at tt), mirror of VBP
+* Supply current 2.0 uA (2.4 uW at 1.2 V, the int1 allocation): the rail 1.5 uA and REF1 0.5 uA.
+* Local rail: 3 x 0.5 uA = 1.5 uA for 16 units and the replica (A units about 45 nA each at
+* tt, output units' PMOS about 110 nA: shorter L), mirror of VBP
 * (unit w=1u l=4u as the bias diode). It keeps about 0.14 V at ss_cold and 1.08 V, where
 * its current falls to about 1.35 uA (G12 -1% there, scratch run).
 xmr RAIL1 VBP VDD VDD sg13_lv_pmos w=1u l=4u m=3
@@ -48,16 +61,17 @@ xc1nd V1N VSS cap_cmim w=80u l=50u
 * A1, side p: diode-connected unit; Re lowers G_A1 by about gm_n^2 Re.
 xa1pp V1P V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa1pn V1P V1P ea1p VSS sg13_lv_nmos w=2u l=50u
-* Re: rppd 0.5u x 95u (about 48 kohm): cancels 52% of the node's g0 at tt with the
-* transconductor's and the DAC's output conductances on the node (bench gnet prints it).
-xrea1p ea1p SN1 VSS rppd w=0.5u l=95u b=0
+* Re: rppd 0.5u x 100u (about 51 kohm): cancels 52.8% of the node's g0 at tt (g_net 52.7 nS;
+* `signoff sim signoff/lavrin.toml gnet --corner tt`, cancel_frac) with the transconductor's
+* and the DAC's output conductances on the node; 95u gave 0.502 with the replica loop.
+xrea1p ea1p SN1 VSS rppd w=0.5u l=100u b=0
 * A2, side p: input from V1N, output on V1P: -G_A2.
 xa2pp V1P V1N RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa2pn V1P V1N SN1 VSS sg13_lv_nmos w=2u l=50u
 * A1, side n.
 xa1np V1N V1N RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa1nn V1N V1N ea1n VSS sg13_lv_nmos w=2u l=50u
-xrea1n ea1n SN1 VSS rppd w=0.5u l=95u b=0
+xrea1n ea1n SN1 VSS rppd w=0.5u l=100u b=0
 * A2, side n.
 xa2np V1N V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa2nn V1N V1P SN1 VSS sg13_lv_nmos w=2u l=50u
@@ -72,8 +86,54 @@ xg1spp OSP V1P RAIL1 RAIL1 sg13_lv_pmos w=8u l=2.5u m=2
 xg1spn OSP V1P SN1 VSS sg13_lv_nmos w=1u l=25u m=2
 xg1snp OSN V1N RAIL1 RAIL1 sg13_lv_pmos w=8u l=2.5u m=2
 xg1snn OSN V1N SN1 VSS sg13_lv_nmos w=1u l=25u m=2
-* SN1: diode-connected NMOS w=2u l=2u (weak/moderate inversion at 1.5 uA, about 0.26 V at
-* tt), decoupled by 0.6 pF.
-xsn SN1 SN1 VSS VSS sg13_lv_nmos w=2u l=2u
+* SN1 from a replica loop (a flipped voltage follower), so that v1's common mode follows
+* REF1 over corners instead of two NMOS VGS (the former diode on SN1 put v1 at 0.438 V at
+* ff_hot and 0.579 at ss_cold) and SN1 stays a low-impedance node.
+* REF1: 0.5 uA from a VBP mirror unit (w=1u l=4u, as the bias diode) into an rppd chain of
+* about 1.06 Mohm: 0.525 V at tt; rppd's corners (-9.3% at ff_hot, +9.5% at ss_cold with
+* its temperature coefficient) give 0.48 and 0.57 V, inside R4's 0.45..0.6.
+xmref REF1 VBP VDD VDD sg13_lv_pmos w=1u l=4u
+* R_ref: 22 pieces of rppd 0.5u x 93.4u (48 kohm each, Re's height in the layout), in series.
+xrref01 REF1 REF1_1 VSS rppd w=0.5u l=93.4u b=0
+xrref02 REF1_2 REF1_1 VSS rppd w=0.5u l=93.4u b=0
+xrref03 REF1_2 REF1_3 VSS rppd w=0.5u l=93.4u b=0
+xrref04 REF1_4 REF1_3 VSS rppd w=0.5u l=93.4u b=0
+xrref05 REF1_4 REF1_5 VSS rppd w=0.5u l=93.4u b=0
+xrref06 REF1_6 REF1_5 VSS rppd w=0.5u l=93.4u b=0
+xrref07 REF1_6 REF1_7 VSS rppd w=0.5u l=93.4u b=0
+xrref08 REF1_8 REF1_7 VSS rppd w=0.5u l=93.4u b=0
+xrref09 REF1_8 REF1_9 VSS rppd w=0.5u l=93.4u b=0
+xrref10 REF1_10 REF1_9 VSS rppd w=0.5u l=93.4u b=0
+xrref11 REF1_10 REF1_11 VSS rppd w=0.5u l=93.4u b=0
+xrref12 REF1_12 REF1_11 VSS rppd w=0.5u l=93.4u b=0
+xrref13 REF1_12 REF1_13 VSS rppd w=0.5u l=93.4u b=0
+xrref14 REF1_14 REF1_13 VSS rppd w=0.5u l=93.4u b=0
+xrref15 REF1_14 REF1_15 VSS rppd w=0.5u l=93.4u b=0
+xrref16 REF1_16 REF1_15 VSS rppd w=0.5u l=93.4u b=0
+xrref17 REF1_16 REF1_17 VSS rppd w=0.5u l=93.4u b=0
+xrref18 REF1_18 REF1_17 VSS rppd w=0.5u l=93.4u b=0
+xrref19 REF1_18 REF1_19 VSS rppd w=0.5u l=93.4u b=0
+xrref20 REF1_20 REF1_19 VSS rppd w=0.5u l=93.4u b=0
+xrref21 REF1_20 REF1_21 VSS rppd w=0.5u l=93.4u b=0
+xrref22 VSS REF1_21 VSS rppd w=0.5u l=93.4u b=0
+* REF1 decoupling, 0.6 pF: a 250 kHz pole on the chain's thermal noise (common mode).
+xcref REF1 VSS cap_cmim w=20u l=20u
+* Replica unit: an A unit (same sizes) with its gate on REF1, its PMOS on RAIL1 and its NMOS
+* source on SN1, so it carries the A units' current density when v1 = REF1. Its drain FB1
+* drives the SN1 sink: SN1 settles where the replica NMOS carries the replica PMOS's
+* current, i.e. SN1 = REF1 - VGS of an A unit's NMOS, so v1's common mode = REF1 within
+* a few mV at every corner. The replica PMOS sits on RAIL1: when v1 rises, RAIL1 rises,
+* the replica's current rises and SN1 falls, so the loop also acts on v1's common mode
+* (common-mode conductance about 4.5 uS a side against about 1 uS with the diode).
+xrpp FB1 REF1 RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
+xrpn FB1 REF1 SN1 VSS sg13_lv_nmos w=2u l=50u
+* FB1 compensation, 0.6 pF: the loop's dominant pole (FB1 sees about 1 Gohm); a 50 nA
+* common-mode step into v1 overshoots 3% at tt and 9% at ff_hot (scratch transients).
+xcfb FB1 VSS cap_cmim w=20u l=20u
+* SN1 sink: NMOS w=1u l=16u, moderate inversion at 0.4..0.9 uA (the units' NMOS currents),
+* so that its VGS puts FB1 at 0.40..0.46 V: the replica NMOS keeps 0.16..0.22 V of drain
+* voltage (saturated in weak inversion) and the replica PMOS 0.3 V or more.
+xsn SN1 FB1 VSS VSS sg13_lv_nmos w=1u l=16u
+* SN1 decoupling, 0.6 pF.
 xcsn SN1 VSS cap_cmim w=20u l=20u
 .ends lavrin_int1

@@ -320,3 +320,39 @@ tool's header gives them).
   stopped are rerun in the run named in the README. Still open: with 10 pF the dc bench stops
   at 37 us (sf_cold) and 34 us (fs_cold), and offset seeds 1 and 16 at tt at 14.1 and 23.5 us,
   at node ibias; cause not found (pending offset, linearity, polarity, offset_mismatch).
+
+## int1: node 1's common mode from a replica loop
+
+Figures from `signoff sim signoff/lavrin.toml gnet --corner C` (int1 and int2 extracted)
+unless a scratch run is named (scratch: `ngspice -b` on bias, transconductor, DAC and int1
+with the kit's corner sections, x1 held at 0, 50 nA into each side for the common mode).
+
+- **v1's common mode under R4 at ff_hot with a diode on SN1.** What failed: v1_cm 0.438 V at
+  ff_hot against 0.45..0.6 (0.579 at ss_cold; CI run of commit ccc998d). Cause: v1 was the
+  units' NMOS VGS on top of the SN1 diode's VGS, two NMOS thresholds stacked, 0.14 V over
+  the corners. Fix: SN1 from a replica loop: an A unit's copy with its gate on REF1 (0.5 uA
+  from a VBP mirror into 1.06 Mohm of rppd) drives the gate of the SN1 sink, so v1 = REF1
+  within 5 mV: 0.525 (tt), 0.481 (ff_hot), 0.567 (ss_cold), 0.521 (sf_cold), 0.519 V
+  (fs_cold). The replica's PMOS on RAIL1 also pulls v1's common mode back: 4.78 uS a side
+  at tt (gcm1_us) against 1.02 uS with the diode (scratch).
+- **Replica fed from its own mirror missed v1 by 48 mV.** What failed: a replica NMOS fed
+  0.1 uA from a VBP mirror put v1 at 0.461 V with REF1 at 0.510 V (scratch, tt). Cause: the
+  A units carry about 45 nA, not an even share of the rail (94 nA): the output units'
+  short-L PMOS take more than theirs, so the replica ran at twice the A units' density.
+  Fix: the replica's PMOS is an A unit's PMOS on RAIL1 with its gate on REF1, so it carries
+  the A units' current at every corner.
+- **Cancellation fell to 0.502 at tt with the replica loop.** Cause: the replica takes its share
+  of the rail, so A1's NMOS current fell 3% (44.0 -> 42.7 nA, scratch) and the cancelling
+  term, about its square, 6%. Fix: Re 95u -> 100u: cancel_frac 0.528, g_net 52.7 nS at tt.
+- **Redrawn int1: the replica PMOS's gate open in LVS, Metal2 area error at a trunk's top.**
+  Cause: the trunks stopped 3 um above the highest terminal, and REF1's track in the top
+  gate channel lay above that (int2's highest track had been joined only by its via's pad).
+  Fix: the trunks reach 0.15 um past the highest track as well (int2's trunks 0.25 um longer).
+- **g_net still follows the DAC's common-mode error current.** What failed: over 10 seeds at
+  tt g_net reads 17.1..78.3 nS, sigma 19.2 (31.3 with the diode on SN1) against 13 nS
+  (R19). Cause: the error current flows through the A units' NMOS whatever SN1 does; A1's
+  NMOS current then moves the cancelling term gm_n^2 Re: -0.63 nS of g_net per nA into
+  each side at tt (scratch; their output conductance gives +0.23 of it). Tried: Re in A1's
+  PMOS source (33u, same g_net at tt), whose current the rail fixes: +0.23 nS/nA at tt,
+  +0.19 at ff_hot, but +0.48 at ss_cold (scratch); not taken. Open (pending gnet_sigma).
+
