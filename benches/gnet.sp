@@ -46,6 +46,8 @@ Vx2 v2p v2n 0
 * Shorts of int1's enhancement resistors, open (1 Tohm) except in the g0 sweeps.
 Rshp xint1.ea1p xint1.sn1 1e12
 Rshn xint1.ea1n xint1.sn1 1e12
+Rshbp xint1.eb1p xint1.rail1 1e12
+Rshbn xint1.eb1n xint1.rail1 1e12
 * Common-mode probe of node 1: equal currents into v1p and v1n (zero except in its op).
 Icmp 0 v1p dc 0
 Icmn 0 v1n dc 0
@@ -93,12 +95,16 @@ foreach st 1 2 3 4
   wrdata gnet_s{$st}_x2.txt x ix2 v1cm v2cm
   alter rshp = 1e-3
   alter rshn = 1e-3
+  alter rshbp = 1e-3
+  alter rshbn = 1e-3
   dc vx1 -0.04 0.04 0.01
   let x = v(v1p) - v(v1n)
   let ix1 = i(vx1)
   wrdata gnet_s{$st}_x1short.txt x ix1
   alter rshp = 1e12
   alter rshn = 1e12
+  alter rshbp = 1e12
+  alter rshbn = 1e12
 end
 * v1 common mode for the second DAC: the main circuit at x1 = 0 in D = 1.
 alter vq dc = $vh

@@ -11,22 +11,23 @@ a size changed in a schematic is drawn as it stands there.
 Floor plan of a block, bottom to top: the capacitors (checkerboard of the two nodes' pieces,
 the rail capacitor beside), one band of the output units (G12/G1s or G2s) with the rail
 mirror (and the other VBP mirrors, xm<name>, in its NWell) and the source node's sink (xsn)
-with the inner nodes' capacitors, one band of the A1/A2 units with Re and, where the block
-has them, a replica unit (xrpn/xrpp) beside the units and a series resistor chain
-(xrref01, xrref02, ...; each piece upright as Re, the chain's inner nets on the channels). A
+with the inner nodes' capacitors, one band of the A1/A2 units with their resistors and,
+where the block has them, a replica unit (xrpn/xrpp) beside the units and a series resistor
+chain (xrref01, xrref02, ...; each piece upright as Re, its inner nets on the channels). A
 band is, bottom to top: NMOS gate and source channel, ptap strip, NMOS row, NMOS drain
 channel, PMOS source/drain channel, ntap strip, PMOS row, ntap strip, PMOS gate channel. The
 NMOS units stand turned (channel length upward: source at the bottom, drain at the top, gate
 contact at the side), the PMOS units upright. In a row the units of both sides stand in
 common centroid (each device's units mirrored about the row's middle; an odd unit in a p/n
 mirror pair at the middle), with a shorted dummy (gate, source and drain on the row's
-supply) at each end; Re stands upright at the NMOS row's ends beside its side's units.
+supply) at each end; the enhancement resistors (Re, and Rp in A1's PMOS source where a
+block has it) stand upright at the NMOS row's ends beside their side's units.
 Wiring: every vertical run is Metal2 (a stub from a terminal, or a trunk at the left edge),
 every horizontal run is Metal3 (a channel's track), so that no two nets meet on one layer.
 The source node (the sink's drain), which carries every NMOS current of the block, runs on
 wide tracks and a wide trunk. Ports are labelled on their Metal2 trunks; the inner nets that
-benches probe (Re's node at A1's source, the source node, the rail, the replica's gate and
-drain) are labelled on their metal too.
+benches probe (A1's source nodes at its resistors, the source node, the rail, the
+replica's gate and drain) are labelled on their metal too.
 """
 import argparse
 import math
@@ -319,9 +320,9 @@ class Block:
         ch = {k: f"{tag}_{k}" for k in ("nb", "nt", "psd", "pg")}
         nets = {
             "nb": {n[i] for _, n in nseq + rseq_n for i in (1, 2)}
-            | {r["nodes"][0] for r in list(res.values()) + list(chain)}
+            | {r["nodes"][0] for r in [r for rs in res.values() for r in rs] + list(chain)}
             | {vss} | {n for d in decaps for n in d["nodes"][:2]},
-            "nt": {n[0] for _, n in nseq + rseq_n} | {r["nodes"][1] for r in list(res.values()) + list(chain)},
+            "nt": {n[0] for _, n in nseq + rseq_n} | {r["nodes"][1] for r in [r for rs in res.values() for r in rs] + list(chain)},
             "psd": {n[i] for _, n in pseq + mseq for i in (0, 2)},
             "pg": {n[1] for _, n in pseq + mseq} | {rail} | ({mirror["nodes"][3]} if mirror else set()),
         }
@@ -341,12 +342,15 @@ class Block:
         y_ptap = y + 0.6
         y_nact = g5(y_ptap + 0.78 + 1.1)
         x, top = 0.0, y_nact
-        if "p" in res:
-            x, top = self.res(res["p"], x, y_nact, ch["nb"], ch["nt"])
+        # Side p's resistors from the left end inward, side n's mirrored at the right end.
+        for r in res.get("p", []):
+            x, t = self.res(r, x, y_nact, ch["nb"], ch["nt"])
+            top = max(top, t)
             x += GAP_RES
         x = self.nmos_row(nseq, x, y_nact, ch["nb"], ch["nt"])
-        if "n" in res:
-            x, top = self.res(res["n"], x + GAP_RES, y_nact, ch["nb"], ch["nt"])
+        for r in res.get("n", [])[::-1]:
+            x, t = self.res(r, x + GAP_RES, y_nact, ch["nb"], ch["nt"])
+            top = max(top, t)
         if rseq_n:
             x = self.nmos_row(rseq_n, x + GAP_RES, y_nact, ch["nb"], ch["nt"])
         for r in chain:
@@ -497,8 +501,12 @@ class Block:
         a_p = self.groups(r"x(a[12])([pn])p")
         o_n = self.groups(r"x(g[0-9a-z]+?)([pn])n")
         o_p = self.groups(r"x(g[0-9a-z]+?)([pn])p")
-        res = {m.group(1): d for d in self.devices if d["kind"] == "rppd"
-               for m in [re.fullmatch(r"xre\w*([pn])", d["name"])] if m}
+        # The enhancement resistors of each side (xre<name><side>), in name order.
+        res = {}
+        for d in sorted(self.devices, key=lambda d: d["name"]):
+            m = re.fullmatch(r"xre\w*([pn])", d["name"]) if d["kind"] == "rppd" else None
+            if m:
+                res.setdefault(m.group(1), []).append(d)
         # A reference resistor chain (xrref01, xrref02, ...) in series, in name order.
         chain = sorted((d for d in self.devices if re.fullmatch(r"xrref\d+", d["name"])),
                        key=lambda d: d["name"])
@@ -518,11 +526,11 @@ class Block:
                          and d is not self.rail_cap), key=lambda d: d["nodes"][0] != self.sn)
         # Inner nets labelled for benches: Re's node at A1's source, the source node, the rail,
         # the replica's gate (the reference) and drain.
-        self.probed = {r["nodes"][0] for r in res.values()} | {self.sn, rail} - {None}
+        self.probed = {r["nodes"][0] for rs in res.values() for r in rs} | {self.sn, rail} - {None}
         if replica:
             self.probed |= set(replica["n"]["nodes"][:2])
         placed = {d["name"] for _, sides in a_n + a_p + o_n + o_p for d in sides.values()}
-        placed |= {d["name"] for d in res.values()} | {d["name"] for d in self.devices
+        placed |= {d["name"] for rs in res.values() for d in rs} | {d["name"] for d in self.devices
                                                        if d["kind"] == "cmim"}
         placed |= {d["name"] for d in (mirror, diode) if d}
         placed |= {d["name"] for d in chain + mirror_extra} | {d["name"] for d in (replica or {}).values()}

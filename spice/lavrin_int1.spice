@@ -2,7 +2,8 @@
 * Polarity: x1 = v(V1P) - v(V1N). Current into V1P raises x1. Both outputs invert: V1P up
 * pulls O2P and OSP down (the top level crosses O2P/O2N into int2, see spice/lavrin.spice).
 * Nodes V1P/V1N each carry C1 to VSS. Per side: a diode-connected inverter A1 (conductance
-* +G_A1, lowered by the enhancement resistor Re in its NMOS source) and a cross-coupled
+* +G_A1, lowered by the enhancement resistors Re in its NMOS source and Rp in its PMOS
+* source) and a cross-coupled
 * inverter A2 fed from the other side (-G_A2), so that the net node conductance
 * g_net = g0 + G_A1 - G_A2 stays small and positive, and the pairs give the nodes a low
 * common-mode impedance that sets v1's common mode (lavrin architecture, section Integrators).
@@ -16,25 +17,27 @@
 * A unit: PMOS w=32u l=10u (320 um2, weak inversion at about 45 nA at tt (scratch operating
 * point): gm/ID about 27 S/A; the area keeps the threshold spread, which moves a weak-inversion
 * gm by dVt/(n UT), at about 0.7% of G_A: g_net sigma about 7 nS at tt for int1 alone, scratch
-* runs over 16 seeds; in the gnet bench with the DAC and transconductor on the node, 19.2 nS
-* over 10 seeds at tt: pending gnet_sigma. What remains is mostly the DAC's common-mode error
-* current, which the A units' NMOS carry: it moves A1's NMOS current and with it the
-* cancelling term gm_n^2 Re, -0.63 nS of g_net per nA into each side at tt, scratch);
+* runs over 16 seeds; in the gnet bench with the DAC and transconductor on the node, 16.9 nS
+* over 10 seeds at tt: pending gnet_sigma; the DAC's common-mode error current, which the A
+* units' NMOS carry, no longer moves it much: see Re and Rp);
 * NMOS w=2u l=50u (100 um2, R19; moderate inversion, gm/ID about 15 S/A; gm/gds about 70
 * gives most of int1's own g0).
 * SN1: the NMOS sources sit on a node held by a replica loop (the end of the file): a copy of
 * the A unit with its gate on a reference REF1 (0.5 uA into an rppd chain) and its drain on
 * the gate of the SN1 sink puts SN1 one A-unit NMOS VGS below REF1, so v1's common mode is
-* REF1 within 5 mV: 0.525 V at tt, 0.481 at ff_hot, 0.567 at ss_cold, 0.521 at sf_cold,
-* 0.519 at fs_cold (R4 asks 0.45..0.6; `signoff sim signoff/lavrin.toml gnet --corner C`,
+* REF1 within 5 mV: 0.524 V at tt, 0.481 at ff_hot, 0.566 at ss_cold, 0.521 at sf_cold,
+* 0.518 at fs_cold (R4 asks 0.45..0.6; `signoff sim signoff/lavrin.toml gnet --corner C`,
 * v1_cm_v), against 0.438..0.579 V with the former diode on SN1, whose VGS added to the
 * units' (docs/failures.md). REF1 spreads with rppd's corners (+-9.5%), no longer with the
 * NMOS threshold. The replica's PMOS sits on RAIL1, which follows v1's common mode, so the
-* loop also pulls v1 back: node 1's common-mode conductance is 4.78 uS a side at tt (4.74
-* ff_hot, 4.01 ss_cold, gnet's gcm1_us) against 1.02 uS with the diode (scratch operating
-* point, the same 50 nA a side), and over 10 seeds at tt v1's common mode spreads
-* 0.504..0.536 V (0.418..0.612 with the diode) and g_net 17.1..78.3 nS, sigma 19.2 nS
-* (-15.2..81.1, sigma 31.3; `signoff sim signoff/lavrin.toml gnet --corner tt --samples 10`).
+* loop also pulls v1 back: node 1's common-mode conductance is 4.83 uS a side at tt (4.79
+* ff_hot, 4.05 ss_cold, 5.06 sf_cold, 4.72 fs_cold; gnet's gcm1_us, 50 nA a side) against
+* 1.02 uS with the diode (scratch operating point, the same 50 nA). Over 10 seeds at tt
+* (`signoff sim signoff/lavrin.toml gnet --corner tt --samples 10`): g_net 3.3..50.3 nS,
+* sigma 16.9 nS, v1's common mode 0.389..0.540 V, against -15.2..81.1 nS, sigma 31.3, and
+* 0.418..0.612 V with the diode. The low seed (3.3 nS, v1 0.389 V, 0.57 uS) looks like the
+* scratch point with 90 nA drawn from each side (v1 0.396 V): the A units' NMOS, 45 nA each,
+* starve and the loop lets go (pending gnet_mismatch).
 * A resistor for SN1 (150 kohm) had spread less over corners than the diode but degenerated
 * the common-mode conductance about 4.5 times (docs/failures.md).
 * For differential signals SN1 is a virtual ground (the p and n currents cancel in it).
@@ -58,20 +61,30 @@ xc1na V1N VSS cap_cmim w=80u l=50u
 xc1nb V1N VSS cap_cmim w=80u l=50u
 xc1nc V1N VSS cap_cmim w=80u l=50u
 xc1nd V1N VSS cap_cmim w=80u l=50u
-* A1, side p: diode-connected unit; Re lowers G_A1 by about gm_n^2 Re.
-xa1pp V1P V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
+* A1, side p: diode-connected unit; Re in its NMOS source and Rp in its PMOS source lower
+* G_A1 by about gm_n^2 Re + gm_p^2 Rp.
+xa1pp V1P V1P eb1p RAIL1 sg13_lv_pmos w=32u l=10u
 xa1pn V1P V1P ea1p VSS sg13_lv_nmos w=2u l=50u
-* Re: rppd 0.5u x 100u (about 51 kohm): cancels 52.8% of the node's g0 at tt (g_net 52.7 nS;
-* `signoff sim signoff/lavrin.toml gnet --corner tt`, cancel_frac) with the transconductor's
-* and the DAC's output conductances on the node; 95u gave 0.502 with the replica loop.
-xrea1p ea1p SN1 VSS rppd w=0.5u l=100u b=0
+* Re: rppd 0.5u x 27u (about 14 kohm) and Rp: rppd 0.5u x 24u (about 12 kohm) share the
+* cancellation (0.573 of node 1's g0 at tt, g_net 47.5 nS; `signoff sim signoff/lavrin.toml
+* gnet --corner tt`, cancel_frac) so that g_net does not follow the DAC's common-mode error
+* current. That current flows through the A units' NMOS (the rail fixes the PMOS currents):
+* with Re alone (100u) its gm_n^2 Re term moved g_net by -0.63 nS per nA into each side at
+* tt, against +0.23 from the NMOS output conductance; with Rp alone the +0.23 stayed. With
+* the split, int1's static g at tt stays 12..22 nS for -90..+90 nA a side (Re 100u alone:
+* +61..-38 nS, negative beyond about +40 nA), and 27..54 nS for -56..+90 nA at the other
+* corners (scratch operating points, x1 held at 0); at -90 nA the A units' NMOS starve at
+* ss_cold, sf_cold and fs_cold (v1 0.32..0.41 V) with either split.
+xrea1p ea1p SN1 VSS rppd w=0.5u l=27u b=0
+xreb1p eb1p RAIL1 VSS rppd w=0.5u l=24u b=0
 * A2, side p: input from V1N, output on V1P: -G_A2.
 xa2pp V1P V1N RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa2pn V1P V1N SN1 VSS sg13_lv_nmos w=2u l=50u
 * A1, side n.
-xa1np V1N V1N RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
+xa1np V1N V1N eb1n RAIL1 sg13_lv_pmos w=32u l=10u
 xa1nn V1N V1N ea1n VSS sg13_lv_nmos w=2u l=50u
-xrea1n ea1n SN1 VSS rppd w=0.5u l=100u b=0
+xrea1n ea1n SN1 VSS rppd w=0.5u l=27u b=0
+xreb1n eb1n RAIL1 VSS rppd w=0.5u l=24u b=0
 * A2, side n.
 xa2np V1N V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa2nn V1N V1P SN1 VSS sg13_lv_nmos w=2u l=50u
@@ -128,11 +141,13 @@ xcref REF1 VSS cap_cmim w=20u l=20u
 xrpp FB1 REF1 RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xrpn FB1 REF1 SN1 VSS sg13_lv_nmos w=2u l=50u
 * FB1 compensation, 0.6 pF: the loop's dominant pole (FB1 sees about 1 Gohm); a 50 nA
-* common-mode step into v1 overshoots 3% at tt and 9% at ff_hot (scratch transients).
+* common-mode step into each side of v1 overshoots 2% at tt, 8% at ff_hot and under 2% at
+* the cold corners (scratch transients, 40 us).
 xcfb FB1 VSS cap_cmim w=20u l=20u
-* SN1 sink: NMOS w=1u l=16u, moderate inversion at 0.4..0.9 uA (the units' NMOS currents),
-* so that its VGS puts FB1 at 0.40..0.46 V: the replica NMOS keeps 0.16..0.22 V of drain
-* voltage (saturated in weak inversion) and the replica PMOS 0.3 V or more.
+* SN1 sink: NMOS w=1u l=16u, moderate inversion at 0.35..0.85 uA (the units' NMOS currents),
+* so that its VGS puts FB1 at 0.40..0.45 V: the replica NMOS keeps 0.13..0.20 V of drain
+* voltage (saturated in weak inversion) and the replica PMOS 0.25 V or more (scratch
+* operating points at the five corners).
 xsn SN1 FB1 VSS VSS sg13_lv_nmos w=1u l=16u
 * SN1 decoupling, 0.6 pF.
 xcsn SN1 VSS cap_cmim w=20u l=20u

@@ -332,27 +332,33 @@ with the kit's corner sections, x1 held at 0, 50 nA into each side for the commo
   units' NMOS VGS on top of the SN1 diode's VGS, two NMOS thresholds stacked, 0.14 V over
   the corners. Fix: SN1 from a replica loop: an A unit's copy with its gate on REF1 (0.5 uA
   from a VBP mirror into 1.06 Mohm of rppd) drives the gate of the SN1 sink, so v1 = REF1
-  within 5 mV: 0.525 (tt), 0.481 (ff_hot), 0.567 (ss_cold), 0.521 (sf_cold), 0.519 V
-  (fs_cold). The replica's PMOS on RAIL1 also pulls v1's common mode back: 4.78 uS a side
-  at tt (gcm1_us) against 1.02 uS with the diode (scratch).
+  within 5 mV: 0.524 (tt), 0.481 (ff_hot), 0.566 (ss_cold), 0.521 (sf_cold), 0.518 V
+  (fs_cold). The replica's PMOS on RAIL1 also pulls v1's common mode back: 4.83 uS a side
+  at tt (gcm1_us; 4.05..5.06 over the corners) against 1.02 uS with the diode (scratch).
 - **Replica fed from its own mirror missed v1 by 48 mV.** What failed: a replica NMOS fed
   0.1 uA from a VBP mirror put v1 at 0.461 V with REF1 at 0.510 V (scratch, tt). Cause: the
   A units carry about 45 nA, not an even share of the rail (94 nA): the output units'
   short-L PMOS take more than theirs, so the replica ran at twice the A units' density.
   Fix: the replica's PMOS is an A unit's PMOS on RAIL1 with its gate on REF1, so it carries
   the A units' current at every corner.
-- **Cancellation fell to 0.502 at tt with the replica loop.** Cause: the replica takes its share
-  of the rail, so A1's NMOS current fell 3% (44.0 -> 42.7 nA, scratch) and the cancelling
-  term, about its square, 6%. Fix: Re 95u -> 100u: cancel_frac 0.528, g_net 52.7 nS at tt.
+- **Cancellation fell to 0.502 at tt with the replica loop.** Cause: the replica takes its
+  share of the rail, so A1's NMOS current fell 3% (44.0 -> 42.7 nA, scratch) and the
+  cancelling term, about its square, 6%. Fix: Re 95u -> 100u: cancel_frac 0.528, g_net
+  52.7 nS at tt (then split into Re and Rp, below: 0.573, 47.5 nS).
 - **Redrawn int1: the replica PMOS's gate open in LVS, Metal2 area error at a trunk's top.**
   Cause: the trunks stopped 3 um above the highest terminal, and REF1's track in the top
   gate channel lay above that (int2's highest track had been joined only by its via's pad).
   Fix: the trunks reach 0.15 um past the highest track as well (int2's trunks 0.25 um longer).
-- **g_net still follows the DAC's common-mode error current.** What failed: over 10 seeds at
-  tt g_net reads 17.1..78.3 nS, sigma 19.2 (31.3 with the diode on SN1) against 13 nS
-  (R19). Cause: the error current flows through the A units' NMOS whatever SN1 does; A1's
-  NMOS current then moves the cancelling term gm_n^2 Re: -0.63 nS of g_net per nA into
-  each side at tt (scratch; their output conductance gives +0.23 of it). Tried: Re in A1's
-  PMOS source (33u, same g_net at tt), whose current the rail fixes: +0.23 nS/nA at tt,
-  +0.19 at ff_hot, but +0.48 at ss_cold (scratch); not taken. Open (pending gnet_sigma).
-
+- **g_net followed the DAC's common-mode error current.** What failed: with Re 100u alone,
+  10 seeds at tt read g_net 17.1..78.3 nS, sigma 19.2 (31.3 with the diode on SN1), against
+  13 nS (R19). Cause: the error current flows through the A units' NMOS whatever SN1 does
+  (the rail fixes the PMOS currents); A1's NMOS current then moves the cancelling term
+  gm_n^2 Re: -0.63 nS of g_net per nA into each side at tt (their output conductance gives
+  +0.23 of it), so int1's static g went negative beyond about +40 nA a side (scratch).
+  Tried: Re in A1's PMOS source alone (33u): +0.23 nS/nA at tt, +0.48 at ss_cold (scratch).
+  Fix: the cancellation split between Re 27u in A1's NMOS source and Rp 24u in its PMOS
+  source, so that the two slopes cancel: static g 12..22 nS at tt over -90..+90 nA a side,
+  27..54 nS at the other corners over -56..+90 nA (scratch); gnet over 10 seeds at tt
+  3.3..50.3 nS, sigma 16.9. Open: the low seed (3.3 nS, v1 0.389 V, 0.57 uS of common-mode
+  conductance) matches the scratch point with 90 nA drawn from each side, where the A units'
+  NMOS (45 nA each) starve and the loop lets go (pending gnet_mismatch, gnet_sigma).

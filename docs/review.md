@@ -12,7 +12,7 @@ one corner; `--samples N` for mismatch) or the whole `signoff run signoff/lavrin
 | R1 SNDR budget | bench noise (`benches/noise.sp`, `noise_post.py`): .noise of bias, gm, DAC and int1 into v1 in the four DAC states, time-weighted, shares printed; row noise_band (max 94 nV/rtHz, every corner); the model's sndr row | not met: 1345 nV/rtHz at tt (DAC 1054, bias 830, gm 96, int1 20; `signoff sim ... noise --corner tt`), flicker of the DAC's 0.5 uA references multiplied by 9 (pending: noise_band, dac_r17_filter); sndr not built (pending) |
 | R2 class-AB transconductor not linear | replaced by R9's conveyor; bench gm_hd | see R9 |
 | R3 cancellation over corners | bench gnet (`benches/gnet.sp`, `gnet_post.py`): cancel_frac, g_net at x1 = 0 and over +-40 mV at every corner; rows gnet, cancel_tt (>= 0.5 at tt) | cancel_frac 0.52 at tt (0.39..0.46 at the other corners, printed); g_net least over +-40 mV 53.1 (tt), 59.9 (ss_cold), 91.7 (ff_hot), 65.0 (sf_cold), 81.5 nS (fs_cold) (clean-clone CI run of commit ccc998d) |
-| R4 node-1 headroom | row v1_cm (gnet.v1_cm_v, 0.45..0.6 V, every corner); DAC margins in dac_iso, row dac_headroom (min 50 mV); transconductor margins printed by gm_hd | v1 CM 0.526 V (tt), 0.579 (ss_cold), 0.438 (ff_hot: under by 12 mV; pending v1_cm), 0.575 (sf_cold), 0.508 (fs_cold) (CI run of commit ccc998d); DAC static margins 51..83 mV, less 35..51 mV with CLK running (pending: dac_clocked_bias); conveyor sink -47.7 mV at ff_hot, MC -23.2 mV at v1 = 0.45 V ss_cold (pending: gm_hold_point) |
+| R4 node-1 headroom | row v1_cm (gnet.v1_cm_v, 0.45..0.6 V, every corner); DAC margins in dac_iso, row dac_headroom (min 50 mV); transconductor margins printed by gm_hd | v1 CM 0.524 V (tt), 0.566 (ss_cold), 0.481 (ff_hot), 0.521 (sf_cold), 0.518 (fs_cold), set by int1's replica loop on REF1 (`signoff sim signoff/lavrin.toml gnet --corner C`; with the former diode on SN1 0.438 at ff_hot, CI run of commit ccc998d); common-mode conductance of node 1 4.05..5.06 uS a side (gcm1_us); DAC static margins 51..83 mV, less 35..51 mV with CLK running (pending: dac_clocked_bias); conveyor sink -47.7 mV at ff_hot, MC -23.2 mV at v1 = 0.45 V ss_cold (pending: gm_hold_point) |
 | R5 C1 and x1's swing | C1 = 24 pF of MIM a side (plus about 4 pF of unit gates); dc prints x1 and x2 peaks inside the counted window at +-half scale | x1 peaks 46.7 / 47.0 mV, x2 22.3 / 22.8 mV at -0.2 / +0.2 V (tt, reltol 1e-3 run of the dc deck, commit 7c748f4); the gnet sweeps show g_net positive over +-40 mV |
 | R6 DAC path between v1p and v1n | bench dac_iso: g_pn in RZ, D = 1, D = 0; rows dac_iso_rz/d1/d0 (max 0.1 nS, every corner) | met at ss_cold, sf_cold; 0.16..0.20 nS at tt, 3.2..3.8 at ff_hot, 0.08..0.13 at fs_cold (off cascode at VGS ~ 0 leaks; pending) |
 | R7 forcing a high-gain node | gnet forces voltage (floating sources) with the DAC in each state; `[[fault]]` tests/faults/int1_gnet_negative.patch (int1's Re four times too long: G_A2 > G_A1 + g0, the plan's "G_A1 > G_A2 + g0" read with the sign that makes g_net negative), fails = spec:gnet | the patched copy reads gnet -103 nS at tt (`signoff sim` in a patched copy); the fault's result at every corner in the CI report |
@@ -27,7 +27,7 @@ one corner; `--samples N` for mismatch) or the whole `signoff run signoff/lavrin
 | R16 latched start, overload | the fixture holds v1p = v1n and v2p = v2n during the operating point (switches open at 1 ns) and starts with CLK high (DAC in RZ); peaks inside the counted window; bench overload (+-0.48 V for 200 clocks, then zero; row overload_recovery <= 200 clocks, watched 64 clocks) | first bits toggle from clock 0 at zero input (tt); overload at every corner in the CI report |
 | R17 DAC multiplies the bias noise | a 10 Hz gate low-pass in lavrin_dac; noise's share_bias_nv and share_dac_nv | not built: three recorded attempts failed on thin-oxide gate leakage (docs/failures.md); pending: dac_r17_filter, noise_band |
 | R18 open-loop transient cannot resolve g_net | gnet as .dc sweeps (reltol 1e-6, abstol 1e-13) in each DAC state, time-weighted 0.436/0.436/0.064/0.064, plus the DAC's switching charge from a transient of a second DAC alone (a circuit of its own at the same corner and seed, a-b-a windows on one data phase) | gsw 22 nS at tt (-12..50 nS over the corners); comparison with one long open-loop transient at tt: not run (pending: gnet_transient_check) |
-| R19 g_net mismatch | A1/A2 units PMOS 32u x 10u, NMOS 2u x 50u; gnet over 30 seeds at tt (`signoff sim ... gnet --corner tt --samples 30`) | g_net at x1 = 0: mean 55.7, sigma 21 nS, least 8.2 nS, all 31 runs positive at tt; sigma over the 13 nS target (v1's common mode spreads 0.41..0.58 V with the DAC's 2.5 % source/sink mismatch; pending: gnet_sigma) |
+| R19 g_net mismatch | A1/A2 units PMOS 32u x 10u, NMOS 2u x 50u; gnet over 30 seeds at tt (`signoff sim ... gnet --corner tt --samples 30`) | g_net at x1 = 0: mean 55.7, sigma 21 nS, least 8.2 nS, all 31 runs positive at tt (CI run of commit ccc998d); since the replica loop and the Re/Rp split, 10 seeds at tt: 3.3..50.3 nS, sigma 16.9 (`... gnet --corner tt --samples 10`); sigma over the 13 nS target (pending: gnet_sigma) |
 | R20 booster margin at the signal peaks | gm_loop at 0, +-0.2 V (the row) and +-0.4 V (printed) | met, see R15 |
 | R21 hold point | booster and replica NMOS sources on a shared node (VSB, 0.09 V); MC w=90u l=1u (W/L 90); gm_hd prints X and the margins | X 0.31 V at tt, 0.234 (ff_hot) to 0.373 V (ss_cold); see R4 (pending: gm_hold_point) |
 | C1 class-AB transconductor without headroom | bench gm_hd on the conveyor (R9) | fixed: HD3 <= -96 dBc at every corner, class A at 4.7 uA a side |
