@@ -17,8 +17,8 @@
 * A unit: PMOS w=32u l=10u (320 um2, weak inversion at about 45 nA at tt (scratch operating
 * point): gm/ID about 27 S/A; the area keeps the threshold spread, which moves a weak-inversion
 * gm by dVt/(n UT), at about 0.7% of G_A: g_net sigma about 7 nS at tt for int1 alone, scratch
-* runs over 16 seeds; in the gnet bench with the DAC and transconductor on the node, 16.9 nS
-* over 10 seeds at tt: pending gnet_sigma; the DAC's common-mode error current, which the A
+* runs over 16 seeds; in the gnet bench with the DAC and transconductor on the node, 14.2 nS
+* over 30 seeds at tt: pending gnet_sigma; the DAC's common-mode error current, which the A
 * units' NMOS carry, no longer moves it much: see Re and Rp);
 * NMOS w=2u l=50u (100 um2, R19; moderate inversion, gm/ID about 15 S/A; gm/gds about 70
 * gives most of int1's own g0).
@@ -32,10 +32,10 @@
 * NMOS threshold. The replica's PMOS sits on RAIL1, which follows v1's common mode, so the
 * loop also pulls v1 back: node 1's common-mode conductance is 4.83 uS a side at tt (4.79
 * ff_hot, 4.05 ss_cold, 5.06 sf_cold, 4.72 fs_cold; gnet's gcm1_us, 50 nA a side) against
-* 1.02 uS with the diode (scratch operating point, the same 50 nA). Over 10 seeds at tt
-* (`signoff sim signoff/lavrin.toml gnet --corner tt --samples 10`): g_net 3.3..50.3 nS,
-* sigma 16.9 nS, v1's common mode 0.389..0.540 V, against -15.2..81.1 nS, sigma 31.3, and
-* 0.418..0.612 V with the diode. The low seed (3.3 nS, v1 0.389 V, 0.57 uS) looks like the
+* 1.02 uS with the diode (scratch operating point, the same 50 nA). Over 30 seeds at tt
+* (`signoff sim signoff/lavrin.toml gnet --corner tt --samples 30`): g_net 3.3..56.5 nS,
+* sigma 14.2 nS, v1's common mode 0.389..0.541 V; with the diode, 10 of the seeds read
+* -15.2..81.1 nS, sigma 31.3, and 0.418..0.612 V (`--samples 10`). The low seed (3.3 nS, v1 0.389 V, 0.57 uS) looks like the
 * scratch point with 90 nA drawn from each side (v1 0.396 V): the A units' NMOS, 45 nA each,
 * starve and the loop lets go (pending gnet_mismatch).
 * A resistor for SN1 (150 kohm) had spread less over corners than the diode but degenerated

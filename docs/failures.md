@@ -358,7 +358,7 @@ with the kit's corner sections, x1 held at 0, 50 nA into each side for the commo
   Tried: Re in A1's PMOS source alone (33u): +0.23 nS/nA at tt, +0.48 at ss_cold (scratch).
   Fix: the cancellation split between Re 27u in A1's NMOS source and Rp 24u in its PMOS
   source, so that the two slopes cancel: static g 12..22 nS at tt over -90..+90 nA a side,
-  27..54 nS at the other corners over -56..+90 nA (scratch); gnet over 10 seeds at tt
-  3.3..50.3 nS, sigma 16.9. Open: the low seed (3.3 nS, v1 0.389 V, 0.57 uS of common-mode
+  27..54 nS at the other corners over -56..+90 nA (scratch); gnet over 30 seeds at tt
+  3.3..56.5 nS, sigma 14.2 (all positive; one of 30 had read -15.2 with the diode). Open: the low seed (3.3 nS, v1 0.389 V, 0.57 uS of common-mode
   conductance) matches the scratch point with 90 nA drawn from each side, where the A units'
   NMOS (45 nA each) starve and the loop lets go (pending gnet_mismatch, gnet_sigma).
