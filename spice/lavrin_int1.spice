@@ -101,12 +101,13 @@ xg1snp OSN V1N RAIL1 RAIL1 sg13_lv_pmos w=8u l=2.5u m=2
 xg1snn OSN V1N SN1 VSS sg13_lv_nmos w=1u l=25u m=2
 * SN1 from a replica loop (a flipped voltage follower), so that v1's common mode follows
 * REF1 over corners instead of two NMOS VGS (the former diode on SN1 put v1 at 0.438 V at
-* ff_hot and 0.579 at ss_cold) and SN1 stays a low-impedance node.
+* ff_hot and 0.579 at ss_cold), with SN1 held at low impedance by the loop.
 * REF1: 0.5 uA from a VBP mirror unit (w=1u l=4u, as the bias diode) into an rppd chain of
 * about 1.06 Mohm: 0.525 V at tt; rppd's corners (-9.3% at ff_hot, +9.5% at ss_cold with
 * its temperature coefficient) give 0.48 and 0.57 V, inside R4's 0.45..0.6.
 xmref REF1 VBP VDD VDD sg13_lv_pmos w=1u l=4u
-* R_ref: 22 pieces of rppd 0.5u x 93.4u (48 kohm each, Re's height in the layout), in series.
+* R_ref: 22 pieces of rppd 0.5u x 93.4u (48 kohm each) in series, standing upright beside
+* the A units in the layout.
 xrref01 REF1 REF1_1 VSS rppd w=0.5u l=93.4u b=0
 xrref02 REF1_2 REF1_1 VSS rppd w=0.5u l=93.4u b=0
 xrref03 REF1_2 REF1_3 VSS rppd w=0.5u l=93.4u b=0
@@ -137,7 +138,8 @@ xcref REF1 VSS cap_cmim w=20u l=20u
 * current, i.e. SN1 = REF1 - VGS of an A unit's NMOS, so v1's common mode = REF1 within
 * a few mV at every corner. The replica PMOS sits on RAIL1: when v1 rises, RAIL1 rises,
 * the replica's current rises and SN1 falls, so the loop also acts on v1's common mode
-* (common-mode conductance about 4.5 uS a side against about 1 uS with the diode).
+* (common-mode conductance 4.05..5.06 uS a side over the corners, gnet's gcm1_us, against
+* about 1 uS with the diode).
 xrpp FB1 REF1 RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xrpn FB1 REF1 SN1 VSS sg13_lv_nmos w=2u l=50u
 * FB1 compensation, 0.6 pF: the loop's dominant pole (FB1 sees about 1 Gohm); a 50 nA
