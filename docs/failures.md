@@ -359,6 +359,9 @@ with the kit's corner sections, x1 held at 0, 50 nA into each side for the commo
   Fix: the cancellation split between Re 27u in A1's NMOS source and Rp 24u in its PMOS
   source, so that the two slopes cancel: static g 12..22 nS at tt over -90..+90 nA a side,
   27..54 nS at the other corners over -56..+90 nA (scratch); gnet over 30 seeds at tt
-  3.3..56.5 nS, sigma 14.2 (all positive; one of 30 had read -15.2 with the diode). Open: the low seed (3.3 nS, v1 0.389 V, 0.57 uS of common-mode
-  conductance) matches the scratch point with 90 nA drawn from each side, where the A units'
-  NMOS (45 nA each) starve and the loop lets go (pending gnet_mismatch, gnet_sigma).
+  3.3..56.5 nS, sigma 14.2 (all positive; one of 30 had read -15.2 with the diode); ff_hot
+  52.7..96.7 nS, fs_cold 7.9..279.9 nS. Open: the tt seed at 3.3 nS (v1 0.389 V, 0.57 uS of
+  common-mode conductance) and three fs_cold seeds (v1 0.31..0.37 V) match the scratch point
+  with 90 nA drawn from each side, where the A units' NMOS (45 nA each at tt) starve and the
+  loop lets go: more A-unit current or a smaller DAC mismatch (pending gnet_mismatch,
+  gnet_sigma, dac_mismatch).
