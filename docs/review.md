@@ -27,7 +27,7 @@ one corner; `--samples N` for mismatch) or the whole `signoff run signoff/lavrin
 | R16 latched start, overload | the fixture holds v1p = v1n and v2p = v2n during the operating point (switches open at 1 ns) and starts with CLK high (DAC in RZ); peaks inside the counted window; bench overload (+-0.48 V for 200 clocks, then zero; row overload_recovery <= 200 clocks, watched 64 clocks) | first bits toggle from clock 0 at zero input (tt); overload at every corner in the CI report |
 | R17 DAC multiplies the bias noise | a 10 Hz gate low-pass in lavrin_dac; noise's share_bias_nv and share_dac_nv | not built: three recorded attempts failed on thin-oxide gate leakage (docs/failures.md); pending: dac_r17_filter, noise_band |
 | R18 open-loop transient cannot resolve g_net | gnet as .dc sweeps (reltol 1e-6, abstol 1e-13) in each DAC state, time-weighted 0.436/0.436/0.064/0.064, plus the DAC's switching charge from a transient of a second DAC alone (a circuit of its own at the same corner and seed, a-b-a windows on one data phase) | gsw 22 nS at tt (-12..50 nS over the corners); comparison with one long open-loop transient at tt: not run (pending: gnet_transient_check) |
-| R19 g_net mismatch | A1/A2 units PMOS 32u x 10u, NMOS 2u x 50u; gnet over 30 seeds at tt (`signoff sim ... gnet --corner tt --samples 30`) | g_net at x1 = 0: mean 55.7, sigma 21 nS, least 8.2 nS, all 31 runs positive at tt (CI run of commit ccc998d); since the replica loop and the Re/Rp split, 30 seeds at tt: 3.3..56.5 nS, sigma 14.2, all positive (`... gnet --corner tt --samples 30`), ff_hot 52.7..96.7, fs_cold 7.9..279.9 nS (seeds whose DAC draws about 90 nA a side starve the A units: v1 0.31..0.39 V in 4 of the 90); sigma over the 13 nS target (pending: gnet_sigma) |
+| R19 g_net mismatch | A1/A2 units PMOS 32u x 10u, NMOS 2u x 50u; gnet over 30 seeds at tt (`signoff sim ... gnet --corner tt --samples 30`) | g_net at x1 = 0: mean 55.7, sigma 21 nS, least 8.2 nS, all 31 runs positive at tt (CI run of commit ccc998d); since the replica loop and the Re/Rp split, 30 seeds at tt: 3.3..56.5 nS, sigma 14.2, all positive (`... gnet --corner tt --samples 30`), ff_hot 52.7..96.7, fs_cold 7.9..279.9 nS (v1 under 0.45 V in 8 of the 90 seeds, 0.31..0.44 V; the deepest are seeds whose DAC draws about 90 nA a side and starves the A units); sigma over the 13 nS target (pending: gnet_sigma) |
 | R20 booster margin at the signal peaks | gm_loop at 0, +-0.2 V (the row) and +-0.4 V (printed) | met, see R15 |
 | R21 hold point | booster and replica NMOS sources on a shared node (VSB, 0.09 V); MC w=90u l=1u (W/L 90); gm_hd prints X and the margins | X 0.31 V at tt, 0.234 (ff_hot) to 0.373 V (ss_cold); see R4 (pending: gm_hold_point) |
 | C1 class-AB transconductor without headroom | bench gm_hd on the conveyor (R9) | fixed: HD3 <= -96 dBc at every corner, class A at 4.7 uA a side |
