@@ -65,9 +65,11 @@ xc1nd V1N VSS cap_cmim w=80u l=50u
 * G_A1 by about gm_n^2 Re + gm_p^2 Rp.
 xa1pp V1P V1P eb1p RAIL1 sg13_lv_pmos w=32u l=10u
 xa1pn V1P V1P ea1p VSS sg13_lv_nmos w=2u l=50u
-* Re: rppd 0.5u x 27u (about 14 kohm) and Rp: rppd 0.5u x 24u (about 12 kohm) share the
-* cancellation (0.573 of node 1's g0 at tt, g_net 47.5 nS; `signoff sim signoff/lavrin.toml
-* gnet --corner tt`, cancel_frac) so that g_net does not follow the DAC's common-mode error
+* Re: rppd 0.5u x 31u (about 16 kohm) and Rp: rppd 0.5u x 27.5u (about 14 kohm) share the
+* cancellation (0.518 of node 1's g0 at tt, g_net 67.5 nS, of which 65.0 nS is the DAC's
+* switching term; `signoff sim signoff/lavrin.toml gnet --corner tt`, commit of this line;
+* at 27u and 24u the DAC with kicked cascode gates left 0.455) so that g_net does not
+* follow the DAC's common-mode error
 * current. That current flows through the A units' NMOS (the rail fixes the PMOS currents):
 * with Re alone (100u) its gm_n^2 Re term moved g_net by -0.63 nS per nA into each side at
 * tt, against +0.23 from the NMOS output conductance; with Rp alone the +0.23 stayed. With
@@ -75,16 +77,16 @@ xa1pn V1P V1P ea1p VSS sg13_lv_nmos w=2u l=50u
 * +61..-38 nS, negative beyond about +40 nA), and 27..54 nS for -56..+90 nA at the other
 * corners (scratch operating points, x1 held at 0); at -90 nA the A units' NMOS starve at
 * ss_cold, sf_cold and fs_cold (v1 0.32..0.41 V) with either split.
-xrea1p ea1p SN1 VSS rppd w=0.5u l=27u b=0
-xreb1p eb1p RAIL1 VSS rppd w=0.5u l=24u b=0
+xrea1p ea1p SN1 VSS rppd w=0.5u l=31u b=0
+xreb1p eb1p RAIL1 VSS rppd w=0.5u l=27.5u b=0
 * A2, side p: input from V1N, output on V1P: -G_A2.
 xa2pp V1P V1N RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa2pn V1P V1N SN1 VSS sg13_lv_nmos w=2u l=50u
 * A1, side n.
 xa1np V1N V1N eb1n RAIL1 sg13_lv_pmos w=32u l=10u
 xa1nn V1N V1N ea1n VSS sg13_lv_nmos w=2u l=50u
-xrea1n ea1n SN1 VSS rppd w=0.5u l=27u b=0
-xreb1n eb1n RAIL1 VSS rppd w=0.5u l=24u b=0
+xrea1n ea1n SN1 VSS rppd w=0.5u l=31u b=0
+xreb1n eb1n RAIL1 VSS rppd w=0.5u l=27.5u b=0
 * A2, side n.
 xa2np V1N V1P RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xa2nn V1N V1P SN1 VSS sg13_lv_nmos w=2u l=50u
