@@ -490,3 +490,14 @@ with the kit's corner sections, x1 held at 0, 50 nA into each side for the commo
   with 90 nA drawn from each side, where the A units' NMOS (45 nA each at tt) starve and the
   loop lets go: more A-unit current or a smaller DAC mismatch (pending gnet_mismatch,
   gnet_sigma, dac_mismatch).
+- **Cancellation under half at tt once the DAC's cascode gates were kicked off.** What failed:
+  with the merged DAC (floating, kicked NMOS cascode gates) and int1's replica loop, node 1 at
+  tt read cancel_frac 0.455 (row cancel_tt, at least 0.5): the DAC's static output
+  conductance fell from 29.4 to 18.0 nS, but its switching term in the gnet bench rose from
+  23.1 to 65.0 nS, so g0 grew to 140 nS (signoff sim signoff/lavrin.toml gnet --corner tt,
+  commit b7fc695). Fix: Re 27u -> 31u and Rp 24u -> 27.5u (the same ratio): cancel_frac 0.518,
+  g_net 67.5 nS at tt; over 30 seeds at tt g_net 54.5..79.3 nS (sigma 6.2), v1's common mode
+  0.488..0.543 V; int1_gain 42.9 (ff_hot) .. 44.7 dB (sf_cold) at the other corners (gnet
+  --samples 30; intgain --corner C, commit 4f9880e). Of the 67.5 nS only 2.7 nS is left in
+  the held DAC states: g_net now rests on the DAC's switching term, which the static and the
+  transient methods do not agree on (docs/review.md, R18; pending gnet_methods).
