@@ -152,12 +152,14 @@ foreach st 1 2 3 4
   let in = i(edn)
   wrdata gnet_dacs_s{$st}.txt x ip in
 end
-* Back to the transient's starting state (data 1, CLK low), flip-flop free.
+* Back to the transient's starting state (data 1, CLK low), flip-flop free. Maximum step
+* 1 ns (the edges are held by the truncation error test): gsw 64.98 nS at tt against 64.96
+* with 0.2 ns, in 32 s of CPU for the whole deck against 58 s (scratch runs of the tt deck).
 alter vqs dc = $vh
 alter vqbs dc = 0
 alter vclks dc = 0
 alter rtffs = 1e12
-tran 0.1n 1093.75n 0 0.2n
+tran 0.1n 1093.75n 0 1n
 let x = v(op) - v(on)
 let ip = i(edp)
 let in = i(edn)

@@ -36,8 +36,9 @@ Sx2 xdut.v2p xdut.v2n STRT 0 swstart
 .model swstart sw vt=0.5 vh=0.1 ron=1 roff=1e15
 * Transient tolerance of the whole-modulator benches (design review R11): reltol 1e-3 with
 * the benches' 1 ns step, against the configuration's 1e-4; the accuracy check of this
-* setting against tighter runs is recorded in docs/review.md (row R11). trtol 1 (against
-* ngspice's 7) holds the truncation error to its bound at the latch's regeneration: with 7,
-* steps of 0.2 ns across a near-balanced decision left a point from which no step
-* converged ("timestep too small", docs/failures.md); it costs about 30 % more CPU.
-.option method=gear reltol=1e-3 trtol=1
+* setting against tighter runs is recorded in docs/review.md (row R11). rshunt 1e11: 10 pS
+* from every node to ground (0.015 % of node 1's 67 nS, 5 pA at 0.5 V), so that no node is
+* left without a DC path while Newton iterates: without it, runs stopped at the latch's
+* regeneration with "timestep too small" at points from which no step converged, with
+* trtol 7 and with trtol 1 (docs/failures.md).
+.option method=gear reltol=1e-3 rshunt=1e11

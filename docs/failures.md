@@ -383,113 +383,27 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   offset seeds 1 and 2 at tt read 0.506 and 0.128 %FS, and start-up at tt reads 0 clocks
   (signoff sim signoff/lavrin.toml overload|offset --samples 2|startup --corner tt, commit
   a6c3938).
-- **Stops inside a running transient at a near-balanced decision.** What failed: with the
+- **Stops inside a running transient at the latch's regeneration.** What failed: with the
   latch's start fixed, the dc bench at sf_cold (zero input) still stopped at 8.5 us and one
   start-up seed of 30 at tt (seed 21) at 4.8 us, again "at node ibias" (signoff sim
-  signoff/lavrin.toml dc --corner sf_cold; startup --corner tt, commit a6c3938). Cause: a
-  dump of the last points (sf_cold) shows CLK just risen and the StrongARM's OP and ON rising
-  together (0.47 and 0.57 V): a near-balanced decision, crossed in a 0.21 ns step that
-  ngspice's truncation-error test accepted at its default trtol of 7; from that point no step
-  converged, even with itl4 = 100 (the stop came at the same time to the picosecond), while
-  stopping at 8.514 us and resuming with the same options ran through: the accepted point,
-  not the circuit, was at fault. Fix: trtol 1 in the fixture; both cases then run through
-  (scratch reruns of their decks). Cost: the dc deck at tt, one seed, took 386k Newton
-  iterations against 239k (549 s of CPU against 428 under the same load), and its corrected
-  mean moved from 0.506 to 0.566 %FS, toward the tighter runs of R11.
-## Conveyor hold point: VSB servo and follower
-
-Figures from `signoff sim signoff/lavrin.toml gm_hd --corner C` and `gm_loop` unless a scratch
-run is named (scratch: the bench's deck without its transient, run by `ngspice -b` with the
-kit's corner sections as the sign-off tool writes them).
-
-- **Conveyor: booster PMOS out of saturation at sf_cold.** What failed: margin -15.5 mV at
-  v1 = 0.45 V. Cause: its Vsd is its VSG less MC's VGS, whatever X is; 2.5u x 8u fingers
-  gave too little VSG. Fix: fingers of 1.25u x 24u: +50.1 mV at sf_cold (its lowest corner),
-  and more booster gain there; doubling MC instead gave only +5.1 mV.
-- **Conveyor: VSB servo with too little loop gain.** What failed: an error amplifier (16:1
-  PMOS pair comparing VCM with SVR = 0.25 uA into an rppd laid under its NMOS mirror) driving
-  a 1u x 16u NMOS on VSB held X at 0.2992 (ff_hot) .. 0.3353 V (ss_cold) only: loop gain 0.34
-  (sf_cold) .. 8.0 at 10 Hz (gm_loop). Cause: SVR lifted the mirror, so the amplifier's output
-  sat 0.07 V under the pair's common source (PMOS in triode), and the servo NMOS worked in
-  triode at VSB ~ 0.1 V. Fix: see the follower below.
-- **Conveyor: VSB servo that left the bench without an operating point.** What failed: with
-  its mirror on VSS and a weak-inversion servo NMOS, the servo reached loop gain 40..117 and
-  51..77 deg, but the gm_hd bench's `op` failed gmin and source stepping at one output level
-  or another (ff_hot at 0.6 V; ss_cold; 3 of 10 seeds at tt), and the transient operating
-  point that ngspice falls back to (10 us) ended before the slow servo had settled: X 0.43 V,
-  i_cm -0.56..-2.2 uA, I_B 2.7 uA. Cause: VCM, the servo's input, also sets the bench's input
-  sources (INP = VCM + vs), a global loop that Newton did not solve from scratch (with the
-  inputs on a fixed 0.31 V the same deck converged), and the servo has to be slow (the
-  replica's loop lies inside it). Fix: a flipped voltage follower holds VSB: its follower NMOS
-  is a set of the booster NMOS's fingers at 1/14 of their current density with its gate on
-  SVR, so X = SVR + n UT ln 14 with the threshold cancelled, a local loop without VCM: X
-  0.3032..0.3253 V, every margin 20.3 mV or more, loop 50.3..80.4 deg, and no convergence
-  failure at the five corners, 10 seeds at tt and 10 at ff_hot.
-- **Conveyor: the window for X is 43 mV wide at ff_hot.** The sink (I_B R_s + 4.5 UT) needs
-  0.281 V and MC at v1 = 0.45 V allows 0.3244 V, so 30 mV on both cannot hold there with the
-  0.155 V degeneration (its noise share) and MC in weak inversion (vdss about 4.3 UT): sink
-  23.2, MC 20.3 mV at ff_hot. Open.
-- **Conveyor: longer sources stop the bench converging.** What failed: sources of 95u x 16u
-  (38 fingers, reference and replica units 5u x 16u) cut the output conductance to 17.0..27.9
-  nS (five corners), but the operating point at v1 = 0.6 V failed at ff_hot, and without the
-  VBPL decoupling 3 of 10 seeds at ff_hot did. Cause: 15 pF of source gates on VBPL, fed
-  through the 1 Mohm degenerated reference, settle in about 15 us, longer than ngspice's
-  transient operating point; 47.5u x 16u gave 33.8..34.8 nS, 71.25u x 12u 31.5..33.4 nS.
-  Open (pending gm_gout).
-- **Conveyor: sources long enough for 30 nS lose the bench's operating point.** What failed:
-  sources of 71.25u x 18u (19 fingers; reference and replica units 3.75u x 18u) gave 17.6
-  (ff_hot) .. 29.7 nS (sf_cold) with every margin positive, but at ff_hot 5 of 10 seeds fell
-  back to ngspice's transient operating point and read I_B and i_cm wrong (up to -2.1 uA).
-  Cause: as for 95u x 16u above (VBPL's gate load). Open; the sources stay 47.5u x 8u.
-- **Conveyor: sinks and resistors at four times the area for matching.** What failed: sinks
-  114u x 8u (replica 6u x 8u) and every degeneration rppd at w = 2u (same squares) moved
-  VCM 4 mV off X at ff_hot (i_cm -89 nA), HD3 -84.9 dBc and the booster loop's DC gain 43
-  (gm_hd, gm_loop at ff_hot), and ss_cold fell back to a transient operating point. Cause not
-  found in the time given. Open (pending gm_mismatch); expected sigma about 0.14 % of I_B.
-## int1: node 1's common mode from a replica loop
-
-Figures from `signoff sim signoff/lavrin.toml gnet --corner C` (int1 and int2 extracted)
-unless a scratch run is named (scratch: `ngspice -b` on bias, transconductor, DAC and int1
-with the kit's corner sections, x1 held at 0, 50 nA into each side for the common mode).
-
-- **v1's common mode under R4 at ff_hot with a diode on SN1.** What failed: v1_cm 0.438 V at
-  ff_hot against 0.45..0.6 (0.579 at ss_cold; CI run of commit ccc998d). Cause: v1 was the
-  units' NMOS VGS on top of the SN1 diode's VGS, two NMOS thresholds stacked, 0.14 V over
-  the corners. Fix: SN1 from a replica loop: an A unit's copy with its gate on REF1 (0.5 uA
-  from a VBP mirror into 1.06 Mohm of rppd) drives the gate of the SN1 sink, so v1 = REF1
-  within 5 mV: 0.524 (tt), 0.481 (ff_hot), 0.566 (ss_cold), 0.521 (sf_cold), 0.518 V
-  (fs_cold). The replica's PMOS on RAIL1 also pulls v1's common mode back: 4.83 uS a side
-  at tt (gcm1_us; 4.05..5.06 over the corners) against 1.02 uS with the diode (scratch).
-- **Replica fed from its own mirror missed v1 by 48 mV.** What failed: a replica NMOS fed
-  0.1 uA from a VBP mirror put v1 at 0.461 V with REF1 at 0.510 V (scratch, tt). Cause: the
-  A units carry about 45 nA, not an even share of the rail (94 nA): the output units'
-  short-L PMOS take more than theirs, so the replica ran at twice the A units' density.
-  Fix: the replica's PMOS is an A unit's PMOS on RAIL1 with its gate on REF1, so it carries
-  the A units' current at every corner.
-- **Cancellation fell to 0.502 at tt with the replica loop.** Cause: the replica takes its
-  share of the rail, so A1's NMOS current fell 3% (44.0 -> 42.7 nA, scratch) and the
-  cancelling term, about its square, 6%. Fix: Re 95u -> 100u: cancel_frac 0.528, g_net
-  52.7 nS at tt (then split into Re and Rp, below: 0.573, 47.5 nS).
-- **Redrawn int1: the replica PMOS's gate open in LVS, Metal2 area error at a trunk's top.**
-  Cause: the trunks stopped 3 um above the highest terminal, and REF1's track in the top
-  gate channel lay above that (int2's highest track had been joined only by its via's pad).
-  Fix: the trunks reach 0.15 um past the highest track as well (int2's trunks 0.25 um longer).
-- **g_net followed the DAC's common-mode error current.** What failed: with Re 100u alone,
-  10 seeds at tt read g_net 17.1..78.3 nS, sigma 19.2 (31.3 with the diode on SN1), against
-  13 nS (R19). Cause: the error current flows through the A units' NMOS whatever SN1 does
-  (the rail fixes the PMOS currents); A1's NMOS current then moves the cancelling term
-  gm_n^2 Re: -0.63 nS of g_net per nA into each side at tt (their output conductance gives
-  +0.23 of it), so int1's static g went negative beyond about +40 nA a side (scratch).
-  Tried: Re in A1's PMOS source alone (33u): +0.23 nS/nA at tt, +0.48 at ss_cold (scratch).
-  Fix: the cancellation split between Re 27u in A1's NMOS source and Rp 24u in its PMOS
-  source, so that the two slopes cancel: static g 12..22 nS at tt over -90..+90 nA a side,
-  27..54 nS at the other corners over -56..+90 nA (scratch); gnet over 30 seeds at tt
-  3.3..56.5 nS, sigma 14.2 (all positive; one of 30 had read -15.2 with the diode); ff_hot
-  52.7..96.7 nS, fs_cold 7.9..279.9 nS. Open: the tt seed at 3.3 nS (v1 0.389 V, 0.57 uS of
-  common-mode conductance) and three fs_cold seeds (v1 0.31..0.37 V) match the scratch point
-  with 90 nA drawn from each side, where the A units' NMOS (45 nA each at tt) starve and the
-  loop lets go: more A-unit current or a smaller DAC mismatch (pending gnet_mismatch,
-  gnet_sigma, dac_mismatch).
+  signoff/lavrin.toml dc --corner sf_cold; startup --corner tt, commit a6c3938). A dump of
+  the last points (sf_cold) shows CLK just risen and the StrongARM's OP and ON rising
+  together (0.47 and 0.57 V), crossed in steps of 0.2 ns; from the last accepted point no
+  step converged, even with itl4 = 100 (the stop came at the same time to the picosecond),
+  while stopping at 8.514 us and resuming with the same options ran through. Tried: trtol 1
+  (against ngspice's 7): both cases then ran through, but the clean-clone CI run of commit
+  4bdfad3 stopped twice in its dc bench (ss_cold at -0.2 V at 0.394 us, tt at +0.2 V at
+  10.7 us; OP and ON again both at 0.25..0.49 V) and took 64 % more CPU a clock (1.1 s
+  against 0.68 s at tt), so that the whole run would not have ended within CI's 120
+  minutes; the run was stopped after 50 minutes. The ss_cold case stops after 5 clocks, in 20
+  s, at the same time with method = trap or reltol 1e-4 on the fixture's option line, and
+  runs through with any of gmin 1e-10, rshunt 1e9, vntol 1e-5, a 100 Mohm across the bias
+  source, or trtol 7 (scratch reruns of that deck). Fix: rshunt 1e11 (10 pS from every node
+  to ground) with trtol 7; the ss_cold and tt cases then run through (0.8 and 11 us). This is
+  not shown to cure every stop (the cases are knife-edges: any change of the step sequence
+  moves them); the CI run named in the README tells. The common rise of OP and ON towards
+  the NOR latch's threshold is also a design question for lavrin_latch (both set and reset
+  partly asserted): pending latch_common_rise.
 - **Cancellation under half at tt once the DAC's cascode gates were kicked off.** What failed:
   with the merged DAC (floating, kicked NMOS cascode gates) and int1's replica loop, node 1 at
   tt read cancel_frac 0.455 (row cancel_tt, at least 0.5): the DAC's static output
