@@ -29,76 +29,74 @@ operating point with D = 1).
 ## Status and results
 
 The modulator converts at every corner with the rebuilt front end (the conveyor
-transconductor, the integrators with large matched A units) and the drawn, extracted
+transconductor with its VSB follower, the integrators with large matched A units, int1's
+replica loop on SN1, the DAC with kicked-off cascode gates) and the drawn, extracted
 integrators. Rows not met and parts not built are listed with their reasons in
 `signoff/pending`, which CI prints; only a last line of `SIGNOFF PASS` is a sign-off, and
-this project is not signed off (SIGNOFF OPEN at best). The whole `signoff run` of CI gives
-every row at every corner and seed in build/signoff/lavrin/report.json.
+this project is not signed off. The whole `signoff run` gives every row at every corner and
+seed in build/signoff/lavrin/report.json.
 
-Figures below are from the clean-clone run of `.ci/run` at commit ccc998d (`signoff run
-signoff/lavrin.toml`, folders build/signoff/lavrin/spec/BENCH/CORNER), except where a row
-names another run. That run was stopped after its benches, for the bias fix of the next
-commit (docs/failures.md); the dc bench at sf_cold and fs_cold and 8 of the 30 offset seeds
-had stopped on that fault there; with 10 pF on IBIAS (commit of this README) the dc bench
-still stops at sf_cold and fs_cold, and offset seeds 1 and 16 still stop (pending).
+Not yet robust: whole-modulator transients stop now and then with ngspice's "timestep too
+small" (named at node ibias) at a latch decision, where the StrongARM's two outputs rise
+together; a stopped run gives its rows no value, and those rows stand in `signoff/pending`
+(docs/failures.md; pending bias_convergence).
+
+Figures below are from the clean-clone run of `.ci/run` at commit 5a42748 (`signoff run
+signoff/lavrin.toml`, folders build/signoff/lavrin/spec/BENCH/CORNER); "stopped" marks a run
+that ended with "timestep too small" and gave no value.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|
-| offset (dc.offset_pct) | -1..+1 %FS | 0.293 | 0.369 | 0.708 | no value | no value |
-| gain_error (dc.gain_error_pct) | reported | +0.66 | -6.80 | +8.83 | no value | no value |
-| linearity (dc.inl_pct) | <= 0.5 %FS | 0.129 | 0.047 | 0.027 | no value | no value |
-| offset_mismatch (offset.offset_pct, 30 seeds) | -1..+1 %FS | 28 seeds -0.39..+0.96; seeds 1 and 16 no value | | | | |
-| int1_gain (intgain.int1_gain_db, extracted int1) | >= 40 dB | 48.9 | 47.2 | 43.6 | 47.5 | 45.8 |
-| gnet (gnet.gnet_min_ns) | > 0 nS | 53.1 | 59.9 | 91.7 | 65.0 | 81.5 |
-| gnet_mismatch (least of 30 seeds) | > 0 nS | -15.2, not met | 45.1 | 15.2 | 48.9 | 16.2 |
-| startup (startup.startup_clocks) | <= 200 | 9 | 48 | 0 | 50 | 25 |
-| startup_mismatch (30 seeds at tt) | <= 200 | 9..82 clocks over 31 runs | | | | |
-| power (power.power_uw) | <= 30 uW at tt | 27.7 | | | | |
-| power_stretch | <= 15 uW | 27.7, not met | | | | |
-| decision (decision.decision_ns) | <= 10 ns at ss_cold | | 5.62 (`signoff sim ... decision --corner ss_cold`, commit 0e56486) | | | |
+| offset (dc.offset_pct) | -1..+1 %FS | stopped | stopped | 0.0001 | stopped | -0.096 |
+| gain_error (dc.gain_error_pct) | reported | stopped | stopped | +6.38 | stopped | +0.83 |
+| linearity (dc.inl_pct) | <= 0.5 %FS | stopped | stopped | 0.396 | stopped | 0.341 |
+| offset_mismatch (30 seeds at tt) | -1..+1 %FS | 23 seeds -0.127..+0.673; 7 stopped | | | | |
+| int1_gain (intgain.int1_gain_db, extracted int1) | >= 40 dB | 46.6 | 43.0 | 42.9 | 44.7 | 44.3 |
+| gnet (gnet.gnet_min_ns) | > 0 nS | 67.6 | 97.7 | 94.7 | 89.0 | 94.4 |
+| gnet_mismatch (30 seeds) | > 0 nS | 54.6..78.8 | negative seeds (-27 uS) and stops: not met | 79.6..101.0 | negative seeds (-42 uS) and stops: not met | 81.0..109.7 |
+| startup (startup.startup_clocks) | <= 200 | 0 | 45 | 0 | 41 | 0 |
+| startup_mismatch (30 seeds at tt) | <= 200 | 21..43 | | | | |
+| power (power.power_uw) | <= 30 uW at tt | 29.04 | | | | |
+| power_stretch | <= 15 uW | 29.04, not met | | | | |
+| decision (decision.decision_ns) | <= 10 ns at ss_cold | | 5.62 | | | |
 | sndr, sndr_stretch, model_match, decimator | | not built (pending) | | | | |
 
 The project's own rows (every corner unless said):
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|
-| gm_hd3 (gm_hd.hd3_dbc) | <= -90 dBc | -100.2 | -101.6 | -96.0 | -101.5 | -100.7 |
-| gm_loop_pm (gm_loop.phase_margin_deg) | >= 45 deg | 88.5 | 89.4 | 89.0 | 88.7 | 88.2 |
+| gm_hd3 (gm_hd.hd3_dbc) | <= -90 dBc | -99.2 | -100.4 | -95.4 | -99.3 | -99.4 |
+| gm_loop_pm (gm_loop.phase_margin_deg) | >= 45 deg | 76.1 | 72.6 | 79.1 | 70.9 | 74.9 |
 | gain_loop_pm (gain_loop.phase_margin_deg) | >= 45 deg | 58.9 | 57.2 | 62.1 | 58.1 | 58.2 |
-| dac_iso_rz / d1 / d0 (dac_iso.g_pn_*_ns) | <= 0.1 nS | 0.20 / 0.19 / 0.16, not met | 0.006 / 0.007 / 0.005 | 3.8 / 3.7 / 3.2, not met | 0.019 / 0.006 / 0.014 | 0.11 / 0.13 / 0.08, not met |
-| dac_headroom (dac_iso.margin_min_mv) | >= 50 mV | 66.3 | 74.5 | 51.0 | 63.7 | 83.2 |
-| noise_band (noise.noise_band_nv) | <= 94 nV/rtHz | 1345, not met | 1441 | 1226 | 1316 | 1340 |
-| overload_recovery (overload.overload_clocks) | <= 200 | 17 | 45 | 11 | 16 | 19 |
-| v1_cm (gnet.v1_cm_v) | 0.45..0.6 V | 0.526 | 0.579 | 0.438, not met | 0.575 | 0.508 |
-| cancel_tt (gnet.cancel_frac) | >= 0.5 at tt | 0.523 | | | | |
-| gain_error_tt (dc.gain_error_pct) | -2..+2 % at tt | +0.66 | | | | |
-| polarity (dc.dx1_sign_d1) | -1 | -1 | -1 | -1 | no value | no value |
+| dac_iso_rz (dac_iso.g_pn_rz_ns; d1, d0 alike) | <= 0.1 nS | 0.0015 | 0.00005 | 0.060 | 0.0009 | 0.0002 |
+| dac_headroom (dac_iso.margin_min_mv) | >= 50 mV | 62.2 | 67.4 | 50.7 | 58.4 | 80.4 |
+| noise_band (noise.noise_band_nv) | <= 94 nV/rtHz | 1285, not met | 1383 | 1167 | 1254 | 1280 |
+| overload_recovery (overload.overload_clocks) | <= 200 | 45 | 201, not met | 32 | 44 | 201, not met |
+| v1_cm (gnet.v1_cm_v) | 0.45..0.6 V | 0.524 | 0.567 | 0.479 | 0.520 | 0.519 |
+| cancel_tt (gnet.cancel_frac) | >= 0.5 at tt | 0.518 | | | | |
+| gnet_tran_tt (gnet_tran.gnet1_tran_ns) | > 0 at tt | 41.4 (static at x1 = 0: 67.6) | | | | |
+| gain_error_tt, offset_tt, linearity_tt, polarity | | stopped at tt | | | | |
 
 The drawn integrators alone (`signoff run signoff/lavrin_int1.toml` and `lavrin_int2.toml`,
-commit 91e39f1, both SIGNOFF PASS: drc, lvs, pex, the row at every corner, and for int1 the
-Re-open layout fault caught): int1_gain (int1 with the transconductor and the DAC on its
-node) 53.9 / 45.7 / 50.8 / 47.2 / 51.7 dB and gnet2 170.5 / 140.5 / 172.4 / 169.9 / 173.5 nS
-at tt / ss_cold / ff_hot / sf_cold / fs_cold; areas 115,349 and 34,177 um2.
-Layouts: docs/layout_int1.png, docs/layout_int2.png (`make pngs`).
+commit 4f9880e, both SIGNOFF PASS: drc, lvs, pex, the row at every corner, and for int1 the
+Re-open layout fault caught). Layouts: docs/layout_int1.png, docs/layout_int2.png (`make pngs`).
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit ccc998d on 8 cores: pytest (41 tests) and the
-layout in under a minute; `signoff run signoff/lavrin.toml` had run 63 minutes, all benches
-done and the faults check under way, when it was stopped for the bias fix (so it was not
-timed to its end: about 450..500 CPU-minutes); the two integrator configurations take
-about 15 and 10 s. That is over the 30 minutes and 240 CPU-minutes aimed at (design review
-R11), and it would not fit CI's 120 minutes on a 2-core machine: pending ci_time. The
-whole-modulator benches take 0.5 to 0.9 s of CPU a clock at reltol 1e-3 with the 1 ns step
-(dc: 3 x 577 clocks, 16 to 25 minutes a corner; offset: 577 clocks, 5 to 8 minutes a seed;
-startup: 100 clocks; overload: 528 clocks, about 6 minutes); gnet about 40 s a run (155
-runs with its mismatch row), gm_hd 6 s, dac_iso 35..54 s, noise 4..7 s.
+The clean-clone run of `.ci/run` at commit 5a42748 on 8 cores: pytest (41 tests) and the
+layout in under a minute; the spec check of `signoff run signoff/lavrin.toml` 5554 s (93
+minutes), then its faults check; the two integrator configurations take about 15 and 10 s.
+That is over the 30 minutes and 240 CPU-minutes aimed at (design review R11) and close to
+CI's 120 minutes; on a 2-core machine it would not end within them (pending ci_time).
+Whole-modulator transients take 0.68 s of CPU a clock at tt alone and about 1.1 s with all
+8 cores busy (dc: 3 x 577 clocks a corner; offset: 577 clocks a seed, 30 seeds; startup: 100
+clocks, 35 runs; overload: 528 clocks, 5 runs); gnet about 32 s a run alone (165 runs with
+its mismatch row, intgain and the fault).
 
-Accuracy of the transient setting (R11), the dc deck at tt, zero input (scratch runs of
-the dc deck, commit 7c748f4): the corrected mean reads 0.449 %FS at reltol 1e-5 (0.5 ns
-step; 2.7 s of CPU a clock), 0.429 at 1e-4 and 0.301 at 1e-3: reltol 1e-3 is 0.15 %FS off,
-against the 0.05 aimed at (pending r11_accuracy); at -0.2 V, 1e-3 and 1e-4 differ by 0.05
-%FS. reltol 1e-3 is kept for CI time; 1e-4 would double it.
+Accuracy of the transient setting (R11), the dc deck at tt, zero input (scratch runs of the
+dc deck, commit 7c748f4): the corrected mean reads 0.449 %FS at reltol 1e-5 (0.5 ns step),
+0.429 at 1e-4 and 0.301 at 1e-3: reltol 1e-3 is 0.15 %FS off, against the 0.05 aimed at
+(pending r11_accuracy). reltol 1e-3 is kept for CI time.
 
 ## Commands
 

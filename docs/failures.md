@@ -403,7 +403,7 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   not shown to cure every stop (the cases are knife-edges: any change of the step sequence
   moves them); the CI run named in the README tells. The common rise of OP and ON towards
   the NOR latch's threshold is also a design question for lavrin_latch (both set and reset
-  partly asserted): pending latch_common_rise.
+  partly asserted): pending bias_convergence.
 - **Cancellation under half at tt once the DAC's cascode gates were kicked off.** What failed:
   with the merged DAC (floating, kicked NMOS cascode gates) and int1's replica loop, node 1 at
   tt read cancel_frac 0.455 (row cancel_tt, at least 0.5): the DAC's static output
@@ -415,3 +415,16 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   --samples 30; intgain --corner C, commit 4f9880e). Of the 67.5 nS only 2.7 nS is left in
   the held DAC states: g_net now rests on the DAC's switching term, which the static and the
   transient methods do not agree on (docs/review.md, R18; pending gnet_methods).
+- **The stops are not only the latch's: the gnet bench's DC sweeps stop too.** What failed: in
+  the clean-clone CI run of commit 5a42748, with rshunt 1e11 in the fixture, the
+  whole-modulator transients still stopped (dc at tt, ss_cold and sf_cold; 7 of the 30
+  offset seeds), and four gnet runs at cold corners (sf_cold seeds 1 and 7, ss_cold seeds
+  18 and 28), which have no latch and no fixture, stopped in their .dc sweeps ("Transient op
+  failed", "trouble with node ibias", once "vbp") or at the second DAC's first timepoint.
+  Cause, as far as read: the node that ngspice names is the bias diode's, an ideal 0.5 uA
+  source into a diode-connected PMOS (w=1u l=4u) joined to VBP through a short rppd whose
+  kit model warns that its internal node voltage exceeds vmax; in DC no capacitance holds
+  it, and the cold corners put the diode deepest in moderate inversion. Not fixed yet:
+  pending bias_convergence; next tries are a bias diode the
+  benches can solve (a wider diode at lower current density, or the source fed through the
+  kit's MOS rather than an ideal source), and the IBIAS-VBP element.

@@ -19,15 +19,15 @@ one corner; `--samples N` for mismatch) or the whole `signoff run signoff/lavrin
 | R8 G_in arithmetic | row gain_error_tt (dc.gain_error_pct within +-2 % at tt); gain_error reported at every corner | +0.53 % at tt (reltol 1e-3 run of the dc deck, commit 7c748f4) |
 | R9 conveyor transconductor | `spice/lavrin_gm.spice`; bench gm_hd (hd2, hd3, gin, DC transfer, X and margins at both -6 dBFS peaks, i_cm), row gm_hd3 (<= -90 dBc, every corner) | HD3 -99.2 (tt), -100.4 (ss_cold), -95.4 (ff_hot), -99.3 (sf_cold), -99.4 dBc (fs_cold); G_in 19.64 uS at tt; hold point X 0.3032..0.3253 V (see R21); 13.4 uW at tt (gm_hd, five corners) |
 | R10 gnet cannot resolve node 1 | gnet and intgain rebuilt as static open-loop sweeps: clock stopped, DAC held by its logic in each state, x2 held while x1 sweeps and the reverse | rows gnet, gnet_mismatch, int1_gain; int1_gain_db 48.9 (tt), 47.2, 43.6, 47.5, 45.8 dB (ss_cold, ff_hot, sf_cold, fs_cold; CI run of commit ccc998d) |
-| R11 CI time | the whole `signoff run` timed (README, CI time); whole-modulator transients at reltol 1e-3 with a 1 ns step, checked against reltol 1e-4 and 1e-5 runs of the same deck | not met: about 63 min on 8 cores and 450..500 CPU-minutes (run stopped before its end, commit ccc998d); 0.15 %FS off the reltol 1e-5 mean at zero input (pending ci_time, r11_accuracy) |
+| R11 CI time | the whole `signoff run` timed (README, CI time); whole-modulator transients at reltol 1e-3 with a 1 ns step, checked against reltol 1e-4 and 1e-5 runs of the same deck | not met: the spec check took 93 minutes on 8 cores (clean-clone CI run of commit 5a42748); 0.15 %FS off the reltol 1e-5 mean at zero input (commit 7c748f4) (pending ci_time, r11_accuracy) |
 | R12 sign of x1 | x1 = v1p - v1n, D = 1 lowers x1, stated in each block's header; dc prints dx1 over clocks whose bit is 1 and -1, row polarity; pytest test_corrected_mean_polarity_both_signs | dx1_d1 -20.8 mV, dx1_d0 +21.0 mV, sign -1 at tt (commit 7c748f4); the test passes (the stream read with the other sign is off by twice the end correction) |
 | R13 decimator wraps | not built (the decimator comes with the logic) | pending: decimator, lavrin:spec:decimator |
 | R14 ideal bench sources | `benches/modulator.inc`: input from VCVSs on VCM through 1 kohm a side, CLK through two sg13g2_inv_1 on a supply of their own; used by dc, offset, power, overload, startup | built; every whole-modulator bench includes it |
 | R15 loop stability | benches gm_loop (Tian probe, worst of DC inputs 0 and +-0.2 V, +-0.4 V printed) and gain_loop (Tian double injection, loaded by the latch); rows gm_loop_pm and gain_loop_pm (>= 45 degrees, every corner) | gm_loop 70.9..79.1 degrees (+-0.4 V: 57.6..63.2; gm_loop, five corners); gain_loop 58.0..63.4 degrees |
-| R16 latched start, overload | the fixture holds v1p = v1n and v2p = v2n during the operating point (switches open at 1 ns) and starts with CLK high (DAC in RZ); peaks inside the counted window; bench overload (+-0.48 V for 200 clocks, then zero; row overload_recovery <= 200 clocks, watched 64 clocks) | first bits toggle from clock 0 at zero input (tt); overload at every corner in the CI report |
+| R16 latched start, overload | the fixture holds v1p = v1n and v2p = v2n during the operating point (switches open at 1 ns), takes it with the latch in the D = 1 state (.ic) and starts with CLK high (DAC in RZ); peaks inside the counted window; bench overload (+-0.48 V for 200 clocks, then zero; row overload_recovery <= 200 clocks, watched 64 clocks) | start-up 0..45 clocks at every corner, 21..43 over 30 seeds at tt; overload 45 (tt), 32 (ff_hot), 44 (sf_cold), not recovered within 64 clocks at ss_cold and fs_cold (pending overload_recovery) (clean-clone CI run of commit 5a42748) |
 | R17 DAC multiplies the bias noise | a 10 Hz gate low-pass in lavrin_dac; noise's share_bias_nv and share_dac_nv | not built: three recorded attempts failed on thin-oxide gate leakage (docs/failures.md); pending: dac_r17_filter, noise_band |
-| R18 open-loop transient cannot resolve g_net | gnet as .dc sweeps (reltol 1e-6, abstol 1e-13) in each DAC state, time-weighted 0.436/0.436/0.064/0.064, plus the DAC's switching charge from a transient of a second DAC alone (a circuit of its own at the same corner and seed, a-b-a windows on one data phase); beside it bench gnet_tran (`benches/gnet_tran.sp`): the same blocks with the clock running, the DAC driven 1010..., x1 forced -20/+20/-20 mV for 64 clocks each, the forcing current averaged over the last 32 clocks of each window (reltol 1e-5), row gnet_tran_tt (> 0 at tt) | the two methods differ by tens of nS in the DAC's switching term. With the DAC of commit a6c3938: static 53.1 nS at x1 = 0 (blocks 30.1, switching 23.1), transient 95.4 nS (drift between the outer windows 0.03 nA); with the DAC held in D = 1 (clock stopped) the transient reads 31.8 nS against the static 30.1, so the methods agree where nothing switches. With the DAC of commit 09bdf5d (cascode gates kicked off): static 83.8 nS (blocks 18.8, switching 64.9), transient 63.6 nS (`signoff sim signoff/lavrin.toml gnet|gnet_tran --corner tt`). The second DAC alone, with ideal sources on its outputs, does not give the switching charge that the DAC gives on node 1 with int1 and the transconductor on it; the gnet rows keep the static method (its sign agreed in both), the transient row stands beside it at tt (pending: gnet_methods) |
-| R19 g_net mismatch | A1/A2 units PMOS 32u x 10u, NMOS 2u x 50u; gnet over 30 seeds at tt (`signoff sim ... gnet --corner tt --samples 30`) | g_net at x1 = 0: mean 55.7, sigma 21 nS, least 8.2 nS, all 31 runs positive at tt (CI run of commit ccc998d); since the replica loop and the Re/Rp split, 30 seeds at tt: 3.3..56.5 nS, sigma 14.2, all positive (`... gnet --corner tt --samples 30`), ff_hot 52.7..96.7, fs_cold 7.9..279.9 nS (v1 under 0.45 V in 8 of the 90 seeds, 0.31..0.44 V; the deepest are seeds whose DAC draws about 90 nA a side and starves the A units); sigma over the 13 nS target (pending: gnet_sigma) |
+| R18 open-loop transient cannot resolve g_net | gnet as .dc sweeps (reltol 1e-6, abstol 1e-13) in each DAC state, time-weighted 0.436/0.436/0.064/0.064, plus the DAC's switching charge from a transient of a second DAC alone (a circuit of its own at the same corner and seed, a-b-a windows on one data phase); beside it bench gnet_tran (`benches/gnet_tran.sp`): the same blocks with the clock running, the DAC driven 1010..., x1 forced -20/+20/-20 mV for 64 clocks each, the forcing current averaged over the last 32 clocks of each window (reltol 1e-5), row gnet_tran_tt (> 0 at tt) | the two methods differ by tens of nS in the DAC's switching term. With the DAC of commit a6c3938: static 53.1 nS at x1 = 0 (blocks 30.1, switching 23.1), transient 95.4 nS (drift between the outer windows 0.03 nA); with the DAC held in D = 1 (clock stopped) the transient reads 31.8 nS against the static 30.1, so the methods agree where nothing switches. With the DAC of commit 09bdf5d (cascode gates kicked off): static 83.8 nS (blocks 18.8, switching 64.9), transient 63.6 nS (`signoff sim signoff/lavrin.toml gnet|gnet_tran --corner tt`); with int1's replica loop and Re/Rp of commit 5a42748: static 67.6 nS (blocks 2.7, switching 65.0), transient 41.4 nS (clean-clone CI run of that commit). The second DAC alone, with ideal sources on its outputs, does not give the switching charge that the DAC gives on node 1 with int1 and the transconductor on it; the gnet rows keep the static method (its sign agreed in both), the transient row stands beside it at tt (pending: gnet_methods) |
+| R19 g_net mismatch | A1/A2 units PMOS 32u x 10u, NMOS 2u x 50u; int1's replica loop on SN1; gnet over 30 seeds at every corner (row gnet_mismatch) | at tt 54.6..78.8 nS (sigma 6.2 nS over 30 seeds, `signoff sim ... gnet --corner tt --samples 30`, commit 4f9880e), ff_hot 79.6..101.0, fs_cold 81.0..109.7 nS; at ss_cold and sf_cold seeds whose v1 falls to 0.35 V jump between two operating points (-27 and -42 uS) and 16 runs gave no value (clean-clone CI run of commit 5a42748; pending gnet_mismatch, bias_convergence) |
 | R20 booster margin at the signal peaks | gm_loop at 0, +-0.2 V (the row) and +-0.4 V (printed) | met, see R15 |
 | R21 hold point | booster and replica NMOS sources on a shared node VSB held by a flipped voltage follower (follower of the booster NMOS's fingers on SVR, X = SVR + n UT ln 14); MC w=90u l=1u (W/L 90); gm_hd prints X and the margins; gm_loop prints the VSB loop's gain and margin (vsb_*) | X 0.3138 V at tt, 0.3032 (fs_cold) to 0.3253 V (ss_cold); least margins sink 23.2, MC 20.3 mV (ff_hot), booster PMOS 50.1 mV (sf_cold); VSB loop 50.3..80.4 deg (gm_hd, gm_loop, five corners) |
 | C1 class-AB transconductor without headroom | bench gm_hd on the conveyor (R9) | fixed: HD3 <= -96 dBc at every corner, class A at 4.7 uA a side |
