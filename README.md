@@ -78,16 +78,18 @@ The project's own rows (every corner unless said):
 | gain_error_tt, offset_tt, linearity_tt, polarity | | stopped at tt | | | | |
 
 The drawn integrators alone (`signoff run signoff/lavrin_int1.toml` and `lavrin_int2.toml`,
-commit 4f9880e, both SIGNOFF PASS: drc, lvs, pex, the row at every corner, and for int1 the
+clean-clone CI run of commit 5a42748, both SIGNOFF PASS: drc, lvs, pex, the row at every corner, and for int1 the
 Re-open layout fault caught). Layouts: docs/layout_int1.png, docs/layout_int2.png (`make pngs`).
 
 ## CI time
 
 The clean-clone run of `.ci/run` at commit 5a42748 on 8 cores: pytest (41 tests) and the
 layout in under a minute; the spec check of `signoff run signoff/lavrin.toml` 5554 s (93
-minutes), then its faults check; the two integrator configurations take about 15 and 10 s.
-That is over the 30 minutes and 240 CPU-minutes aimed at (design review R11) and close to
-CI's 120 minutes; on a 2-core machine it would not end within them (pending ci_time).
+minutes), then its faults check (45 s); the two integrator configurations take about 15 and
+10 s. The whole `.ci/run` took 1 h 34 min of wall clock and 722 CPU-minutes (43,194 s user,
+157 s system, `/usr/bin/time -v` around `.ci/run`). That is over the 30 minutes and 240
+CPU-minutes aimed at (design review R11) and close to CI's 120 minutes; on a 2-core machine
+it would take about six hours (pending ci_time).
 Whole-modulator transients take 0.68 s of CPU a clock at tt alone and about 1.1 s with all
 8 cores busy (dc: 3 x 577 clocks a corner; offset: 577 clocks a seed, 30 seeds; startup: 100
 clocks, 35 runs; overload: 528 clocks, 5 runs); gnet about 32 s a run alone (165 runs with
