@@ -37,9 +37,10 @@ this project is not signed off. The whole `signoff run` gives every row at every
 seed in build/signoff/lavrin/report.json.
 
 Not yet robust: whole-modulator transients stop now and then with ngspice's "timestep too
-small" (named at node ibias) at a latch decision, where the StrongARM's two outputs rise
-together; a stopped run gives its rows no value, and those rows stand in `signoff/pending`
-(docs/failures.md; pending bias_convergence).
+small" at a latch decision, where the StrongARM's two outputs rise together (ngspice names
+node ibias, which is only the first free node of its list); a stopped run gives its rows no
+value, and those rows stand in `signoff/pending` (docs/failures.md; pending
+bias_convergence).
 
 Figures below are from the clean-clone run of `.ci/run` at commit 5a42748 (`signoff run
 signoff/lavrin.toml`, folders build/signoff/lavrin/spec/BENCH/CORNER); "stopped" marks a run

@@ -428,3 +428,29 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   pending bias_convergence; next tries are a bias diode the
   benches can solve (a wider diode at lower current density, or the source fed through the
   kit's MOS rather than an ideal source), and the IBIAS-VBP element.
+- **The node ngspice names is not the cause: the stops come in the latch's decision.** What
+  failed: the note above put the stops on the bias diode. A rerun of an ss_cold deck that
+  stops at 5.16 us (vin -0.3 V) with the bias source's line moved below the modulator's
+  stopped at the same time "with node clkb": ngspice names the first node of its matrix that
+  fails the convergence test, and a Newton step that moves every node fails first at the
+  first free node, ibias or clkb, whatever the cause. The bias is not shown to take part.
+  As read from the last accepted points of two stopping runs (ss_cold, -0.3 V at 5.16 us and
+  -0.2 V at 0.394 us, scratch copies of the dc deck of commit 5a42748): 3.4 ns after a CLK
+  rise the StrongARM's OP and ON rise together at about 0.2 V/ns (its PMOS input pair at a
+  source-gate voltage of 0.52 V at ss_cold, near threshold), the steps had grown to the 1 ns
+  maximum (168, 337, 627, 1000 ps) while they regenerated, and from there no step converged.
+  Tried (the ss_cold deck at four inputs, 25 us each, unless named): itl4 100 (the same stop
+  to the picosecond); newtrunc (the same stop); chgtol 1e-15 (one stop of four, 70 % more
+  CPU); chgtol 1e-16 (no stop, 2.2 times the CPU); reltol 1e-4 (no stop, 1.8 times the CPU);
+  breakpoints 0..7 ns after each CLK rise from two pulse sources, which restart the step at
+  0.1 ns inside the decision (no stop in the four runs, among them the two cases that stopped
+  before, but 24 % more time points; then the dc deck ran through at tt and ss_cold and
+  stopped at sf_cold at 5.08 us of +0.2 V); the same breakpoints with a 2 ns maximum step
+  elsewhere (3 % fewer points than now; the dc deck at tt stopped at 31.6 us). None is
+  adopted: those that did not stop cost 1.24..2.2 times the CPU of a whole run that is
+  already close to CI's 120 minutes, and the others still stopped. A faster latch was tried
+  in the decision bench at ss_cold: input pair and tail 2u -> 4u or 6u, cross-coupled pairs
+  doubled: clk_to_q 2.93..3.28 ns against 3.33 (signoff sim signoff/lavrin.toml decision
+  --corner ss_cold, scratch copies of lavrin_latch): the outputs' common rise is set by the
+  input pair's threshold at the gain stage's 0.51..0.56 V output common mode, not by its
+  sizes. Open (pending bias_convergence): a latch whose input pair has overdrive at ss_cold.
