@@ -454,3 +454,50 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   --corner ss_cold, scratch copies of lavrin_latch): the outputs' common rise is set by the
   input pair's threshold at the gain stage's 0.51..0.56 V output common mode, not by its
   sizes. Open (pending bias_convergence): a latch whose input pair has overdrive at ss_cold.
+- **g_net "jumps" at cold seeds were ngspice's transient operating point, not the circuit.**
+  What failed: gnet_mismatch at ss_cold and sf_cold read -27 and -42 uS at some seeds, and 16
+  of 150 runs gave no value (clean-clone CI run of commit 5a42748); the same at ss_cold over
+  31 runs of commit ca22890 (signoff sim signoff/lavrin.toml gnet --corner ss_cold --samples
+  30): 11 runs took ngspice's transient-op fallback, seeds 6 and 15 read -27,456 and -17,669
+  nS, four came back with forced x not stepping by 10 mV, two stopped. Cause: some .dc points
+  did not converge. In the held DAC states the DAC's off NMOS cascode gates (lavrin_dac_drvk)
+  are held only by fA of leakage at the cold corners, which left Newton thousands of
+  iterations a point (3,997 in seed 15's D = 0 sweep, failing after four points); when gmin
+  and source stepping also failed, ngspice took a 10 us transient from zero as the point,
+  with node 1 (37 pF a side) still charging at about 0.35 V. At that state the A units carry
+  1.8 nA and the replica PMOS 11 pA, and a transient from it climbs at once to 0.5685 V: it is
+  not a DC solution; every ss_cold seed reads v1 at 0.509..0.589 V at x1 = 0 in D = 1. Fix,
+  tried in copies of the bench and not yet in benches/gnet.sp: rshunt 1e11 in gnet.sp and
+  gnet_dacsw.cir (as in the modulator fixture; g moves 0.2 of 25.1 nS in that sweep) and
+  `optran 1 1 1 0 10u 0`, so that a point that cannot be solved gives no value rather than a
+  transient's state. Then 0 fallbacks over 30 seeds each: ss_cold 80.2..121.5 nS (sigma 10.0),
+  sf_cold 63.6..99.8 (sigma 8.9), tt 54.7..79.5; nominal ss_cold 98.53, sf_cold 89.67, tt
+  67.87, ff_hot 94.56, fs_cold 94.58 nS, within 0.3 nS of the CI values; int1_gain 42.94..46.58
+  dB; cancel_frac 0.5178 at tt (signoff sim signoff/lavrin.toml gnet --corner C, --samples 30
+  at ss_cold, sf_cold and tt, on that copy of commit ca22890). Raising itl2 alone was no cure
+  (300 and 1000 solved seed 15's sweep, 500 did not; 1000 took 26,839 iterations). Open:
+  ff_hot and fs_cold over 30 seeds with the change, and its whole run (pending
+  gnet_mismatch).
+
+## Overload
+
+- **Overload recovery not seen within the 64 clocks watched at ss_cold and fs_cold.** What
+  failed: overload_recovery read 201 at ss_cold and fs_cold (clean-clone CI run of commit
+  5a42748; reproduced in copies of the signoff deck of commit ca22890 with internal nodes
+  saved). Cause: no block leaves its working region; both integrators wind up. Over the 200
+  clocks at +0.48 V, x1 climbs about 2 mV a clock to 0.38 V (ss_cold) and 0.44 V (fs_cold),
+  and int2 clips from about clock 60 (v2p at RAIL2, 0.79 V at ss_cold; x2 0.41 V), while the
+  transconductor (X 0.325 V), the DAC's bias nodes and FB1 hold. After the return D holds
+  one value for 39..41 clocks while x1 and then the clipped x2 unwind, then the other for
+  20..24: with 216 zero clocks after each step instead of 64 (copies of the deck, design
+  unchanged) the stream toggles normally from clock 51 and 49 at ss_cold and 49 and 50 at
+  fs_cold, within the row's 200, but benches/overload_post.py needs a 16-clock window inside
+  the 64 clocks watched, so it cannot count past 48 and reports 201. tt (45), ff_hot (32) and
+  sf_cold (44) recover the same way just under 48. Tried: G2s from three units to two a side
+  (lavrin_int2): 46 at ss_cold and fs_cold, 39 tt, 12 ff_hot, 18 sf_cold (signoff sim
+  signoff/lavrin.toml overload --corner C; ss_cold from a copy with the steps 3 ns later,
+  the signoff run having stopped at a latch decision), lavrin_int2 SIGNOFF PASS; not adopted:
+  it leaves 2 clocks of margin against what the bench counts and costs 2.1 dB of ideal SQNR
+  at -6 dBFS (lavrin/loop.py, 97.3 -> 95.2 dB). Open (pending overload_recovery): the bench is
+  to watch long enough to count the row's 200 clocks (about 300 more clocks a run), and a
+  clamp on x2 is the design answer to the windup.
