@@ -91,6 +91,8 @@ minutes), then its faults check (45 s); the two integrator configurations take a
 157 s system, `/usr/bin/time -v` around `.ci/run`). That is over the 30 minutes and 240
 CPU-minutes aimed at (design review R11) and close to CI's 120 minutes; on a 2-core machine
 it would take about six hours (pending ci_time).
+The clean-clone run of commit 4415c03 (the same benches and blocks) took 1 h 32 min and 637
+CPU-minutes (38,106 s user, 134 s system) and ended SIGNOFF OPEN, with the same runs stopped.
 Whole-modulator transients take 0.68 s of CPU a clock at tt alone and about 1.1 s with all
 8 cores busy (dc: 3 x 577 clocks a corner; offset: 577 clocks a seed, 30 seeds; startup: 100
 clocks, 35 runs; overload: 528 clocks, 5 runs); gnet about 32 s a run alone (165 runs with
