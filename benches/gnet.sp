@@ -19,20 +19,7 @@
 * gnet_dacs_tran.txt. Tolerances: abstol 1e-13 A (tighter gave spurious common-mode
 * solutions in the sweeps of int1 alone), reltol 1e-6 (4.5 pA on the DAC's 4.5 uA, against
 * 600 pA per 10 mV step at 60 nS).
-Vdd VDD 0 {vdd}
-Ib IBIAS 0 0.5u
-xbias IBIAS vbp vbn VDD 0 lavrin_bias
-* Transconductor inputs at VCM through the fixture's 1 kohm per side, from VCVSs that draw
-* no current from VCM (VCM is the replica's node; a load on it moves the sinks' reference).
-Einp INPS 0 VCM 0 1
-Rinp INPS INP 1k
-Einn INNS 0 VCM 0 1
-Rinn INNS INN 1k
-xgm INP INN v1p v1n VCM vbp vbn VDD 0 lavrin_gm
-xint1 v1p v1n v2n v2p sn sp vbp VDD 0 lavrin_int1
-xint2 v2p v2n sn sp vbp VDD 0 lavrin_int2
-Vsp sp 0 0.44
-Vsn sn 0 0.44
+.include $ROOT/benches/gnet_blocks.inc
 Vq Q 0 {vdd}
 Vqb QB 0 0
 Vclk CLK 0 0
@@ -51,8 +38,14 @@ Rshbn xint1.eb1n xint1.rail1 1e12
 * Common-mode probe of node 1: equal currents into v1p and v1n (zero except in its op).
 Icmp 0 v1p dc 0
 Icmn 0 v1n dc 0
-.option method=gear reltol=1e-6 abstol=1e-13 vntol=1e-8
+.option method=gear reltol=1e-6 abstol=1e-13 vntol=1e-8 rshunt=1e11
 .control
+* No transient operating point: a .dc point that Newton does not solve fails the run
+* instead of taking ngspice's 10 us transient from zero, which left v1 still charging and
+* read as g_net jumps at cold seeds (docs/failures.md). rshunt 1e11 (10 pS a node, 0.015 %
+* of node 1's 67 nS) gives the DAC's off cascode gates, held by fA of leakage in the held
+* states, a path that Newton can solve.
+optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
 * The deck's {vdd} as a vector, for the logic levels set by alter.
@@ -131,6 +124,7 @@ alter icmn dc = 0
 * state, then its transient.
 shell sh $ROOT/benches/gnet_dacsw.sh $vc
 source gnet_dacsw_run.cir
+optran 1 1 1 0 10u 0
 op
 let vhs = v(vdd)
 set vh = "$&vhs"

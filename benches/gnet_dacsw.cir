@@ -20,5 +20,5 @@ Vclks CLKS 0 DC 0 PULSE(0 {vdd} 0 0.1n 0.1n 9.9n 78.125n)
 xdacs QS QBS CLKS OP ON vbp vbn VDD 0 lavrin_dac
 Vtffs TFS 0 0
 Rtffs TFS xdacs.xtff.s 10k
-.option method=gear reltol=1e-6 abstol=1e-13 vntol=1e-8
+.option method=gear reltol=1e-6 abstol=1e-13 vntol=1e-8 rshunt=1e11
 .end

@@ -1,27 +1,16 @@
 * gnet_tran (design review R18): node 1's net conductance from one long open-loop transient,
-* to set beside the static sweeps of benches/gnet.sp. The circuit is gnet.sp's (bias,
-* transconductor with its inputs at VCM, int1, int2, DAC; the summing nodes held at 0.44 V),
-* but the clock runs and the DAC is driven by its own logic with the fixed pattern
-* D = 1010... (Q changes 3 ns after each CLK rise, inside the RZ phase), its toggle
-* flip-flop free. The floating source Vx1 forces x1 = v1p - v1n to -20 mV, +20 mV, -20 mV
-* for 64 clocks each (after 32 clocks at -20 mV to settle); x2 is held at 0 by Vx2; the
-* common modes are left to the circuit. benches/gnet_tran_post.py averages the source's
-* current over the last 32 clocks of each window (whole 2-clock data periods) and prints
-* gnet1_tran_ns = -2 (I(+20) - mean of the two I(-20)) / 40 mV; the a-b-a windows cancel a
-* linear drift. Tolerances: reltol 1e-5, abstol 1e-13 (0.2 nA on the 20 uA of int1 and the
-* transconductor, against 1 nA per 20 mV at 50 nS).
-Vdd VDD 0 {vdd}
-Ib IBIAS 0 0.5u
-xbias IBIAS vbp vbn VDD 0 lavrin_bias
-Einp INPS 0 VCM 0 1
-Rinp INPS INP 1k
-Einn INNS 0 VCM 0 1
-Rinn INNS INN 1k
-xgm INP INN v1p v1n VCM vbp vbn VDD 0 lavrin_gm
-xint1 v1p v1n v2n v2p sn sp vbp VDD 0 lavrin_int1
-xint2 v2p v2n sn sp vbp VDD 0 lavrin_int2
-Vsp sp 0 0.44
-Vsn sn 0 0.44
+* to set beside the static sweeps of benches/gnet.sp. The circuit is gnet.sp's
+* (benches/gnet_blocks.inc and the DAC; the summing nodes held at 0.44 V), but the clock
+* runs and the DAC is driven by its own logic with the fixed pattern D = 1010... (Q changes
+* 3 ns after each CLK rise, inside the RZ phase), its toggle flip-flop free. The floating
+* source Vx1 forces x1 = v1p - v1n to -20 mV, +20 mV, -20 mV for 64 clocks each (after 32
+* clocks at -20 mV to settle); x2 is held at 0 by Vx2; the common modes are left to the
+* circuit. benches/gnet_tran_post.py averages the source's current over the last 32 clocks
+* of each window (whole 2-clock data periods) and prints gnet1_tran_ns = -2 (I(+20) - mean
+* of the two I(-20)) / 40 mV; the a-b-a windows cancel a linear drift. Tolerances: reltol
+* 1e-5, abstol 1e-13 (0.2 nA on the 20 uA of int1 and the transconductor, against 1 nA per
+* 20 mV at 50 nS).
+.include $ROOT/benches/gnet_blocks.inc
 * CLK: 12.8 MHz, 10 ns high, first rise at 78.125 ns; Q: 1 in even clocks, 0 in odd ones.
 Vclk CLK 0 pulse(0 {vdd} 78.125n 0.2n 0.2n 9.8n 78.125n)
 Vq Q 0 pulse({vdd} 0 81.125n 0.2n 0.2n 77.925n 156.25n)

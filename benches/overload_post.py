@@ -1,8 +1,9 @@
 """Post script of the overload bench (design review R16): reads overload_wave.txt and, after
-each return of the input to zero (clock 200 after +0.48 V, clock 464 after -0.48 V), counts
+each return of the input to zero (clock 200 after +0.48 V, clock 616 after -0.48 V), counts
 the clocks until the stream toggles normally: the first clock from which every 16-clock
-window of the 64 clocks watched holds both values of D. A stream that has not done so within
-the 64 clocks is counted as 201 (not recovered: the row, at most 200, fails). Prints
+window of the 216 clocks watched holds both values of D, so that counts up to the row's 200
+can be read. A stream that has not done so within them is counted as 201 (not recovered:
+the row, at most 200, fails). Prints
 recover_pos_clocks, recover_neg_clocks, overload_clocks (the larger), and x1, x2 (mV) at
 each return to zero, analog quantities beside the counts.
 A missing or short waveform is an error (non-zero exit)."""
@@ -16,8 +17,8 @@ from lavrin.measure import MeasureError, _vector, read_wave, toggling_from  # no
 
 PERIOD = 78.125e-9
 FIRST_RISE = 78.125e-9
-RETURNS = (("pos", 200), ("neg", 464))
-WATCH = 64
+RETURNS = (("pos", 200), ("neg", 616))
+WATCH = 216
 WINDOW = 16
 NOT_RECOVERED = 201
 

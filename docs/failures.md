@@ -421,8 +421,10 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   offset seeds), and four gnet runs at cold corners (sf_cold seeds 1 and 7, ss_cold seeds
   18 and 28), which have no latch and no fixture, stopped in their .dc sweeps ("Transient op
   failed", "trouble with node ibias", once "vbp") or at the second DAC's first timepoint.
-  Cause, as far as read: the node that ngspice names is the bias diode's, an ideal 0.5 uA
-  source into a diode-connected PMOS (w=1u l=4u) joined to VBP through a short rppd whose
+  Cause, as then read, and wrong (the next two notes correct it: the named node is only the
+  first free node of the matrix, the transient stops come at latch decisions and the gnet
+  stops were the transient-op fallback): the node that ngspice names is the bias diode's, an
+  ideal 0.5 uA source into a diode-connected PMOS (w=1u l=4u) joined to VBP through a short rppd whose
   kit model warns that its internal node voltage exceeds vmax; in DC no capacitance holds
   it, and the cold corners put the diode deepest in moderate inversion. Not fixed yet:
   pending bias_convergence; next tries are a bias diode the
@@ -475,9 +477,12 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   67.87, ff_hot 94.56, fs_cold 94.58 nS, within 0.3 nS of the CI values; int1_gain 42.94..46.58
   dB; cancel_frac 0.5178 at tt (signoff sim signoff/lavrin.toml gnet --corner C, --samples 30
   at ss_cold, sf_cold and tt, on that copy of commit ca22890). Raising itl2 alone was no cure
-  (300 and 1000 solved seed 15's sweep, 500 did not; 1000 took 26,839 iterations). Open:
-  ff_hot and fs_cold over 30 seeds with the change, and its whole run (pending
-  gnet_mismatch).
+  (300 and 1000 solved seed 15's sweep, 500 did not; 1000 took 26,839 iterations). The change
+  is now in benches/gnet.sp and gnet_dacsw.cir: ff_hot 79.6..101.2 nS (sigma 5.4) and fs_cold
+  80.7..110.1 nS (sigma 6.9) over 30 seeds, nominal 94.56 and 94.58, no fallback in any run
+  log; 67.87 nS at tt nominal; a gnet run takes 22 s at tt (signoff sim signoff/lavrin.toml
+  gnet --corner C --samples 30, working tree of commit f35d33e with the change). The R7
+  fault (tests/faults/int1_gnet_negative.patch on a copy) still reads -118.5 nS at tt.
 
 ## Overload
 
@@ -498,6 +503,8 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   signoff/lavrin.toml overload --corner C; ss_cold from a copy with the steps 3 ns later,
   the signoff run having stopped at a latch decision), lavrin_int2 SIGNOFF PASS; not adopted:
   it leaves 2 clocks of margin against what the bench counts and costs 2.1 dB of ideal SQNR
-  at -6 dBFS (lavrin/loop.py, 97.3 -> 95.2 dB). Open (pending overload_recovery): the bench is
-  to watch long enough to count the row's 200 clocks (about 300 more clocks a run), and a
-  clamp on x2 is the design answer to the windup.
+  at -6 dBFS (lavrin/loop.py, 97.3 -> 95.2 dB). Fix: benches/overload.sp holds zero for 216
+  clocks after each step and overload_post.py watches them (833 clocks a run, against 528),
+  so it counts up to the row's 200: 51 at ss_cold and 50 at fs_cold (6.1 and 5.9 minutes of
+  CPU; signoff sim signoff/lavrin.toml overload --corner C, working tree of commit f35d33e
+  with the change). A clamp on x2 remains the design answer to the windup; not built.
