@@ -32,8 +32,8 @@ xmign DN GN TA VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xnrdp DP CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xnrdn DN CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Latch tail: on while CLK is high. 0.5u/0.13u: limits the common fall of OP/ON, so that
-* the cross-coupled pair regenerates while its gates are still high (1u: 0.05 ns faster
-* at ss_cold, 0.07 uA more supply current at tt).
+* the cross-coupled pair regenerates while its gates are still high (1u: 0.07 ns faster
+* CLK-to-Q at ss_cold, 0.03 uA more supply current at tt).
 xnt ST CLKD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Cross-coupled NMOS: 1u/0.4u, the kit's NMOS length of lowest threshold at ss_cold
 * (7.5 against 1.0 uA/um at L = 0.13u, above): gain near mid-rail at every corner.
