@@ -9,7 +9,7 @@ Writes tables/*.csv:
                                 against load, at tt (1.2 V, 27 C) and ss_cold (1.08 V, 0 C).
   delay_latch.csv               CLK-to-Q of spice/lavrin_latch.spice against its differential
                                 input, at tt and ss_cold, input common mode as the gain stage gives.
-Scratch runs go in /tmp/latchhelp/tables (or $LAVRIN_TABLES_RUN). Every run single-threaded.
+Scratch runs go in /tmp/lavrin_tables (or $LAVRIN_TABLES_RUN). Every run single-threaded.
 A failed run or an unparsable output raises: nothing is written from a missing number.
 """
 import math
@@ -21,7 +21,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models")
-RUN = os.environ.get("LAVRIN_TABLES_RUN", "/tmp/latchhelp/tables")
+RUN = os.environ.get("LAVRIN_TABLES_RUN", "/tmp/lavrin_tables")
 LS = ["0.13u", "0.5u", "1u", "2u", "4u", "8u"]
 CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 27),
            "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", 1.08, 0)}
@@ -146,8 +146,8 @@ def delay_latch():
     cell = os.path.join(ROOT, "spice", "lavrin_latch.spice")
     if not os.path.exists(cell):
         raise RuntimeError(f"missing {cell}")
-    # Gain stage output common mode (benches/decision.sp): 0.374 V tt, 0.453 V ss_cold.
-    vcm = {"tt": 0.374, "ss_cold": 0.453}
+    # Gain stage output common mode (benches/decision.sp, vgcm_v): 0.437 V tt, 0.511 V ss_cold.
+    vcm = {"tt": 0.437, "ss_cold": 0.511}
     rows = []
     for corner in CORNERS:
         for dv_mv in (1, 3, 10, 30):

@@ -456,6 +456,43 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   --corner ss_cold, scratch copies of lavrin_latch): the outputs' common rise is set by the
   input pair's threshold at the gain stage's 0.51..0.56 V output common mode, not by its
   sizes. Open (pending bias_convergence): a latch whose input pair has overdrive at ss_cold.
+- **A latch whose decisions ngspice can follow: the two-stage latch.** What failed: the
+  StrongARM's common rise near mid-rail at ss_cold (notes above). Cause, from small DC runs
+  of the kit's devices at ss_cold (|Vgs| = |Vds| = 0.5 V, W = 1u): at L = 0.13u the
+  thresholds are about 0.50 V (N) and 0.50..0.52 V (P), so Vtn + |Vtp| is about VDD and a
+  cross-coupled pair of them has almost no gain at mid-rail; longer devices have lower
+  thresholds in this kit (NMOS 1.0, 3.9, 7.5 uA/um at L = 0.13u, 0.2u, 0.4u; PMOS 0.70,
+  1.06, 0.99). The gm/ID tables are at tt only and did not show it. Tried, each in the
+  decision bench and scratch copies of the dc deck (commit f35d33e's circuit):
+  (1) a preamplifier and an NMOS-input StrongARM, all at L = 0.13u: clk_to_q 1.47..1.56 ns
+  at ss_cold in the decision bench, but in the modulator at ss_cold the outputs sat at
+  mid-rail for up to 9.7 ns after a CLK rise (4 of 37 clocks beyond 2 ns) and once decided
+  against a -1.6 mV input; a NAND SR latch wired to OP/ON loaded them unequally (0.1..0.5 mV
+  offset that followed the last decision);
+  (2) an NMOS-input StrongARM with a 1u/0.4u input pair on GP/GN: clk_to_q 2.49 ns at
+  ss_cold, a 0.1 mV input resolved in 2.2 ns, the gain stage's delay 2.19 -> 2.51 ns: the
+  cross-coupled NMOS sources sit on the input pair's drains, which act as current sources;
+  (3) the PMOS-input StrongARM with the low-threshold lengths (input pair 2u/0.2u,
+  cross-coupled PMOS 1u/0.2u, NMOS 1u/0.4u): clk_to_q 3.36 ns at ss_cold, 1.04 at tt, no
+  better than before (decision bench, scratch copy).
+  Fix: lavrin_latch is now a two-stage ("double tail") latch, the StrongARM's two-stage
+  form: a PMOS integrating preamplifier (the same 2u/0.13u input pair on GP/GN) whose
+  nodes DP/DN release the pull-ups of a regenerating stage with its own NMOS tail, NMOS
+  1u/0.4u and PMOS 1u/0.2u cross-coupled; two isolating inverters feed the NOR SR latch.
+  The specification lists "a StrongARM latch"; this is its two-stage variant, chosen because
+  the one-stage form could not regenerate early at ss_cold. decision_ns 3.21 at ss_cold
+  (clk_to_q 1.02, against 3.33) and 2.79 at tt; power 29.65 uW at tt (limit 30; +0.61 uW)
+  (signoff sim signoff/lavrin.toml decision|power --corner C, commit 754469c). The outputs
+  separate 0.48 ns (median) / 1.00 ns (max) after a CLK rise at sf_cold and 0.62 / 1.20 ns
+  at ss_cold, while ngspice's step is 71..195 ps, against 0.87 / 1.60 ns with 185..300 ps
+  steps and 2 of 75 clocks not separated within 10 ns with the old latch. The dc deck's
+  -0.2 V transient ran through 45.2 us at tt, ss_cold (old latch: stopped at 26.02 us) and
+  sf_cold, and offset seed 5 at tt ran through (old latch: stopped at 28.83 us), at +1.6 %
+  CPU a clock (sf_cold, same machine load) (scratch copies of the dc and offset decks of
+  commit f35d33e with the cell swapped). The old latch's stops at tt and sf_cold of the CI
+  run did not reproduce on this machine: the stops depend on the exact step sequence, so a
+  latch is judged by how soon its outputs separate after the CLK rise while the steps are
+  still small, not only by whether one run stops.
 - **g_net "jumps" at cold seeds were ngspice's transient operating point, not the circuit.**
   What failed: gnet_mismatch at ss_cold and sf_cold read -27 and -42 uS at some seeds, and 16
   of 150 runs gave no value (clean-clone CI run of commit 5a42748); the same at ss_cold over
