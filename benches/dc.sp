@@ -15,7 +15,7 @@ set wr_vecnames
 foreach vin -0.2 0 0.2
   alterparam vin = $vin
   reset
-  tran 1n 45.2u 0 2n
+  tran 1n 45.2u
   let d = v(D)
   let x1 = v(xdut.v1p) - v(xdut.v1n)
   let x2 = v(xdut.v2p) - v(xdut.v2n)

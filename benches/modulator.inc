@@ -35,10 +35,10 @@ Sx1 xdut.v1p xdut.v1n STRT 0 swstart
 Sx2 xdut.v2p xdut.v2n STRT 0 swstart
 .model swstart sw vt=0.5 vh=0.1 ron=1 roff=1e15
 * Transient tolerance of the whole-modulator benches (design review R11): reltol 1e-3 with
-* the benches' 1 ns output step and 2 ns maximum step, against the configuration's 1e-4;
-* the accuracy check of this setting against a tighter run is recorded in docs/review.md
-* (row R11): at tt, zero input, 0.075 %FS off a reltol 1e-5, 0.5 ns run (0.068 with a 1 ns
-* maximum step, which costs about 15 % more CPU). rshunt 1e11: 10 pS
+* the benches' 1 ns step (also the maximum step), against the configuration's 1e-4; the
+* accuracy check of this setting against a tighter run is recorded in docs/review.md (row
+* R11): at tt, zero input, 0.068 %FS off a reltol 1e-5, 0.5 ns run. A 2 ns maximum step saved
+* about 15 % of the CPU but stopped more runs (docs/failures.md). rshunt 1e11: 10 pS
 * from every node to ground (0.015 % of node 1's 67 nS, 5 pA at 0.5 V), so that no node is
 * left without a DC path while Newton iterates: without it, runs stopped at the latch's
 * regeneration with "timestep too small" at points from which no step converged, with

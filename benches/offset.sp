@@ -8,7 +8,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 45.2u 0 2n
+tran 1n 45.2u
 let d = v(D)
 let x1 = v(xdut.v1p) - v(xdut.v1n)
 let x2 = v(xdut.v2p) - v(xdut.v2n)

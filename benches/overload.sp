@@ -16,7 +16,7 @@ set wr_vecnames
 * (t = 78.125 ns + k x 78.125 ns); the run ends after clock 832.
 alter @vinp[pwl] = [ 0 0.24 15.7031u 0.24 15.7041u 0 32.5781u 0 32.5791u -0.24 48.2031u -0.24 48.2041u 0 ]
 alter @vinn[pwl] = [ 0 0.24 15.7031u 0.24 15.7041u 0 32.5781u 0 32.5791u -0.24 48.2031u -0.24 48.2041u 0 ]
-tran 1n 65.1u 0 2n
+tran 1n 65.1u
 let d = v(D)
 let x1 = v(xdut.v1p) - v(xdut.v1n)
 let x2 = v(xdut.v2p) - v(xdut.v2n)

@@ -4,7 +4,7 @@
 * inside the VDD current.
 .include $ROOT/benches/modulator.inc
 .save i(Vdd)
-.tran 1n 15.1u 0 2n
+.tran 1n 15.1u
 .meas tran idd_avg avg i(Vdd) from=5.078125u to=15.078125u
 .meas tran power_uw param='-1e6*idd_avg*vdd'
 .end

@@ -11,7 +11,7 @@ set wr_singlescale
 set wr_vecnames
 alterparam ramp = 1
 reset
-tran 1n 7.95u 0 2n uic
+tran 1n 7.95u uic
 let d = v(D)
 let x1 = v(xdut.v1p) - v(xdut.v1n)
 let vddv = v(VDD)

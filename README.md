@@ -4,7 +4,9 @@ lavrin is a second-order continuous-time sigma-delta modulator IP on IHP SG13G2 
 devices, cap_cmim, rppd): 1.2 V, 12.8 MHz clock, 25 kHz band at 256 times oversampling,
 1-bit output, inverter-based C-gm integrators in a CIFF loop with one feed-forward path,
 a return-to-zero complementary current-steering DAC, an inverter I/V summing gain stage and a
-StrongARM latch. Target: 78 dB peak SNDR within 30 uW. Full scale is +-0.4 V differential.
+two-stage ("double tail") StrongARM-type latch (a PMOS integrating preamplifier and a
+regenerating stage with its own tail; the one-stage StrongARM could not regenerate early
+at the slow corner: docs/failures.md). Target: 78 dB peak SNDR within 30 uW. Full scale is +-0.4 V differential.
 
 ```
          VCM (out)                      CLK (in, 10 ns high = RZ + decision)

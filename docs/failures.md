@@ -493,6 +493,20 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   run did not reproduce on this machine: the stops depend on the exact step sequence, so a
   latch is judged by how soon its outputs separate after the CLK rise while the steps are
   still small, not only by whether one run stops.
+- **A 2 ns maximum step for CI time stopped more runs.** What failed: with the two-stage
+  latch and the whole-modulator benches at `tran 1n T 0 2n`, the clean-clone CI run of
+  commit 2a2da0f stopped with "timestep too small" in seven runs: dc at tt (+0.2 V at
+  9.06 us), ff_hot (-0.2 V at 29.8 us) and sf_cold (0 V at 34.0 us), offset seed 10 (3.45
+  us), overload at sf_cold (39.3 us), start-up seeds 1 (0.48 us, in the supply ramp) and 17
+  (3.13 us). In the tt case (rerun of its deck, all three transients, stop at the same
+  time to the picosecond) the input was about 1 mV: OP and ON fell together to about 0.56
+  V, both isolating inverters rose part way (OPB 0.59 V, ONB 1.14 V) and the NOR latch had
+  begun to switch (QBI 1.12 V) when no step converged, with steps of 30..80 ps, not at a
+  grown maximum step. The same deck with a 1 ns maximum step ran through all three
+  transients. That run took 43 minutes of wall clock and 312 CPU-minutes in all (against
+  92 minutes and 637 before the two-stage latch, most of it the faster decisions). Fix:
+  back to a 1 ns maximum step. Open (pending bias_convergence): the stops at a slow
+  decision of a small input, where both sides of the SR latch are partly driven.
 - **g_net "jumps" at cold seeds were ngspice's transient operating point, not the circuit.**
   What failed: gnet_mismatch at ss_cold and sf_cold read -27 and -42 uS at some seeds, and 16
   of 150 runs gave no value (clean-clone CI run of commit 5a42748); the same at ss_cold over

@@ -9,7 +9,7 @@ one corner; `--samples N` for mismatch) or the whole `signoff run signoff/lavrin
 
 | Finding | Test or run | Result now |
 |---|---|---|
-| R1 SNDR budget | bench noise (`benches/noise.sp`, `noise_post.py`): .noise of bias, gm, DAC and int1 into v1 in the four DAC states, time-weighted, shares printed; row noise_band (max 94 nV/rtHz, every corner); the model's sndr row | not met: 1345 nV/rtHz at tt (DAC 1054, bias 830, gm 96, int1 20; `signoff sim ... noise --corner tt`), flicker of the DAC's 0.5 uA references multiplied by 9 (pending: noise_band, dac_r17_filter); sndr not built (pending) |
+| R1 SNDR budget | bench noise (`benches/noise.sp`, `noise_post.py`): .noise of bias, gm, DAC and int1 into v1 in the four DAC states, time-weighted, shares printed; row noise_band (max 94 nV/rtHz, every corner); the model's sndr row | not met: 1285 nV/rtHz at tt (DAC 978, bias 828, gm 98, int1 19, rest 6; `signoff sim signoff/lavrin.toml noise --corner tt`, commit f35d33e; the transconductor's share alone is above the 70 allotted), flicker of the DAC's 0.5 uA references multiplied by 9 (pending: noise_band, dac_r17_filter); sndr not built (pending) |
 | R2 class-AB transconductor not linear | replaced by R9's conveyor; bench gm_hd | see R9 |
 | R3 cancellation over corners | bench gnet (`benches/gnet.sp`, `gnet_post.py`): cancel_frac, g_net at x1 = 0 and over +-40 mV at every corner; rows gnet, cancel_tt (>= 0.5 at tt) | cancel_frac 0.52 at tt (0.39..0.46 at the other corners, printed); g_net least over +-40 mV 53.1 (tt), 59.9 (ss_cold), 91.7 (ff_hot), 65.0 (sf_cold), 81.5 nS (fs_cold) (clean-clone CI run of commit ccc998d) |
 | R4 node-1 headroom | row v1_cm (gnet.v1_cm_v, 0.45..0.6 V, every corner); DAC margins in dac_iso, row dac_headroom (min 50 mV); transconductor margins printed by gm_hd | v1 CM 0.524 V (tt), 0.566 (ss_cold), 0.481 (ff_hot), 0.521 (sf_cold), 0.518 (fs_cold), set by int1's replica loop on REF1 (`signoff sim signoff/lavrin.toml gnet --corner C`, before the DAC of commit 09bdf5d; with the former diode on SN1 0.438 at ff_hot, CI run of commit ccc998d); common-mode conductance of node 1 4.05..5.06 uS a side (gcm1_us); DAC margins 50.7 (ff_hot) .. 80.4 mV (fs_cold) (`signoff sim signoff/lavrin.toml dac_iso --corner C`); with CLK running VCN now moves -0.2..+6.3 mV, VCP still 32..51 mV (pending: dac_clocked_bias); conveyor margins see R21 |
