@@ -38,30 +38,32 @@ integrators. Rows not met and parts not built are listed with their reasons in
 this project is not signed off. The whole `signoff run` gives every row at every corner and
 seed in build/signoff/lavrin/report.json.
 
-Not yet robust: whole-modulator transients stop now and then with ngspice's "timestep too
-small" at a latch decision, where the StrongARM's two outputs rise together (ngspice names
-node ibias, which is only the first free node of its list); a stopped run gives its rows no
-value, and those rows stand in `signoff/pending` (docs/failures.md; pending
-bias_convergence).
+Not yet robust: whole-modulator transients still stop now and then with ngspice's
+"timestep too small" (ngspice names node ibias, which is only the first free node of its
+list); a stopped run gives its rows no value, and those rows stand in `signoff/pending`. The
+two-stage latch decides quickly and took most of the stops and about half of CI's time away,
+but a decision of a very small input can still drive both sides of its SR latch, and at one
+start-up seed the latch did not decide for about 95 clocks (docs/failures.md; pending
+bias_convergence, startup_mismatch).
 
-Figures below are from the clean-clone run of `.ci/run` at commit 5a42748 (`signoff run
+Figures below are from the clean-clone run of `.ci/run` at commit d15badb (`signoff run
 signoff/lavrin.toml`, folders build/signoff/lavrin/spec/BENCH/CORNER); "stopped" marks a run
 that ended with "timestep too small" and gave no value.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|
-| offset (dc.offset_pct) | -1..+1 %FS | stopped | stopped | 0.0001 | stopped | -0.096 |
-| gain_error (dc.gain_error_pct) | reported | stopped | stopped | +6.38 | stopped | +0.83 |
-| linearity (dc.inl_pct) | <= 0.5 %FS | stopped | stopped | 0.396 | stopped | 0.341 |
-| offset_mismatch (30 seeds at tt) | -1..+1 %FS | 23 seeds -0.127..+0.673; 7 stopped | | | | |
+| offset (dc.offset_pct) | -1..+1 %FS | 0.062 | stopped | stopped | stopped | stopped |
+| gain_error (dc.gain_error_pct) | reported | -0.13 | stopped | stopped | stopped | stopped |
+| linearity (dc.inl_pct) | <= 0.5 %FS | 0.134 | stopped | stopped | stopped | stopped |
+| offset_mismatch (30 seeds at tt) | -1..+1 %FS | -0.111..+0.750 (sigma 0.21) | | | | |
 | int1_gain (intgain.int1_gain_db, extracted int1) | >= 40 dB | 46.6 | 43.0 | 42.9 | 44.7 | 44.3 |
-| gnet (gnet.gnet_min_ns) | > 0 nS | 67.6 | 97.7 | 94.7 | 89.0 | 94.4 |
-| gnet_mismatch (30 seeds) | > 0 nS | 54.6..78.8 | negative seeds (-27 uS) and stops: not met | 79.6..101.0 | negative seeds (-42 uS) and stops: not met | 81.0..109.7 |
-| startup (startup.startup_clocks) | <= 200 | 0 | 45 | 0 | 41 | 0 |
-| startup_mismatch (30 seeds at tt) | <= 200 | 21..43 | | | | |
-| power (power.power_uw) | <= 30 uW at tt | 29.04 | | | | |
-| power_stretch | <= 15 uW | 29.04, not met | | | | |
-| decision (decision.decision_ns) | <= 10 ns at ss_cold | | 5.62 | | | |
+| gnet (gnet.gnet_min_ns) | > 0 nS | 67.9 | 98.5 | 94.6 | 89.7 | 94.6 |
+| gnet_mismatch (30 seeds) | > 0 nS | 54.7..79.5 | 80.2..121.5 | 79.6..101.2 | 63.6..99.8 | 80.7..110.1 |
+| startup (startup.startup_clocks) | <= 200 | 0 | 44 | 0 | 41 | 0 |
+| startup_mismatch (30 seeds at tt) | <= 200 | 21..71 and seed 5: 201, not met | | | | |
+| power (power.power_uw) | <= 30 uW at tt | 29.65 | | | | |
+| power_stretch | <= 15 uW | 29.65, not met | | | | |
+| decision (decision.decision_ns) | <= 10 ns at ss_cold | | 3.21 | | | |
 | sndr, sndr_stretch, model_match, decimator | | not built (pending) | | | | |
 
 The project's own rows (every corner unless said):
@@ -70,40 +72,43 @@ The project's own rows (every corner unless said):
 |---|---|---|---|---|---|---|
 | gm_hd3 (gm_hd.hd3_dbc) | <= -90 dBc | -99.2 | -100.4 | -95.4 | -99.3 | -99.4 |
 | gm_loop_pm (gm_loop.phase_margin_deg) | >= 45 deg | 76.1 | 72.6 | 79.1 | 70.9 | 74.9 |
-| gain_loop_pm (gain_loop.phase_margin_deg) | >= 45 deg | 58.9 | 57.2 | 62.1 | 58.1 | 58.2 |
+| gain_loop_pm (gain_loop.phase_margin_deg) | >= 45 deg | 59.0 | 57.2 | 62.2 | 58.1 | 58.2 |
 | dac_iso_rz (dac_iso.g_pn_rz_ns; d1, d0 alike) | <= 0.1 nS | 0.0015 | 0.00005 | 0.060 | 0.0009 | 0.0002 |
 | dac_headroom (dac_iso.margin_min_mv) | >= 50 mV | 62.2 | 67.4 | 50.7 | 58.4 | 80.4 |
 | noise_band (noise.noise_band_nv) | <= 94 nV/rtHz | 1285, not met | 1383 | 1167 | 1254 | 1280 |
-| overload_recovery (overload.overload_clocks) | <= 200 | 45 | 201, not met | 32 | 44 | 201, not met |
-| v1_cm (gnet.v1_cm_v) | 0.45..0.6 V | 0.524 | 0.567 | 0.479 | 0.520 | 0.519 |
+| overload_recovery (overload.overload_clocks) | <= 200 | stopped | 49 | 30 | 44 | 50 |
+| v1_cm (gnet.v1_cm_v) | 0.45..0.6 V | 0.524 | 0.568 | 0.479 | 0.521 | 0.519 |
 | cancel_tt (gnet.cancel_frac) | >= 0.5 at tt | 0.518 | | | | |
-| gnet_tran_tt (gnet_tran.gnet1_tran_ns) | > 0 at tt | 41.4 (static at x1 = 0: 67.6) | | | | |
-| gain_error_tt, offset_tt, linearity_tt, polarity | | stopped at tt | | | | |
+| gnet_tran_tt (gnet_tran.gnet1_tran_ns) | > 0 at tt | 41.4 (static at x1 = 0: 67.9) | | | | |
+| gain_error_tt, offset_tt, linearity_tt | as the dc rows, at tt | -0.13 %, 0.062 %FS, 0.134 %FS | | | | |
+| polarity (dc.dx1_sign_d1) | -1 | -1 | stopped | stopped | stopped | stopped |
 
 The drawn integrators alone (`signoff run signoff/lavrin_int1.toml` and `lavrin_int2.toml`,
-clean-clone CI run of commit 5a42748, both SIGNOFF PASS: drc, lvs, pex, the row at every corner, and for int1 the
+clean-clone CI run of commit d15badb, both SIGNOFF PASS: drc, lvs, pex, the row at every corner, and for int1 the
 Re-open layout fault caught). Layouts: docs/layout_int1.png, docs/layout_int2.png (`make pngs`).
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit 5a42748 on 8 cores: pytest (41 tests) and the
-layout in under a minute; the spec check of `signoff run signoff/lavrin.toml` 5554 s (93
-minutes), then its faults check (45 s); the two integrator configurations take about 15 and
-10 s. The whole `.ci/run` took 1 h 34 min of wall clock and 722 CPU-minutes (43,194 s user,
-157 s system, `/usr/bin/time -v` around `.ci/run`). That is over the 30 minutes and 240
-CPU-minutes aimed at (design review R11) and close to CI's 120 minutes; on a 2-core machine
-it would take about six hours (pending ci_time).
-The clean-clone run of commit 4415c03 (the same benches and blocks) took 1 h 32 min and 637
-CPU-minutes (38,106 s user, 134 s system) and ended SIGNOFF OPEN, with the same runs stopped.
-Whole-modulator transients take 0.68 s of CPU a clock at tt alone and about 1.1 s with all
-8 cores busy (dc: 3 x 577 clocks a corner; offset: 577 clocks a seed, 30 seeds; startup: 100
-clocks, 35 runs; overload: 528 clocks, 5 runs); gnet about 32 s a run alone (165 runs with
-its mismatch row, intgain and the fault).
+The clean-clone run of `.ci/run` at commit d15badb on 8 cores (empty HOME, CI=true): the
+spec check of `signoff run signoff/lavrin.toml` 2722 s, then its faults check (28 s); the
+two integrator configurations take seconds. The whole `.ci/run` took 46 minutes of wall
+clock and 343 CPU-minutes (20,509 s user, 101 s system, `/usr/bin/time -v` around
+`.ci/run`), with five whole-modulator runs stopped early. That is within CI's 120 minutes
+and over the 30 minutes and 240 CPU-minutes aimed at (design review R11); on a 2-core
+machine it would take about three hours (pending ci_time). Before the two-stage latch the
+same run took 92..94 minutes and 637..722 CPU-minutes (commits 4415c03, 5a42748): the old
+latch's slow decisions cost most of it. The run of commit 2a2da0f, the same with a 2 ns
+maximum step, took 43 minutes and 312 CPU-minutes but stopped seven runs (docs/failures.md).
+Run lengths: dc 3 x 577 clocks a corner; offset 577 clocks a seed, 30 seeds; startup 100
+clocks, 35 runs; overload 833 clocks, 5 runs (about 6 minutes of CPU each at a corner alone);
+gnet about 22 s a run alone (165 runs with its mismatch row, intgain and the fault).
 
-Accuracy of the transient setting (R11), the dc deck at tt, zero input (scratch runs of the
-dc deck, commit 7c748f4): the corrected mean reads 0.449 %FS at reltol 1e-5 (0.5 ns step),
-0.429 at 1e-4 and 0.301 at 1e-3: reltol 1e-3 is 0.15 %FS off, against the 0.05 aimed at
-(pending r11_accuracy). reltol 1e-3 is kept for CI time.
+Accuracy of the transient setting (R11), the offset deck at tt, zero input (scratch copies
+of the deck, working tree of commit f35d33e with the gnet and overload changes, the
+one-stage latch): the corrected mean reads 0.0579 %FS at reltol 1e-5 (0.5 ns step), 0.1262 at
+reltol 1e-3 with the benches' 1 ns step and 0.1333 with a 2 ns maximum step: the setting is
+0.068 %FS off, against the 0.05 aimed at (pending r11_accuracy). reltol 1e-3 is kept for CI
+time.
 
 ## Commands
 

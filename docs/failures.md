@@ -507,6 +507,23 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   92 minutes and 637 before the two-stage latch, most of it the faster decisions). Fix:
   back to a 1 ns maximum step. Open (pending bias_convergence): the stops at a slow
   decision of a small input, where both sides of the SR latch are partly driven.
+- **The two-stage latch still stops, and sticks at one start-up seed.** What failed: the
+  clean-clone CI run of commit d15badb (two-stage latch, 1 ns maximum step) stopped with
+  "timestep too small" in the dc bench at ss_cold (3.91 us), ff_hot (0.94 us), sf_cold
+  (1.33 us) and fs_cold (20.0 us), each in its 0 V transient and at ss_cold and ff_hot also
+  in the +0.2 V one, and in the overload bench at tt (54.4 us); the dc bench at tt and all
+  30 offset seeds ran through (offset_tt 0.062 %FS, linearity_tt 0.134 %FS, gain error
+  -0.13 %, offset over 30 seeds -0.111..+0.750 %FS). The latch's decisions are quick at
+  nominal inputs, but a decision of a very small input still passes through a state where
+  both isolating inverters are partly high. Start-up seed 5 at tt read 201 (in both CI runs,
+  2 ns and 1 ns steps): D stayed 1 from the supply ramp for about 95 clocks while x1 fell to
+  -0.32 V, then toggled (the other seeds 21..71 clocks; before the latch change 21..43).
+  Cause, as read from the waveform only (D and x1; the latch's nodes were not saved): D = 1
+  held against a large negative x1 means the latch did not decide; with both OP and ON
+  falling, both isolating inverters go high and the NOR latch is driven to QI = QBI = 0,
+  which gives Q = 1 whatever the input. Not fixed: the next step is a rerun of seed 5 with
+  the latch's nodes saved, and an SR stage that holds its state unless exactly one side
+  has fallen (pending startup_mismatch, bias_convergence).
 - **g_net "jumps" at cold seeds were ngspice's transient operating point, not the circuit.**
   What failed: gnet_mismatch at ss_cold and sf_cold read -27 and -42 uS at some seeds, and 16
   of 150 runs gave no value (clean-clone CI run of commit 5a42748); the same at ss_cold over
