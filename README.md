@@ -99,6 +99,7 @@ machine it would take about three hours (pending ci_time). Before the two-stage 
 same run took 92..94 minutes and 637..722 CPU-minutes (commits 4415c03, 5a42748): the old
 latch's slow decisions cost most of it. The run of commit 2a2da0f, the same with a 2 ns
 maximum step, took 43 minutes and 312 CPU-minutes but stopped seven runs (docs/failures.md).
+The clean-clone run of commit 3e944a2 (the same benches and blocks, pending and docs updated) ended SIGNOFF OPEN, exit 0, in 46 min 42 s and 350 CPU-minutes, with the same stopped runs.
 Run lengths: dc 3 x 577 clocks a corner; offset 577 clocks a seed, 30 seeds; startup 100
 clocks, 35 runs; overload 833 clocks, 5 runs (about 6 minutes of CPU each at a corner alone);
 gnet about 22 s a run alone (165 runs with its mismatch row, intgain and the fault).
