@@ -19,7 +19,7 @@ deps-layout:
 layout: deps-layout
 	$(LAYOUT_PY) layout/integrators.py
 
-# docs/layout_int1.png and docs/layout_int2.png from the drawn blocks.
+# doc/layout_int1.png and doc/layout_int2.png from the drawn blocks.
 pngs: layout
 	$(LAYOUT_PY) layout/render.py
 

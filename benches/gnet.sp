@@ -42,7 +42,7 @@ Icmn 0 v1n dc 0
 .control
 * No transient operating point: a .dc point that Newton does not solve fails the run
 * instead of taking ngspice's 10 us transient from zero, which left v1 still charging and
-* read as g_net jumps at cold seeds (docs/failures.md). rshunt 1e11 (10 pS a node, 0.015 %
+* read as g_net jumps at cold seeds (doc/failures.md). rshunt 1e11 (10 pS a node, 0.015 %
 * of node 1's 67 nS) gives the DAC's off cascode gates, held by fA of leakage in the held
 * states, a path that Newton can solve.
 optran 1 1 1 0 10u 0

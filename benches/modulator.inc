@@ -28,7 +28,7 @@ Vstart STRT 0 pwl(0 1 0.5n 1 1n 0)
 * The latch powers up in one of its two states, as a chip does: its operating point is taken
 * with D = 1 (StrongARM outputs OP low, ON high; SR latch QI high, QBI low) and released at
 * t = 0. Left free, the operating point found both latches balanced at mid-rail, and their
-* late regeneration stopped transients with "timestep too small" (docs/failures.md). With
+* late regeneration stopped transients with "timestep too small" (doc/failures.md). With
 * ramp = 1 the values are 0, as the rails (startup bench, uic).
 .ic v(xdut.xlatch.op)=0 v(xdut.xlatch.on)={vdd*(1-ramp)} v(xdut.xlatch.qbi)=0 v(xdut.xlatch.qi)={vdd*(1-ramp)}
 Sx1 xdut.v1p xdut.v1n STRT 0 swstart
@@ -36,11 +36,11 @@ Sx2 xdut.v2p xdut.v2n STRT 0 swstart
 .model swstart sw vt=0.5 vh=0.1 ron=1 roff=1e15
 * Transient tolerance of the whole-modulator benches (design review R11): reltol 1e-3 with
 * the benches' 1 ns step (also the maximum step), against the configuration's 1e-4; the
-* accuracy check of this setting against a tighter run is recorded in docs/review.md (row
+* accuracy check of this setting against a tighter run is recorded in doc/design_review.rst (row
 * R11): at tt, zero input, 0.068 %FS off a reltol 1e-5, 0.5 ns run. A 2 ns maximum step saved
-* about 15 % of the CPU but stopped more runs (docs/failures.md). rshunt 1e11: 10 pS
+* about 15 % of the CPU but stopped more runs (doc/failures.md). rshunt 1e11: 10 pS
 * from every node to ground (0.015 % of node 1's 67 nS, 5 pA at 0.5 V), so that no node is
 * left without a DC path while Newton iterates: without it, runs stopped at the latch's
 * regeneration with "timestep too small" at points from which no step converged, with
-* trtol 7 and with trtol 1 (docs/failures.md).
+* trtol 7 and with trtol 1 (doc/failures.md).
 .option method=gear reltol=1e-3 rshunt=1e11

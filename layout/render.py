@@ -1,4 +1,4 @@
-"""Generates docs/layout_int1.png and docs/layout_int2.png from the drawn integrators.
+"""Generates doc/layout_int1.png and doc/layout_int2.png from the drawn integrators.
 
 Reads build/layout/lavrin_int1.gds and build/layout/lavrin_int2.gds (made by
 layout/integrators.py) and draws each with KLayout's layout view in batch mode, in the

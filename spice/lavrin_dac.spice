@@ -23,7 +23,7 @@
 *     sigma 0.92 % (41 nA), -1.66 .. +1.26 %; by seed -0.88 -0.65 +1.26 -0.38 +0.93 -0.96
 *     -1.66 -0.26 -0.88 +0.44 %. Shares (scratch runs of the same seeds at tt with the
 *     mismatch of all other devices off): PMOS reference xmpr 0.63 %, NMOS copy xmnc 0.58 %,
-*     main source 0.24 %, main sink 0.19 % (docs/failures.md, section DAC isolation).
+*     main source 0.24 %, main sink 0.19 % (doc/failures.md, section DAC isolation).
 * Bias: the DAC makes its own references from one unit of VBP (VBN is not used; the port stays
 * for the top level): a PMOS unit feeds an NMOS reference diode (sink side), and an NMOS copy
 * of that reference feeds a PMOS reference diode (source side), so the source follows the
@@ -35,7 +35,7 @@
 * (0.4 pA/um2 at VGS 0.35 V, 27 C; 1 nA for 360 um2 at ff_hot), so a filter resistor of
 * gigaohms either shifts the mirror ratio by its leakage drop, or, matched on the reference
 * side, brings the drop's shot noise n U_T sqrt(2 q / I_leak) (microvolts) onto the gates.
-* Three filters were tried and all made the noise bench worse (docs/failures.md).
+* Three filters were tried and all made the noise bench worse (doc/failures.md).
 * NMOS off level (design review R6): an sg13_lv NMOS cascode at VGS = 0 leaks 0.16 nA at tt and
 * 3.4 nA at ff_hot, and the isolation rows read up to 3.8 nS. Each NMOS cascode gate is therefore
 * either joined to VCN through a PMOS switch (on) or left floating (off): when the switch opens,
@@ -44,7 +44,7 @@
 * +0.06 V at ss_cold), and lifts it back before or as the switch closes again. The gate thus
 * only ever trades charge with VCN, and all of it returns: the reference branch keeps its
 * current and VCN does not move with CLK running (rail off levels took 20 % of the sink's
-* reference, docs/failures.md). An always-off long NMOS holds a floating gate at VSS for DC
+* reference, doc/failures.md). An always-off long NMOS holds a floating gate at VSS for DC
 * (time constant of microseconds, against a refresh at least every two clocks).
 .subckt lavrin_dac Q QB CLK OUTP OUTN VBP VBN VDD VSS
 * Sink reference branch (0.5 uA, exact unit of the bias diode VBP: w=1u l=4u as lavrin_bias).
@@ -106,7 +106,7 @@ xisn SNB SN VDD VSS lavrin_dac_inv
 * VCP = XP1 (on): its charge moves between two nodes of the same reference branch, so the
 * reference current is untouched; only R_tp's drop changes (VCP +33..+48 mV with CLK running,
 * dac_iso vcp_clocked_shift_mv). With rail off levels the charge left the branch: -14 % sink,
-* -43 % source charge per clock (docs/failures.md).
+* -43 % source charge per clock (doc/failures.md).
 xdpp SP GCPP ZP XP1 VSS lavrin_dac_drv
 xdpn SPB GCPN ZP XP1 VSS lavrin_dac_drv
 * NMOS cascode gates: switch to VCN and kick capacitor (lavrin_dac_drvk). KP / KN are the on

@@ -9,7 +9,7 @@
 * per side, 5.4 to 6.2 mV differential (tt / ss_cold, benches/decision.sp), enough for the
 * StrongARM latch. A second gain stage was not used: the rppd's own capacitance sets the TIA
 * delay (0.69 Rf C), and a second inverter stage on a share of 1.5 uA has an output time
-* constant of tens of ns (docs/failures.md, section Gain stage).
+* constant of tens of ns (doc/failures.md, section Gain stage).
 * Supply: a current-fed local rail RAIL: three unit P mirrors of VBP (3 x 0.5 uA = 1.5 uA),
 * decoupled by cap_cmim; the two inverters share it, so their current follows IBIAS, not VDD.
 * Rail sits at ~0.79 V (tt) and ~0.96 V (ss_cold), SP/SN at ~0.44 V / 0.51 V,
@@ -23,7 +23,7 @@ xcr RAIL VSS cap_cmim w=30u l=30u
 * inversion at ~0.75 uA). NMOS w=0.6u: its VGS sets SP/SN (the trip point) at 0.44 V at tt,
 * 0.35 V at ff_hot, 0.51 V at ss_cold, about 0.16..0.22 V above the integrators' NMOS
 * source node SN1, so that the G1s and G2s output NMOS stay saturated (with w=2u SP sat at
-* 0.37 V, and G1s's NMOS at Vds 0.1 V lost most of its gm: docs/failures.md).
+* 0.37 V, and G1s's NMOS at Vds 0.1 V lost most of its gm: doc/failures.md).
 xnp GN SP VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 xpp GN SP RAIL RAIL sg13_lv_pmos w=4u l=0.13u ng=1
 * Rf = 150 kOhm (rppd ~255 Ohm/sq, 600 sq): delay ~0.69 Rf C ~ 2.3 ns with its own ~12 fF

@@ -12,7 +12,7 @@
 * operating point that the A units set (the difference is a common-mode error current into
 * int2 and the gain stage) while their gate-drain capacitance stays small: at full size the
 * G12 units coupled 1.6 pF from v1 into v2, so each DAC pulse kicked x2 by 4 mV against
-* the integration and the loop oscillated (docs/failures.md); now 0.23 pF. The units share a current-fed rail
+* the integration and the loop oscillated (doc/failures.md); now 0.23 pF. The units share a current-fed rail
 * RAIL1 and a source node SN1.
 * A unit: PMOS w=32u l=10u (320 um2, weak inversion at about 45 nA at tt (scratch operating
 * point): gm/ID about 27 S/A; the area keeps the threshold spread, which moves a weak-inversion
@@ -28,7 +28,7 @@
 * REF1 within 5 mV: 0.524 V at tt, 0.481 at ff_hot, 0.566 at ss_cold, 0.521 at sf_cold,
 * 0.518 at fs_cold (R4 asks 0.45..0.6; `signoff sim signoff/lavrin.toml gnet --corner C`,
 * v1_cm_v), against 0.438..0.579 V with the former diode on SN1, whose VGS added to the
-* units' (docs/failures.md). REF1 spreads with rppd's corners (+-9.5%), no longer with the
+* units' (doc/failures.md). REF1 spreads with rppd's corners (+-9.5%), no longer with the
 * NMOS threshold. The replica's PMOS sits on RAIL1, which follows v1's common mode, so the
 * loop also pulls v1 back: node 1's common-mode conductance is 4.83 uS a side at tt (4.79
 * ff_hot, 4.05 ss_cold, 5.06 sf_cold, 4.72 fs_cold; gnet's gcm1_us, 50 nA a side) against
@@ -39,7 +39,7 @@
 * scratch point with 90 nA drawn from each side (v1 0.396 V): the A units' NMOS, 45 nA each,
 * starve and the loop lets go (pending gnet_mismatch).
 * A resistor for SN1 (150 kohm) had spread less over corners than the diode but degenerated
-* the common-mode conductance about 4.5 times (docs/failures.md).
+* the common-mode conductance about 4.5 times (doc/failures.md).
 * For differential signals SN1 is a virtual ground (the p and n currents cancel in it).
 .subckt lavrin_int1 V1P V1N O2P O2N OSP OSN VBP VDD VSS
 * Supply current 2.0 uA (2.4 uW at 1.2 V, the int1 allocation): the rail 1.5 uA and REF1 0.5 uA.

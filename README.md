@@ -6,7 +6,7 @@ devices, cap_cmim, rppd): 1.2 V, 12.8 MHz clock, 25 kHz band at 256 times oversa
 a return-to-zero complementary current-steering DAC, an inverter I/V summing gain stage and a
 two-stage ("double tail") StrongARM-type latch (a PMOS integrating preamplifier and a
 regenerating stage with its own tail; the one-stage StrongARM could not regenerate early
-at the slow corner: docs/failures.md). Target: 78 dB peak SNDR within 30 uW. Full scale is +-0.4 V differential.
+at the slow corner: doc/failures.md). Target: 78 dB peak SNDR within 30 uW. Full scale is +-0.4 V differential.
 
 ```
          VCM (out)                      CLK (in, 10 ns high = RZ + decision)
@@ -43,7 +43,7 @@ Not yet robust: whole-modulator transients still stop now and then with ngspice'
 list); a stopped run gives its rows no value, and those rows stand in `signoff/pending`. The
 two-stage latch decides quickly and took most of the stops and about half of CI's time away,
 but a decision of a very small input can still drive both sides of its SR latch, and at one
-start-up seed the latch did not decide for about 95 clocks (docs/failures.md; pending
+start-up seed the latch did not decide for about 95 clocks (doc/failures.md; pending
 bias_convergence, startup_mismatch).
 
 Figures below are from the clean-clone run of `.ci/run` at commit d15badb (`signoff run
@@ -85,7 +85,7 @@ The project's own rows (every corner unless said):
 
 The drawn integrators alone (`signoff run signoff/lavrin_int1.toml` and `lavrin_int2.toml`,
 clean-clone CI run of commit d15badb, both SIGNOFF PASS: drc, lvs, pex, the row at every corner, and for int1 the
-Re-open layout fault caught). Layouts: docs/layout_int1.png, docs/layout_int2.png (`make pngs`).
+Re-open layout fault caught). Layouts: doc/layout_int1.png, doc/layout_int2.png (`make pngs`).
 
 ## CI time
 
@@ -98,7 +98,7 @@ and over the 30 minutes and 240 CPU-minutes aimed at (design review R11); on a 2
 machine it would take about three hours (pending ci_time). Before the two-stage latch the
 same run took 92..94 minutes and 637..722 CPU-minutes (commits 4415c03, 5a42748): the old
 latch's slow decisions cost most of it. The run of commit 2a2da0f, the same with a 2 ns
-maximum step, took 43 minutes and 312 CPU-minutes but stopped seven runs (docs/failures.md).
+maximum step, took 43 minutes and 312 CPU-minutes but stopped seven runs (doc/failures.md).
 The clean-clone run of commit 3e944a2 (the same benches and blocks, pending and docs updated) ended SIGNOFF OPEN, exit 0, in 46 min 42 s and 350 CPU-minutes, with the same stopped runs.
 Run lengths: dc 3 x 577 clocks a corner; offset 577 clocks a seed, 30 seeds; startup 100
 clocks, 35 runs; overload 833 clocks, 5 runs (about 6 minutes of CPU each at a corner alone);
@@ -116,7 +116,7 @@ time.
 - `make sim`: the main job, the dc bench of the modulator at tt through `signoff sim`.
 - `make layout`: draws the two integrators (`layout/integrators.py`, the kit's PCells through
   the klayout module of `$PYTHON_EXE`, gdstk) into build/layout/ (never committed);
-  `make pngs` redraws docs/layout_int1.png and docs/layout_int2.png.
+  `make pngs` redraws doc/layout_int1.png and doc/layout_int2.png.
 - `make test`: what CI runs (`.ci/run` installs the Python packages and calls it): pytest of
   the measurement software, the layout, then `signoff run` of `signoff/lavrin.toml`,
   `signoff/lavrin_int1.toml` and `signoff/lavrin_int2.toml`.
@@ -132,4 +132,4 @@ item is on the pending list, which is not a sign-off.
 post scripts (`modulator.inc` is the whole-modulator fixture); `layout/` the integrators'
 layout script and its PNG renderer; `signoff/` configurations, the locked limits copies and
 `pending`; `lavrin/` Python (measurement, ideal loop, tables); `tests/` pytest and the
-planted faults (`tests/faults/`); `docs/` failures, the review table and the layout PNGs.
+planted faults (`tests/faults/`); `doc/` failures, the review table and the layout PNGs.

@@ -296,7 +296,7 @@ tool's header gives them).
 - **Whole-modulator transient cost.** 0.83 s of CPU a clock at reltol 1e-4 and a 1 ns step
   (100 clocks, tt), 0.44 s at reltol 1e-3; a 4 ns maximum step left D half-way at a decision
   (the latch's regeneration unresolved). Kept: 1 ns, reltol 1e-3, checked against a reltol
-  1e-4 run (docs/review.md, R11).
+  1e-4 run (doc/design_review.rst, R11).
 - **Whole-modulator runs stopped with "timestep too small" at node ibias.** What failed: the
   dc bench at ss_cold, ff_hot and fs_cold (reltol 1e-3) and a reltol 1e-4 run at tt stopped
   at 21..35 us ("trouble with node ibias"; first whole `signoff run`, commit 208b8ef). Cause:
@@ -414,7 +414,7 @@ as the sign-off tool's header gives them; mismatch scratch runs use the same hea
   0.488..0.543 V; int1_gain 42.9 (ff_hot) .. 44.7 dB (sf_cold) at the other corners (gnet
   --samples 30; intgain --corner C, commit 4f9880e). Of the 67.5 nS only 2.7 nS is left in
   the held DAC states: g_net now rests on the DAC's switching term, which the static and the
-  transient methods do not agree on (docs/review.md, R18; pending gnet_methods).
+  transient methods do not agree on (doc/design_review.rst, R18; pending gnet_methods).
 - **The stops are not only the latch's: the gnet bench's DC sweeps stop too.** What failed: in
   the clean-clone CI run of commit 5a42748, with rshunt 1e11 in the fixture, the
   whole-modulator transients still stopped (dc at tt, ss_cold and sf_cold; 7 of the 30

@@ -24,10 +24,10 @@ one corner; `--samples N` for mismatch) or the whole `signoff run signoff/lavrin
 | R13 decimator wraps | not built (the decimator comes with the logic) | pending: decimator, lavrin:spec:decimator |
 | R14 ideal bench sources | `benches/modulator.inc`: input from VCVSs on VCM through 1 kohm a side, CLK through two sg13g2_inv_1 on a supply of their own; used by dc, offset, power, overload, startup | built; every whole-modulator bench includes it |
 | R15 loop stability | benches gm_loop (Tian probe, worst of DC inputs 0 and +-0.2 V, +-0.4 V printed) and gain_loop (Tian double injection, loaded by the latch); rows gm_loop_pm and gain_loop_pm (>= 45 degrees, every corner) | gm_loop 70.9..79.1 degrees (+-0.4 V: 57.6..63.2; gm_loop, five corners, commit b63e727); gain_loop 57.2..62.1 degrees (clean-clone CI run of commit 5a42748) |
-| R16 latched start, overload | the fixture holds v1p = v1n and v2p = v2n during the operating point (switches open at 1 ns), takes it with the latch in the D = 1 state (.ic) and starts with CLK high (DAC in RZ); peaks inside the counted window; bench overload (+-0.48 V for 200 clocks, then zero; row overload_recovery <= 200 clocks, watched 216 clocks after each return so that it counts up to 200) | start-up 0..44 clocks at every corner; over 30 seeds at tt 21..71 and seed 5 at 201, not met (the latch did not decide for about 95 clocks; pending startup_mismatch) (clean-clone CI run of commit d15badb); overload 45 (tt), 32 (ff_hot), 44 (sf_cold), 51 (ss_cold), 50 (fs_cold) clocks (`signoff sim signoff/lavrin.toml overload --corner C`, commit 3c1e84e; the 64 clocks watched before could not count past 48, docs/failures.md, section Overload); with the two-stage latch 49 (ss_cold), 30 (ff_hot), 44 (sf_cold), 50 (fs_cold), tt stopped at 54.4 us (clean-clone CI run of commit d15badb; pending overload_recovery) |
-| R17 DAC multiplies the bias noise | a 10 Hz gate low-pass in lavrin_dac; noise's share_bias_nv and share_dac_nv | not built: three recorded attempts failed on thin-oxide gate leakage (docs/failures.md); pending: dac_r17_filter, noise_band |
+| R16 latched start, overload | the fixture holds v1p = v1n and v2p = v2n during the operating point (switches open at 1 ns), takes it with the latch in the D = 1 state (.ic) and starts with CLK high (DAC in RZ); peaks inside the counted window; bench overload (+-0.48 V for 200 clocks, then zero; row overload_recovery <= 200 clocks, watched 216 clocks after each return so that it counts up to 200) | start-up 0..44 clocks at every corner; over 30 seeds at tt 21..71 and seed 5 at 201, not met (the latch did not decide for about 95 clocks; pending startup_mismatch) (clean-clone CI run of commit d15badb); overload 45 (tt), 32 (ff_hot), 44 (sf_cold), 51 (ss_cold), 50 (fs_cold) clocks (`signoff sim signoff/lavrin.toml overload --corner C`, commit 3c1e84e; the 64 clocks watched before could not count past 48, doc/failures.md, section Overload); with the two-stage latch 49 (ss_cold), 30 (ff_hot), 44 (sf_cold), 50 (fs_cold), tt stopped at 54.4 us (clean-clone CI run of commit d15badb; pending overload_recovery) |
+| R17 DAC multiplies the bias noise | a 10 Hz gate low-pass in lavrin_dac; noise's share_bias_nv and share_dac_nv | not built: three recorded attempts failed on thin-oxide gate leakage (doc/failures.md); pending: dac_r17_filter, noise_band |
 | R18 open-loop transient cannot resolve g_net | gnet as .dc sweeps (reltol 1e-6, abstol 1e-13) in each DAC state, time-weighted 0.436/0.436/0.064/0.064, plus the DAC's switching charge from a transient of a second DAC alone (a circuit of its own at the same corner and seed, a-b-a windows on one data phase); beside it bench gnet_tran (`benches/gnet_tran.sp`): the same blocks with the clock running, the DAC driven 1010..., x1 forced -20/+20/-20 mV for 64 clocks each, the forcing current averaged over the last 32 clocks of each window (reltol 1e-5), row gnet_tran_tt (> 0 at tt) | the two methods differ by tens of nS in the DAC's switching term. With the DAC of commit a6c3938: static 53.1 nS at x1 = 0 (blocks 30.1, switching 23.1), transient 95.4 nS (drift between the outer windows 0.03 nA); with the DAC held in D = 1 (clock stopped) the transient reads 31.8 nS against the static 30.1, so the methods agree where nothing switches. With the DAC of commit 09bdf5d (cascode gates kicked off): static 83.8 nS (blocks 18.8, switching 64.9), transient 63.6 nS (`signoff sim signoff/lavrin.toml gnet|gnet_tran --corner tt`); with int1's replica loop and Re/Rp of commit 5a42748: static 67.6 nS (blocks 2.7, switching 65.0), transient 41.4 nS (clean-clone CI run of that commit). The second DAC alone, with ideal sources on its outputs, does not give the switching charge that the DAC gives on node 1 with int1 and the transconductor on it; the gnet rows keep the static method (its sign agreed in both), the transient row stands beside it at tt (pending: gnet_methods) |
-| R19 g_net mismatch | A1/A2 units PMOS 32u x 10u, NMOS 2u x 50u; int1's replica loop on SN1; gnet over 30 seeds at every corner (row gnet_mismatch) | at tt 54.6..78.8 nS (sigma 6.2 nS over 30 seeds, `signoff sim ... gnet --corner tt --samples 30`, commit 4f9880e), ff_hot 79.6..101.2 (sigma 5.4), fs_cold 80.7..110.1 nS (sigma 6.9) (`signoff sim signoff/lavrin.toml gnet --corner C --samples 30`, commit 3c1e84e); the ss_cold and sf_cold seeds that read -27 and -42 uS or gave no value in the clean-clone CI run of commit 5a42748 were ngspice's transient-op fallback, now switched off in the bench (docs/failures.md): with the bench change, ss_cold 80.2..121.5, sf_cold 63.6..99.8 nS over 30 seeds (copies of commit ca22890) |
+| R19 g_net mismatch | A1/A2 units PMOS 32u x 10u, NMOS 2u x 50u; int1's replica loop on SN1; gnet over 30 seeds at every corner (row gnet_mismatch) | at tt 54.6..78.8 nS (sigma 6.2 nS over 30 seeds, `signoff sim ... gnet --corner tt --samples 30`, commit 4f9880e), ff_hot 79.6..101.2 (sigma 5.4), fs_cold 80.7..110.1 nS (sigma 6.9) (`signoff sim signoff/lavrin.toml gnet --corner C --samples 30`, commit 3c1e84e); the ss_cold and sf_cold seeds that read -27 and -42 uS or gave no value in the clean-clone CI run of commit 5a42748 were ngspice's transient-op fallback, now switched off in the bench (doc/failures.md): with the bench change, ss_cold 80.2..121.5, sf_cold 63.6..99.8 nS over 30 seeds (copies of commit ca22890) |
 | R20 booster margin at the signal peaks | gm_loop at 0, +-0.2 V (the row) and +-0.4 V (printed) | met, see R15 |
 | R21 hold point | booster and replica NMOS sources on a shared node VSB held by a flipped voltage follower (follower of the booster NMOS's fingers on SVR, X = SVR + n UT ln 14); MC w=90u l=1u (W/L 90); gm_hd prints X and the margins; gm_loop prints the VSB loop's gain and margin (vsb_*) | X 0.3138 V at tt, 0.3032 (fs_cold) to 0.3253 V (ss_cold); least margins sink 23.2, MC 20.3 mV (ff_hot), booster PMOS 50.1 mV (sf_cold); VSB loop 50.3..80.4 deg (gm_hd, gm_loop, five corners, commit b63e727; X and margins the same in the clean-clone CI run of commit 5a42748) |
 | C1 class-AB transconductor without headroom | bench gm_hd on the conveyor (R9) | fixed: HD3 <= -96 dBc at every corner, class A at 4.7 uA a side |
