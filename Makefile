@@ -1,13 +1,14 @@
 SHELL := /bin/bash
-# lavrin: make sim (the modulator at tt), make layout (the drawn integrators), make test
-# (what CI runs).
+# lavrin: make sim (the modulator at tt), make layout (the drawn integrators), make
+# decimator (the sinc3 benches), make flow (the decimator through ORFS), make test (what CI
+# runs).
 PY ?= python3
 # The layout needs the klayout module (the kit's PCells): the EDA Python of the machine.
 LAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG := signoff/lavrin.toml
 DRAWN := signoff/lavrin_int1.toml signoff/lavrin_int2.toml
 
-.PHONY: deps deps-layout sim layout pngs test pytest signoff
+.PHONY: deps deps-layout sim layout pngs test pytest signoff decimator flow
 
 deps:
 	$(PY) -m pip install --no-cache-dir -q -r requirements.txt
@@ -26,6 +27,15 @@ pngs: layout
 # The main job: the modulator at tt through the dc bench (+-half scale and zero input).
 sim: deps
 	signoff sim $(CONFIG) dc --corner tt
+
+# The sinc3 decimator: its self-checking bench and its reset test under Icarus.
+decimator: deps
+	signoff sim $(CONFIG) decimator --corner tt
+	signoff sim $(CONFIG) decimator_reset --corner tt
+
+# The decimator through the kit's stock OpenROAD flow (build/flow/, never committed).
+flow:
+	flow/run.sh build/flow
 
 pytest: deps
 	$(PY) -m pytest -q tests
