@@ -23,6 +23,10 @@ export TNS_END_PERCENT    = 100
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
+# Area-mapped synthesis: the clock leaves more than 50 ns of slack, and fewer cells route
+# in less CPU time (about 190 s of CPU against 265 with the speed script).
+export ABC_AREA = 1
+
 # Liberty's fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

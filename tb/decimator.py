@@ -86,6 +86,7 @@ def work_dir(name):
     base = os.environ.get("SIGNOFF_DIR")
     d = Path(base) / name if base else ROOT / "build" / "tb" / name
     d.mkdir(parents=True, exist_ok=True)
+    (d / "icarus.log").unlink(missing_ok=True)
     return d
 
 
@@ -101,7 +102,8 @@ def run(cmd, cwd):
 
 def compile_tb(tb, wd):
     vvp = wd / (tb.stem + ".vvp")
-    run(["iverilog", "-g2012", "-Wall", "-o", str(vvp), *map(str, RTL), str(tb)], wd)
+    # the bench first, so that its `timescale also holds for the RTL
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(vvp), str(tb), *map(str, RTL)], wd)
     return vvp
 
 
@@ -167,6 +169,10 @@ def bench():
         lines.append(f"compared_{name} = {cmp_}")
         if last is not None:
             lines.append(f"last_output_{name} = {last}")
+        if name == "modulator_m6dbfs":
+            # the tone's level as the decimator sees it: peak output over R^3 (full scale)
+            peak = max(abs(v) for v in want.values())
+            lines.append(f"modulator_peak_dbfs = {20 * math.log10(peak / R ** N_STAGES):.3f}")
         lines.append(f"# {name}: {len(bits)} bits, {len(want)} expected outputs, "
                      f"reference last {want[max(want)]}, "
                      f"peak |y| {max(abs(v) for v in want.values())}")
@@ -186,12 +192,14 @@ def reset():
     figs = {}
     for line in log.splitlines():
         parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in ("unknown_outputs", "outputs_checked"):
+        if len(parts) == 2 and parts[0].strip() in ("unknown_outputs", "outputs_checked",
+                                                          "valid_strobes"):
             figs[parts[0].strip()] = int(parts[1])
-    if set(figs) != {"unknown_outputs", "outputs_checked"}:
+    if set(figs) != {"unknown_outputs", "outputs_checked", "valid_strobes"}:
         raise BenchError("the reset bench printed no counts")
     if figs["outputs_checked"] == 0:
         raise BenchError("the reset bench checked no output")
+    print(f"valid_strobes = {figs['valid_strobes']}")
     print(f"outputs_checked = {figs['outputs_checked']}")
     print(f"unknown_outputs = {figs['unknown_outputs']}")
 
