@@ -37,10 +37,10 @@ foreach line [split [read $f] "\n"] {
 }
 close $f
 
-# The deck's global density and fill-coverage rules (Activ, Metal1..5, TopMetal1..2,
-# windows of 800 x 800 um) judge a whole chip after its fill, not a block inside it:
-# they are counted apart. Every other rule counts.
-set density_rules {^(AFil\.g/g1|AFil\.g2/g3|M[1-5]\.j/k|M[1-5]Fil\.h/k|TM[12]\.c/d)$}
+# The deck's global density and fill-coverage rules (Activ, GatPoly, Metal1..5,
+# TopMetal1..2, LBE; windows of 800 x 800 um) judge a whole chip after its fill, not a
+# block inside it: they are counted apart. Every other rule counts.
+set density_rules {^(AFil\.g/g1|AFil\.g2/g3|GFil\.g|M[1-5]\.j/k|M[1-5]Fil\.h/k|TM[12]\.c/d|LBE\.i)$}
 set gds_drc 0
 set density 0
 set f [open $rep/6_drc.lyrdb r]
