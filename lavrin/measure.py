@@ -6,7 +6,8 @@
       # lavrin bitstream v1 clocks=N
       k d x1            (N lines; k = 0..N-1, d = +1 or -1, x1 in volts)
 - corrected_mean: m = sum(d)/n + K (x1(end) - x1(start))/n.
-- sndr_db: Hann-windowed FFT SNDR in a band.
+- sndr_db, sndr_analysis: Hann-windowed FFT SNDR in a band (a tone off a bin centre
+  widens the signal lobe, or is refused where its leakage would hide the noise).
 - dc_figures: offset, gain error and INL of the dc bench from three corrected means.
 - worst_case: worst corner of a set of results, independent of their order.
 
@@ -262,20 +263,38 @@ def toggling_from(bits, window=16):
     return start
 
 
-LOBE = 3      # Hann main lobe half-width counted as signal, bins
+LOBE = 3      # Hann main lobe half-width counted as signal, bins (coherent tone)
+LOBE_MAX = 16  # widest signal lobe for a tone off a bin centre, bins
 DC_BINS = 3   # bins 0..2 hold DC and its window leakage, excluded
+LEAK_SHARE = 0.05  # largest share of the counted noise that the tone's leakage may be
 
 
-def sndr_db(d, fs, f_band, f_sig=None):
-    """SNDR in dB of a stream in the band (0, f_band].
+def _hann(n):
+    return 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(n) / n)
+
+
+def sndr_analysis(d, fs, f_band, f_sig=None):
+    """SNDR of a stream in the band (0, f_band], with how it was read.
 
     Definition: X = FFT(w * (d - mean(d))), w a periodic Hann window of the stream
     length N; bin power P_k = |X_k|^2, bin width fs/N. Bins 0..2 (DC and its Hann
     leakage) are excluded. The signal bin s is the largest bin in 3..kb
     (kb = floor(f_band N / fs)), or round(f_sig N / fs) when f_sig is given; signal
-    power = sum of P over s-3..s+3 (the Hann main lobe). Noise + distortion = sum of
-    P over all other bins 3..kb (harmonics in band count as distortion).
+    power = sum of P over s-L..s+L (the Hann main lobe, L = 3). Noise + distortion = sum
+    of P over all other bins 3..kb (harmonics in band count as distortion).
     SNDR = 10 log10(signal / (noise + distortion)).
+
+    A tone off a bin centre leaks past the main lobe (Hann sidelobes fall only as the
+    third power of the distance: 0.37 bin off, -43 dBc lies beyond +-3 bins, -77 dBc beyond
+    +-16). The offset is read from the peak bin's larger neighbour (Hann: ratio
+    r = (1 + delta) / (2 - delta), delta = (2 r - 1) / (1 + r)); the leakage of a pure tone
+    at that offset beyond +-L bins is computed, and L is widened from 3 up to 16 until
+    that leakage is at most 5 % of the counted noise (the SNDR then reads at most 0.22 dB
+    low). Where no such L exists the stream is refused (MeasureError): the tone must sit
+    on a bin (coherent) for that SNDR to be read with a Hann window.
+
+    Returns a dict: sndr_db, bin, offset_bins (estimated, signed), lobe (L), leak_share
+    (the tone's leakage over the counted noise), noise_bins.
     """
     x = np.asarray(d, dtype=float)
     n = len(x)
@@ -286,7 +305,7 @@ def sndr_db(d, fs, f_band, f_sig=None):
         raise MeasureError("sndr_db: band above fs/2")
     if kb < DC_BINS + 2 * LOBE + 1:
         raise MeasureError(f"sndr_db: band holds only {kb} bins")
-    w = 0.5 - 0.5 * np.cos(2.0 * np.pi * np.arange(n) / n)
+    w = _hann(n)
     p = np.abs(np.fft.rfft(w * (x - x.mean()))) ** 2
     band = np.arange(DC_BINS, kb + 1)
     if f_sig is None:
@@ -295,14 +314,42 @@ def sndr_db(d, fs, f_band, f_sig=None):
         s = int(round(f_sig * n / fs))
         if not DC_BINS <= s <= kb:
             raise MeasureError(f"sndr_db: f_sig = {f_sig} Hz is not in the band")
-    lobe = (band >= s - LOBE) & (band <= s + LOBE)
-    sig = p[band[lobe]].sum()
-    noise = p[band[~lobe]].sum()
-    if sig <= 0:
+    if p[s] <= 0:
         raise MeasureError("sndr_db: no signal power")
-    if noise <= 0:
-        raise MeasureError("sndr_db: zero noise power (not a modulator stream?)")
-    return float(10.0 * np.log10(sig / noise))
+    # Offset of the tone from bin s, from its larger neighbour.
+    up = math.sqrt(p[s + 1]) if s + 1 < len(p) else 0.0
+    dn = math.sqrt(p[s - 1])
+    r = max(up, dn) / math.sqrt(p[s])
+    delta = min(max((2.0 * r - 1.0) / (1.0 + r), 0.0), 0.5)
+    delta = delta if up >= dn else -delta
+    # A pure tone at that offset, windowed alike: its power per bin, relative.
+    tone = np.abs(np.fft.rfft(w * np.cos(2.0 * np.pi * (s + delta) * np.arange(n) / n))) ** 2
+    for lobe_half in range(LOBE, LOBE_MAX + 1):
+        lobe = (band >= s - lobe_half) & (band <= s + lobe_half)
+        sig = p[band[lobe]].sum()
+        noise = p[band[~lobe]].sum()
+        if sig <= 0:
+            raise MeasureError("sndr_db: no signal power")
+        if noise <= 0:
+            raise MeasureError("sndr_db: zero noise power (not a modulator stream?)")
+        if (~lobe).sum() < 16:
+            break
+        leak = sig * tone[band[~lobe]].sum() / tone[band[lobe]].sum()
+        if leak <= LEAK_SHARE * noise:
+            return {"sndr_db": float(10.0 * np.log10(sig / noise)), "bin": s,
+                    "offset_bins": float(delta), "lobe": lobe_half,
+                    "leak_share": float(leak / noise), "noise_bins": int((~lobe).sum())}
+    raise MeasureError(
+        f"sndr_db: the tone at bin {s} lies {delta:+.2f} bin off a bin centre; its Hann "
+        f"leakage beyond +-{LOBE_MAX} bins is {10 * math.log10(leak / noise):+.1f} dB of the "
+        f"counted noise, so the SNDR cannot be read: use a coherent tone (a whole number of "
+        f"periods in the stream)")
+
+
+def sndr_db(d, fs, f_band, f_sig=None):
+    """SNDR in dB of a stream in the band (0, f_band]: sndr_analysis()["sndr_db"]
+    (Hann FFT; a tone off a bin centre widens the signal lobe or is refused)."""
+    return sndr_analysis(d, fs, f_band, f_sig)["sndr_db"]
 
 
 def dc_figures(m_neg, m_zero, m_pos):

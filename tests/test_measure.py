@@ -11,7 +11,8 @@ import numpy as np
 import pytest
 
 from lavrin.measure import (MeasureError, _vector, corrected_mean, dc_figures, k_design, read_stream,
-                            read_wave, sample_stream, sndr_db, worst_case, write_stream)
+                            read_wave, sample_stream, sndr_analysis, sndr_db, worst_case,
+                            write_stream)
 
 ROOT = Path(__file__).resolve().parents[1]
 FS = 12.8e6
@@ -139,6 +140,43 @@ def test_sndr_rejects_bad_input():
     s, w = sine_plus_noise(0.5, 1e-3)
     with pytest.raises(MeasureError):
         sndr_db(s + w, FS, BAND, f_sig=100e3)    # signal outside the band
+
+
+def off_bin_tone(k0, snr_db, seed=5):
+    """A tone at (fractional) bin k0 plus white noise whose power over the whole band
+    (0, 25 kHz] is the tone's power less snr_db."""
+    n = np.arange(N)
+    amp = 0.5
+    k_band = math.floor(BAND * N / FS)
+    sigma = math.sqrt(amp ** 2 / 2 / 10 ** (snr_db / 10) / (2 * k_band / N))
+    rng = np.random.default_rng(seed)
+    return amp * np.sin(2 * np.pi * k0 * n / N + 0.3) + sigma * rng.standard_normal(N)
+
+
+def test_sndr_refuses_off_bin_tone_it_cannot_read():
+    """0.37 bin off a bin centre with an SNR of 80 dB: Hann leakage beyond +-3 bins is
+    -43 dBc and beyond +-16 bins still -77 dBc, above the noise: refused, not read as 43 dB."""
+    x = off_bin_tone(25.37, 80.0)
+    with pytest.raises(MeasureError, match="off a bin centre"):
+        sndr_db(x, FS, BAND)
+    with pytest.raises(MeasureError, match="coherent tone"):
+        sndr_db(x, FS, BAND, f_sig=25.37 * FS / N)
+
+
+@pytest.mark.parametrize("k0, snr", [(25.37, 40.0), (25.5, 50.0), (60.37, 60.0)])
+def test_sndr_reads_off_bin_tone_with_wider_lobe(k0, snr):
+    """Where the leakage is small against the noise, the lobe widens and the SNDR is read
+    right: the known SNR less the noise inside the wider lobe and the DC bins."""
+    a = sndr_analysis(off_bin_tone(k0, snr), FS, BAND)
+    k_band = math.floor(BAND * N / FS)
+    want = snr + 10 * math.log10(k_band / a["noise_bins"])
+    assert a["lobe"] > 3 and abs(a["bin"] + a["offset_bins"] - k0) < 0.02
+    assert a["sndr_db"] == pytest.approx(want, abs=0.5)
+
+
+def test_sndr_coherent_tone_keeps_the_narrow_lobe():
+    a = sndr_analysis(off_bin_tone(25, 80.0), FS, BAND)
+    assert a["lobe"] == 3 and a["offset_bins"] == pytest.approx(0.0, abs=0.01)
 
 
 # 2. inverted stream.
