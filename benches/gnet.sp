@@ -15,6 +15,8 @@
 * The same sweeps of x1 are repeated with int1's enhancement resistors shorted (Rsh*): the
 * node conductance without cancellation, g0; the cancelled fraction is 1 - g_net / g0.
 * gcm1_us: node 1's common-mode conductance per side (50 nA into each node, x1 = 0, D = 1).
+* isum = i(Vsp) - i(Vsn), the differential current of the held summing nodes, is written
+* beside each sweep of x1 and x2: the loop model's G1s and G2s (benches/sndr.py).
 * Files written in the run folder: gnet_s<state>_<x1|x2|x1short>.txt, gnet_dacs_s<state>.txt,
 * gnet_dacs_tran.txt. Tolerances: abstol 1e-13 A (tighter gave spurious common-mode
 * solutions in the sweeps of int1 alone), reltol 1e-6 (4.5 pA on the DAC's 4.5 uA, against
@@ -79,13 +81,15 @@ foreach st 1 2 3 4
   let v1cm = (v(v1p) + v(v1n))/2
   let v2cm = (v(v2p) + v(v2n))/2
   let a = v(xdac.a)
-  wrdata gnet_s{$st}_x1.txt x ix1 ix2 v1cm v2cm a
+  let isum = i(vsp) - i(vsn)
+  wrdata gnet_s{$st}_x1.txt x ix1 ix2 v1cm v2cm a isum
   dc vx2 -0.04 0.04 0.01
   let x = v(v2p) - v(v2n)
   let ix2 = i(vx2)
   let v1cm = (v(v1p) + v(v1n))/2
   let v2cm = (v(v2p) + v(v2n))/2
-  wrdata gnet_s{$st}_x2.txt x ix2 v1cm v2cm
+  let isum = i(vsp) - i(vsn)
+  wrdata gnet_s{$st}_x2.txt x ix2 v1cm v2cm isum
   alter rshp = 1e-3
   alter rshn = 1e-3
   alter rshbp = 1e-3

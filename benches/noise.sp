@@ -7,7 +7,9 @@
 * stage's summing nodes). Node 1 is a high-gain node (net conductance tens of nS, and the DAC
 * in D = 1 forces 9 uA differential), so a 1 MH inductor between v1p and v1n holds its DC point:
 * a short at DC, 1.6 nS at 100 Hz (l_hold_g100_ns, printed), below 1 % of G_in = 19.6 uS.
-* Flicker is included (kit models: MOS and rppd 1/f). Sparse solver (not KLU).
+* Flicker is included (kit models: MOS and rppd 1/f). Sparse solver (not KLU). Sweep 10 Hz ..
+* 10 MHz, 20 points a decade: the split of design review R22 integrates the DAC's gain noise
+* from 10 Hz, and the loop model reads the pole of the DAC references' noise.
 * Each run writes its per-device spectra (plots noise1, 3, 5, 7; the even ones hold the integrals) (ascii) to noise_STATE.raw in the run folder;
 * benches/noise_post.py prints noise_1k_nv, noise_band_nv (rms density over 100 Hz..25 kHz),
 * and the shares share_gm_nv, share_dac_nv, share_int1_nv, share_bias_nv (rest: the 1 kohm
@@ -50,14 +52,14 @@ let x1 = 1000*(v(v1p) - v(v1n))
 let vcm1 = (v(v1p) + v(v1n))/2
 echo "x1_d1_mv = $&x1"
 echo "v1cm_d1_v = $&vcm1"
-noise v(v1p,v1n) vin dec 20 100 30k 1
+noise v(v1p,v1n) vin dec 20 10 10meg 1
 setplot noise1
 write noise_d1.raw all
 alter vq dc = 0
 op
 let x1 = 1000*(v(v1p) - v(v1n))
 echo "x1_d0_mv = $&x1"
-noise v(v1p,v1n) vin dec 20 100 30k 1
+noise v(v1p,v1n) vin dec 20 10 10meg 1
 setplot noise3
 write noise_d0.raw all
 alter vclk dc = $vddv
@@ -65,12 +67,12 @@ alter va dc = $vddv
 op
 let ip = v(xdac.a)
 echo "a_rzp_v = $&ip"
-noise v(v1p,v1n) vin dec 20 100 30k 1
+noise v(v1p,v1n) vin dec 20 10 10meg 1
 setplot noise5
 write noise_rzp.raw all
 alter va dc = 0
 op
-noise v(v1p,v1n) vin dec 20 100 30k 1
+noise v(v1p,v1n) vin dec 20 10 10meg 1
 setplot noise7
 write noise_rzn.raw all
 .endc
