@@ -7,7 +7,7 @@ LAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG := signoff/lavrin.toml
 DRAWN := signoff/lavrin_int1.toml signoff/lavrin_int2.toml
 
-.PHONY: deps deps-layout sim layout pngs test pytest signoff
+.PHONY: deps deps-layout sim layout pngs test pytest signoff crossings
 
 deps:
 	$(PY) -m pip install --no-cache-dir -q -r requirements.txt
@@ -40,3 +40,9 @@ test: pytest layout
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
+
+# The crossings of the ranges (slow and cold; fast and hot at low supply; passives against
+# transistors), each block's shortest bench once, outside CI (not part of `make test`): two
+# cores at most. Report in build/signoff/lavrin_crossings/.
+crossings: layout
+	signoff run -j 2 crossings/lavrin_crossings.toml

@@ -35,9 +35,16 @@
 * voids the run.
 .include $ROOT/benches/gnet_blocks.inc
 .include $ROOT/benches/int1_cm_loop.inc
-.option method=gear reltol=1e-6 abstol=1e-14 vntol=1e-9
+.option method=gear reltol=1e-6 abstol=1e-14 vntol=1e-9 rshunt=1e11 itl1=1000
 .control
 set num_threads=1
+* No transient operating point (as benches/gnet.sp): a point that Newton does not solve fails
+* the run instead of taking ngspice's transient from zero (at sf_cold, RZ to p at x1 = -40 mV,
+* that fallback left the loop in another state). rshunt 1e11 (10 pS a node, 1 % of FB1's
+* conductance) gives the DAC's off cascode gates, held by fA of leakage, a path that Newton
+* can solve. itl1 1000: at sf_cold the operating point of RZ to p at x1 = -40 mV failed at
+* the default 100 iterations and every stepping after them.
+optran 1 1 1 0 10u 0
 op
 let vhi = v(vdd)
 set vh = "$&vhi"
@@ -85,6 +92,7 @@ end
 * The cut circuit (same corner and seed), then the Tian probe at each point.
 shell sh $ROOT/benches/int1_cm_cut.sh
 source int1_cm_run.cir
+optran 1 1 1 0 10u 0
 set pmw = 1000
 set tdcmin = 1e30
 set errmax = 0

@@ -144,10 +144,14 @@ xcref REF1 VSS cap_cmim w=20u l=20u
 * about 1 uS with the diode).
 xrpp FB1 REF1 RAIL1 RAIL1 sg13_lv_pmos w=32u l=10u
 xrpn FB1 REF1 SN1 VSS sg13_lv_nmos w=2u l=50u
-* FB1 compensation, 0.6 pF: the loop's dominant pole (FB1 sees about 1 Gohm); a 50 nA
-* common-mode step into each side of v1 overshoots 2% at tt, 8% at ff_hot and under 2% at
-* the cold corners (scratch transients, 40 us).
-xcfb FB1 VSS cap_cmim w=20u l=20u
+* FB1 compensation, 0.6 pF from FB1 to SN1, across the sink xsn (FB1 on the top plate, SN1 on
+* the bottom plate): the loop's dominant pole (FB1 sees about 1 Gohm), and a lead on the
+* sink's path. The slow path of the loop (SN1 -> A units -> v1's common mode, C1 over the
+* units' conductance, a pole near 3 kHz -> RAIL1 -> replica PMOS) still lags at the
+* crossover near 55 kHz: with this capacitor to VSS the phase margin read 45.4 deg at ff_hot
+* and 46.6 at tt (int1_cm_loop); a larger capacitor to VSS only moves the crossover further
+* into that lag (1.2 pF: 42.6, 2.4 pF: 38.0 deg at ff_hot, scratch copies of the bench).
+xcfb FB1 SN1 cap_cmim w=20u l=20u
 * SN1 sink: NMOS w=1u l=16u, moderate inversion at 0.35..0.85 uA (the units' NMOS currents),
 * so that its VGS puts FB1 at 0.40..0.45 V: the replica NMOS keeps 0.13..0.20 V of drain
 * voltage (saturated in weak inversion) and the replica PMOS 0.25 V or more (scratch
