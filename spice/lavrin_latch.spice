@@ -9,19 +9,19 @@ xpck CLKB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xnck2 CLKD CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xpck2 CLKD CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * preamplifier
-xmta TA CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1     $ drops little: input pair keeps 0.52 V at ss_cold
+xmta TA CLKB VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1    $ slow DP/DN rise: the input sets the pull-ups' release (offset)
 xmigp DP GP TA VDD sg13_lv_pmos w=2u l=0.13u ng=1       $ ~3 fF on the gain stage; ~1 V/ns into DP
 xmign DN GN TA VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xnrdp DP CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ reset only
 xnrdn DN CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * regenerating stage
-xnt ST CLKD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ limits the common fall of OP/ON
+xnt ST CLKD VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1    $ weak: slow common fall of OP/ON, little crowbar with the pull-ups
 xnxp OP ON ST VSS sg13_lv_nmos w=1u l=0.4u ng=1         $ L of lowest Vt at ss_cold (7.5 uA/um vs 1.0 at 0.13u)
 xnxn ON OP ST VSS sg13_lv_nmos w=1u l=0.4u ng=1
 xpxp OP ON VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1        $ L of most PMOS current at ss_cold
 xpxn ON OP VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
-xpup OP DN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1     $ holds OP/ON high until DP/DN rise
-xpun ON DP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xpup OP DN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ holds OP/ON high against the tail until DP/DN rise
+xpun ON DP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * isolating inverters, threshold high (~0.7 VDD): a side reads high only once it is restored
 xniop OPB OP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xpiop OPB OP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -59,4 +59,12 @@ cwire_qi QI VSS 2f
 cwire_qbi QBI VSS 2f
 cwire_clkb CLKB VSS 3f
 cwire_clkd CLKD VSS 3f
+cwire_ta TA VSS 1f
+cwire_dp DP VSS 1f
+cwire_dn DN VSS 1f
+cwire_st ST VSS 1f
+cwire_opb OPB VSS 1f
+cwire_onb ONB VSS 1f
+cwire_s S VSS 1f
+cwire_r R VSS 1f
 .ends lavrin_latch
