@@ -24,9 +24,11 @@ layout: deps-layout
 pngs: layout
 	$(LAYOUT_PY) layout/render.py
 
-# The main job: the modulator at tt through the dc bench (+-half scale and zero input).
-sim: deps
+# The main job: the modulator at tt through the dc bench (+-half scale and zero input), then
+# the loop model at -6 dBFS with the block parameters of tt (bench sndr: prints sndr_db).
+sim: deps layout
 	signoff sim $(CONFIG) dc --corner tt
+	signoff sim $(CONFIG) sndr --corner tt
 
 # The sinc3 decimator: its self-checking bench and its reset test under Icarus.
 decimator: deps
