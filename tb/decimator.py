@@ -1,6 +1,8 @@
 """Self-checking benches of the sinc3 decimator (rtl/sinc3.sv) under Icarus Verilog.
 
-    python3 tb/decimator.py bench   the RTL against an integer reference on five streams;
+    python3 tb/decimator.py bench   the RTL against an integer reference on five streams
+                                    (a -6 dBFS tone through the loop model, all ones,
+                                    all zeros, alternating, seeded random);
                                     prints failures = N and samples_compared = M
     python3 tb/decimator.py reset   tb/sinc3_reset_tb.sv: any x or z on an output after
                                     reset counts; prints unknown_outputs = N and
@@ -35,6 +37,9 @@ R = 64                       # decimation ratio of rtl/sinc3.sv
 N_STAGES = 3
 RTL = [ROOT / "rtl" / "sinc3.sv"]
 SEED = 20261223              # the seeded random stream
+# The loop model's parameters for the -6 dBFS stream: the block runs at tt (file header).
+PARAMS = ROOT / "tests" / "cases" / "lavrin_loop_tt.params"
+SEED_MODEL = 1               # the loop model's noise seed
 
 
 class BenchError(Exception):
@@ -43,17 +48,22 @@ class BenchError(Exception):
 
 # Streams (bits 0/1, one a clock).
 
-def modulator_stream(n):
-    """A -6 dBFS tone through the modulator's loop, n clocks. This is the one place that
-    names the loop: today the ideal continuous-time loop of lavrin/loop.py
-    (loop.simulate_fn with the designed coefficients); the real-number loop model takes
-    its place here."""
-    from lavrin import loop
-    c = loop.design()
-    f_sig = 23 * loop.FS / 2 ** 16            # coherent bin near 4.5 kHz
-    amp = loop.U_FS / 2.0                     # -6 dBFS
-    r = loop.simulate_fn(c, lambda t: amp * math.sin(2 * math.pi * f_sig * t), n)
-    return ((r["d"] + 1) // 2).astype(np.int64)
+def modulator_stream(n, workdir=None):
+    """A -6 dBFS tone through the real-number loop model (model/lavrin_loop.sv through
+    lavrin.model.run), n clocks, with the fixed parameter file PARAMS (the block runs at tt,
+    noise terms included, seed SEED_MODEL): a coherent tone near 5 kHz. The model is built
+    with Verilator in workdir (under $SIGNOFF_DIR or build/tb/)."""
+    from lavrin import model
+    if workdir is None:
+        workdir = work_dir("loop_model")
+    try:
+        r = model.run(PARAMS, n, dbfs=-6.0, seed=SEED_MODEL, workdir=workdir)
+    except model.ModelError as exc:
+        raise BenchError(f"loop model: {exc}") from None
+    d = np.asarray(r["d"], dtype=np.int64)
+    if len(d) != n or not np.all((d == 1) | (d == -1)):
+        raise BenchError(f"loop model: {len(d)} decisions of +-1 expected {n}")
+    return (d + 1) // 2
 
 
 def streams():

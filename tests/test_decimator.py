@@ -67,3 +67,14 @@ def test_unreadable_output_line(tmp_path):
     p.write_text("63 12\n127\n")
     with pytest.raises(dec.BenchError):
         dec.read_outputs(p)
+
+
+def test_modulator_stream_is_the_loop_model_at_half_scale(tmp_path):
+    """The -6 dBFS stream of the bench comes from the loop model (tests/cases parameters):
+    bits 0/1, and the decimated tone peaks near half of full scale (R^3)."""
+    n = 256 * R
+    bits = dec.modulator_stream(n, workdir=tmp_path)
+    assert len(bits) == n and set(np.unique(bits)) <= {0, 1}
+    want = dec.reference(bits)
+    peak = max(abs(v) for k, v in want.items() if k >= 3 * R) / R ** 3
+    assert 0.45 < peak < 0.55, peak
