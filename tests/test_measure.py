@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+from make_cases import first_order_stream, ngspice_text, synthetic_wave  # noqa: E402
 from lavrin.measure import (MeasureError, _vector, corrected_mean, dc_figures, k_design, read_stream,
                             read_wave, sample_stream, sndr_analysis, sndr_db, worst_case,
                             write_stream)
@@ -37,49 +39,6 @@ def expected_sndr(amp, sigma):
     k_band = math.floor(BAND * N / FS)
     n_noise_bins = (k_band - 3 + 1) - 7
     return 10 * math.log10((amp ** 2 / 2) / (sigma ** 2 * 2 * n_noise_bins / N))
-
-
-def first_order_stream(u, q, x0=0.0):
-    """A first-order loop with known states: x1[k+1] = x1[k] + q (u[k] - d[k]),
-    d[k] = sign(x1[k]); u in full-scale units. Returns d (len n), x1 (len n+1)."""
-    x1 = np.empty(len(u) + 1)
-    d = np.empty(len(u), dtype=int)
-    x1[0] = x0
-    for k in range(len(u)):
-        d[k] = 1 if x1[k] >= 0 else -1
-        x1[k + 1] = x1[k] + q * (u[k] - d[k])
-    return d, x1
-
-
-def ngspice_text(t, cols):
-    """Text in the layout ngspice wrdata writes with wr_singlescale and wr_vecnames
-    (checked against ngspice -b output: leading space, 16-wide columns)."""
-    names = ["time"] + list(cols)
-    lines = [" " + "".join("%-16s" % nm for nm in names)]
-    arr = [t] + [cols[nm] for nm in cols]
-    for i in range(len(t)):
-        lines.append(" " + "".join("%.8e  " % a[i] for a in arr))
-    return "\n".join(lines) + "\n"
-
-
-def synthetic_wave(d, x1, period=78.125e-9, first_rise=78.125e-9, vdd=1.2,
-                   d_name="d", x1_name="x1"):
-    """Waveform whose d column holds d_k (rail to rail) through clock k and whose x1
-    column equals x1[k] through clock k: sampling recovers d and x1 exactly."""
-    n = len(d)
-    t = [0.0]
-    dv = [0.0]
-    xv = [x1[0]]
-    for k in range(n):
-        r = first_rise + k * period
-        for tt in (r + 0.2e-9, r + period - 0.2e-9):
-            t.append(tt)
-            dv.append(vdd if d[k] > 0 else 0.0)
-            xv.append(x1[k])
-    t.append(first_rise + n * period + 2e-9)
-    dv.append(dv[-1])
-    xv.append(x1[-1])
-    return ngspice_text(np.array(t), {d_name: np.array(dv), x1_name: np.array(xv)})
 
 
 # 1. known SNDR.
@@ -281,35 +240,34 @@ def test_stream_round_trip(tmp_path):
     assert path.read_text().splitlines()[0] == "# lavrin bitstream v1 clocks=577"
 
 
-def test_truncated_stream_file(tmp_path):
-    path, _, _ = make_stream_file(tmp_path)
-    text = path.read_text()
-    cut = tmp_path / "cut.txt"
-    cut.write_text(text[:-5])                      # cut inside the last number
-    with pytest.raises(MeasureError, match="cut.txt"):
-        read_stream(cut)
-    lines = tmp_path / "lines.txt"
-    lines.write_text("".join(text.splitlines(True)[:-10]))  # ten whole lines missing
-    with pytest.raises(MeasureError, match="lines.txt"):
-        read_stream(lines)
+CASES = Path(__file__).resolve().parent / "cases"
 
 
-@pytest.mark.parametrize("edit, where", [
-    (lambda L: L.__setitem__(0, "# lavrin bitstream v2 clocks=577\n"), ":1:"),
-    (lambda L: L.__setitem__(0, "# lavrin bitstream v1 clocks=578\n"), "clocks=578"),
-    (lambda L: L.__setitem__(100, "99 1 abc\n"), ":101:"),
-    (lambda L: L.__setitem__(100, "99 0 0.0\n"), ":101:"),
-    (lambda L: L.__setitem__(100, "99 1\n"), ":101:"),
-    (lambda L: L.__setitem__(100, "7 1 0.0\n"), ":101:"),
-    (lambda L: L.append("577 1 0.0\n"), "clocks=577"),
+def test_cases_are_what_the_generator_makes():
+    import make_cases
+    for name, text in make_cases.cases().items():
+        assert (CASES / name).read_text() == text, f"tests/cases/{name} differs from make_cases.py"
+
+
+def test_good_stream_case():
+    d, x1 = read_stream(CASES / "stream_good.txt")
+    assert len(d) == 120 and len(x1) == 120
+
+
+@pytest.mark.parametrize("name, where", [
+    ("stream_cut.txt", "truncated"),
+    ("stream_lines_missing.txt", "clocks=120"),
+    ("stream_version.txt", ":1:"),
+    ("stream_count.txt", "clocks=121"),
+    ("stream_garbled.txt", ":101:"),
+    ("stream_bit.txt", ":101:"),
+    ("stream_fields.txt", ":101:"),
+    ("stream_index.txt", ":101:"),
+    ("stream_extra.txt", "clocks=120"),
 ])
-def test_bad_stream_files(tmp_path, edit, where):
-    path, _, _ = make_stream_file(tmp_path)
-    L = path.read_text().splitlines(True)
-    edit(L)
-    path.write_text("".join(L))
-    with pytest.raises(MeasureError, match="s.txt") as e:
-        read_stream(path)
+def test_bad_stream_files(name, where):
+    with pytest.raises(MeasureError, match=name) as e:
+        read_stream(CASES / name)
     assert where in str(e.value)
 
 
@@ -339,16 +297,11 @@ def test_wave_errors(tmp_path):
     d, x1 = first_order_stream(np.full(600, 0.1), 1 / K)
     text = synthetic_wave(d, x1)
     p = tmp_path / "wave.txt"
-    # truncated (no newline at the end)
-    p.write_text(text[:-7])
-    with pytest.raises(MeasureError, match="wave.txt"):
-        read_wave(p)
-    # unparsable line
-    L = text.splitlines(True)
-    L[10] = L[10].replace("e", "x", 1)
-    p.write_text("".join(L))
-    with pytest.raises(MeasureError, match="wave.txt:11:"):
-        read_wave(p)
+    with pytest.raises(MeasureError, match="wave_cut.txt"):
+        read_wave(CASES / "wave_cut.txt")             # truncated (no newline at the end)
+    with pytest.raises(MeasureError, match="wave_garbled.txt:11:"):
+        read_wave(CASES / "wave_garbled.txt")         # unparsable line
+    assert len(_vector(read_wave(CASES / "wave_good.txt"), "time")) > 200
     # too short for the clocks asked
     p.write_text(text)
     w = read_wave(p)
