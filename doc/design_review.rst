@@ -1,43 +1,225 @@
-# Design-review findings and the test or run that covers each
+Design review: findings, fixes and the runs that cover them
+============================================================
 
-Findings R1 to R21 of "lavrin design review of the plan (2026-12-22)" (the plan, the first
-cut, the revised plan read once more), and the four cases of "Cases from a second review of
-the plan" (C1 to C4). Each row names the test or run and its result at the commit that
-carries this file. Runs are `signoff sim signoff/lavrin.toml BENCH --corner C` (one bench,
-one corner; `--samples N` for mismatch) or the whole `signoff run signoff/lavrin.toml`
-(report in build/signoff/lavrin/report.json); "pending" names the key in `signoff/pending`.
+Findings R1 to R29 of "lavrin design review of the plan" (the plan, R1 to R8; the first
+cut and the revised plan, R9 to R21; the rebuilt front end and its revised plan, R22 to
+R29) and the cases C1 to C4 of "Cases from a second review of the plan".
 
-| Finding | Test or run | Result now |
-|---|---|---|
-| R1 SNDR budget | bench noise (`benches/noise.sp`, `noise_post.py`): .noise of bias, gm, DAC and int1 into v1 in the four DAC states, time-weighted, shares printed; row noise_band (max 94 nV/rtHz, every corner); the model's sndr row | not met: 1285 nV/rtHz at tt (DAC 978, bias 828, gm 98, int1 19, rest 6; `signoff sim signoff/lavrin.toml noise --corner tt`, commit f35d33e; the transconductor's share alone is above the 70 allotted), flicker of the DAC's 0.5 uA references multiplied by 9 (pending: noise_band, dac_r17_filter); sndr not built (pending) |
-| R2 class-AB transconductor not linear | replaced by R9's conveyor; bench gm_hd | see R9 |
-| R3 cancellation over corners | bench gnet (`benches/gnet.sp`, `gnet_post.py`): cancel_frac, g_net at x1 = 0 and over +-40 mV at every corner; rows gnet, cancel_tt (>= 0.5 at tt) | cancel_frac 0.52 at tt (0.39..0.46 at the other corners, printed); g_net least over +-40 mV 53.1 (tt), 59.9 (ss_cold), 91.7 (ff_hot), 65.0 (sf_cold), 81.5 nS (fs_cold) (clean-clone CI run of commit ccc998d) |
-| R4 node-1 headroom | row v1_cm (gnet.v1_cm_v, 0.45..0.6 V, every corner); DAC margins in dac_iso, row dac_headroom (min 50 mV); transconductor margins printed by gm_hd | v1 CM 0.524 V (tt), 0.566 (ss_cold), 0.481 (ff_hot), 0.521 (sf_cold), 0.518 (fs_cold), set by int1's replica loop on REF1 (`signoff sim signoff/lavrin.toml gnet --corner C`, before the DAC of commit 09bdf5d; with the former diode on SN1 0.438 at ff_hot, CI run of commit ccc998d); common-mode conductance of node 1 4.05..5.06 uS a side (gcm1_us); DAC margins 50.7 (ff_hot) .. 80.4 mV (fs_cold) (`signoff sim signoff/lavrin.toml dac_iso --corner C`); with CLK running VCN now moves -0.2..+6.3 mV, VCP still 32..51 mV (pending: dac_clocked_bias); conveyor margins see R21 |
-| R5 C1 and x1's swing | C1 = 24 pF of MIM a side (plus about 4 pF of unit gates); dc prints x1 and x2 peaks inside the counted window at +-half scale | x1 peaks 47.8 / 47.0 mV, x2 20.6 / 21.0 mV at -0.2 / +0.2 V (tt, clean-clone CI run of commit d15badb; the other corners' dc runs stopped, pending offset); the gnet sweeps show g_net positive over +-40 mV |
-| R6 DAC path between v1p and v1n | bench dac_iso: g_pn in RZ, D = 1, D = 0; rows dac_iso_rz/d1/d0 (max 0.1 nS, every corner) | met at every corner: at most 0.060 nS (ff_hot RZ), 0.026 (fs_cold D = 1), under 0.014 elsewhere (`signoff sim signoff/lavrin.toml dac_iso --corner C`, commit 59106d6; the same in the clean-clone CI run of commit 5a42748); NMOS off gates kicked to about 0 V |
-| R7 forcing a high-gain node | gnet forces voltage (floating sources) with the DAC in each state; `[[fault]]` tests/faults/int1_gnet_negative.patch (int1's Re four times too long: G_A2 > G_A1 + g0, the plan's "G_A1 > G_A2 + g0" read with the sign that makes g_net negative), fails = spec:gnet | the patched copy reads gnet -103 nS at tt (`signoff sim` in a patched copy); the fault's result at every corner in the CI report |
-| R8 G_in arithmetic | row gain_error_tt (dc.gain_error_pct within +-2 % at tt); gain_error reported at every corner | -0.13 % at tt (clean-clone CI run of commit d15badb); -7.77 % at ss_cold, +0.68 % at fs_cold (clean-clone CI run of commit 2a2da0f, 2 ns maximum step) |
-| R9 conveyor transconductor | `spice/lavrin_gm.spice`; bench gm_hd (hd2, hd3, gin, DC transfer, X and margins at both -6 dBFS peaks, i_cm), row gm_hd3 (<= -90 dBc, every corner) | HD3 -99.2 (tt), -100.4 (ss_cold), -95.4 (ff_hot), -99.3 (sf_cold), -99.4 dBc (fs_cold); G_in 19.64 uS at tt; hold point X 0.3032..0.3253 V (see R21); 13.4 uW at tt (gm_hd at five corners; the same in the clean-clone CI run of commit 5a42748) |
-| R10 gnet cannot resolve node 1 | gnet and intgain rebuilt as static open-loop sweeps: clock stopped, DAC held by its logic in each state, x2 held while x1 sweeps and the reverse | rows gnet, gnet_mismatch, int1_gain; int1_gain_db 48.9 (tt), 47.2, 43.6, 47.5, 45.8 dB (ss_cold, ff_hot, sf_cold, fs_cold; CI run of commit ccc998d) |
-| R11 CI time | the whole `signoff run` timed (README, CI time); whole-modulator transients at reltol 1e-3 with a 1 ns step, checked against a reltol 1e-5, 0.5 ns run of the same deck | not met: the whole .ci/run took 46 minutes and 343 CPU-minutes on 8 cores (clean-clone CI run of commit d15badb; 92..94 minutes before the two-stage latch); 0.068 %FS off the reltol 1e-5 mean at zero input, tt (scratch copies of the offset deck, commit f35d33e's circuit) (pending ci_time, r11_accuracy) |
-| R12 sign of x1 | x1 = v1p - v1n, D = 1 lowers x1, stated in each block's header; dc prints dx1 over clocks whose bit is 1 and -1, row polarity; pytest test_corrected_mean_polarity_both_signs | dx1_d1 -21.2 mV, dx1_d0 +21.3 mV, sign -1 at tt (clean-clone CI run of commit d15badb; the other corners' dc runs stopped); the test passes (the stream read with the other sign is off by twice the end correction) |
-| R13 decimator wraps | not built (the decimator comes with the logic) | pending: decimator, lavrin:spec:decimator |
-| R14 ideal bench sources | `benches/modulator.inc`: input from VCVSs on VCM through 1 kohm a side, CLK through two sg13g2_inv_1 on a supply of their own; used by dc, offset, power, overload, startup | built; every whole-modulator bench includes it |
-| R15 loop stability | benches gm_loop (Tian probe, worst of DC inputs 0 and +-0.2 V, +-0.4 V printed) and gain_loop (Tian double injection, loaded by the latch); rows gm_loop_pm and gain_loop_pm (>= 45 degrees, every corner) | gm_loop 70.9..79.1 degrees (+-0.4 V: 57.6..63.2; gm_loop, five corners, commit b63e727); gain_loop 57.2..62.1 degrees (clean-clone CI run of commit 5a42748) |
-| R16 latched start, overload | the fixture holds v1p = v1n and v2p = v2n during the operating point (switches open at 1 ns), takes it with the latch in the D = 1 state (.ic) and starts with CLK high (DAC in RZ); peaks inside the counted window; bench overload (+-0.48 V for 200 clocks, then zero; row overload_recovery <= 200 clocks, watched 216 clocks after each return so that it counts up to 200) | start-up 0..44 clocks at every corner; over 30 seeds at tt 21..71 and seed 5 at 201, not met (the latch did not decide for about 95 clocks; pending startup_mismatch) (clean-clone CI run of commit d15badb); overload 45 (tt), 32 (ff_hot), 44 (sf_cold), 51 (ss_cold), 50 (fs_cold) clocks (`signoff sim signoff/lavrin.toml overload --corner C`, commit 3c1e84e; the 64 clocks watched before could not count past 48, doc/failures.md, section Overload); with the two-stage latch 49 (ss_cold), 30 (ff_hot), 44 (sf_cold), 50 (fs_cold), tt stopped at 54.4 us (clean-clone CI run of commit d15badb; pending overload_recovery) |
-| R17 DAC multiplies the bias noise | a 10 Hz gate low-pass in lavrin_dac; noise's share_bias_nv and share_dac_nv | not built: three recorded attempts failed on thin-oxide gate leakage (doc/failures.md); pending: dac_r17_filter, noise_band |
-| R18 open-loop transient cannot resolve g_net | gnet as .dc sweeps (reltol 1e-6, abstol 1e-13) in each DAC state, time-weighted 0.436/0.436/0.064/0.064, plus the DAC's switching charge from a transient of a second DAC alone (a circuit of its own at the same corner and seed, a-b-a windows on one data phase); beside it bench gnet_tran (`benches/gnet_tran.sp`): the same blocks with the clock running, the DAC driven 1010..., x1 forced -20/+20/-20 mV for 64 clocks each, the forcing current averaged over the last 32 clocks of each window (reltol 1e-5), row gnet_tran_tt (> 0 at tt) | the two methods differ by tens of nS in the DAC's switching term. With the DAC of commit a6c3938: static 53.1 nS at x1 = 0 (blocks 30.1, switching 23.1), transient 95.4 nS (drift between the outer windows 0.03 nA); with the DAC held in D = 1 (clock stopped) the transient reads 31.8 nS against the static 30.1, so the methods agree where nothing switches. With the DAC of commit 09bdf5d (cascode gates kicked off): static 83.8 nS (blocks 18.8, switching 64.9), transient 63.6 nS (`signoff sim signoff/lavrin.toml gnet|gnet_tran --corner tt`); with int1's replica loop and Re/Rp of commit 5a42748: static 67.6 nS (blocks 2.7, switching 65.0), transient 41.4 nS (clean-clone CI run of that commit). The second DAC alone, with ideal sources on its outputs, does not give the switching charge that the DAC gives on node 1 with int1 and the transconductor on it; the gnet rows keep the static method (its sign agreed in both), the transient row stands beside it at tt (pending: gnet_methods) |
-| R19 g_net mismatch | A1/A2 units PMOS 32u x 10u, NMOS 2u x 50u; int1's replica loop on SN1; gnet over 30 seeds at every corner (row gnet_mismatch) | at tt 54.6..78.8 nS (sigma 6.2 nS over 30 seeds, `signoff sim ... gnet --corner tt --samples 30`, commit 4f9880e), ff_hot 79.6..101.2 (sigma 5.4), fs_cold 80.7..110.1 nS (sigma 6.9) (`signoff sim signoff/lavrin.toml gnet --corner C --samples 30`, commit 3c1e84e); the ss_cold and sf_cold seeds that read -27 and -42 uS or gave no value in the clean-clone CI run of commit 5a42748 were ngspice's transient-op fallback, now switched off in the bench (doc/failures.md): with the bench change, ss_cold 80.2..121.5, sf_cold 63.6..99.8 nS over 30 seeds (copies of commit ca22890) |
-| R20 booster margin at the signal peaks | gm_loop at 0, +-0.2 V (the row) and +-0.4 V (printed) | met, see R15 |
-| R21 hold point | booster and replica NMOS sources on a shared node VSB held by a flipped voltage follower (follower of the booster NMOS's fingers on SVR, X = SVR + n UT ln 14); MC w=90u l=1u (W/L 90); gm_hd prints X and the margins; gm_loop prints the VSB loop's gain and margin (vsb_*) | X 0.3138 V at tt, 0.3032 (fs_cold) to 0.3253 V (ss_cold); least margins sink 23.2, MC 20.3 mV (ff_hot), booster PMOS 50.1 mV (sf_cold); VSB loop 50.3..80.4 deg (gm_hd, gm_loop, five corners, commit b63e727; X and margins the same in the clean-clone CI run of commit 5a42748) |
-| C1 class-AB transconductor without headroom | bench gm_hd on the conveyor (R9) | fixed: HD3 <= -96 dBc at every corner, class A at 4.7 uA a side |
-| C2 gnet measured the closed loop | gnet and intgain as open-loop static sweeps (R10, R18); fault int1_gnet_negative | fixed: the negative-g_net copy reads -103 nS and fails the row |
-| C3 19-bit decimator wraps at +FS | not built yet: the 20-bit decimator (R13) comes with the logic | not built (pending: decimator) |
-| C4 sign of x1 in the corrected mean | R12: x1 = v1p - v1n, the dc bench's sign check, the pytest case | fixed |
+Severity is the effect on a binding row of the specification: **high**, a binding row
+fails or has no figure; **medium**, a binding row only through a margin, a project row or
+a budget; **low**, a reported figure only.
 
-Seeds move the devices: at tt the booster trip-point difference of the
-transconductor has sigma 0.61 mV and its common-mode current 23.9 nA
-(`signoff sim signoff/lavrin.toml gm_hd --corner tt --samples 10`, 10 seeds), the DAC's
-source/sink ratio moves -1.66..+1.26 % over 10 seeds, sigma 0.92 % (`... dac_iso --corner tt --samples 10`; -2.4..+2.6 % before the DAC's mirror units grew),
-and int1's node conductance spreads with sigma 21 nS over 30 seeds (`... gnet --corner tt
---samples 30`).
+Runs named in the table:
+
+- *CI d15badb*: the clean-clone run of ``.ci/run`` at commit d15badb (``signoff run
+  signoff/lavrin.toml``, every corner and seed; figures in build/signoff/lavrin/).
+- *sim BENCH C, COMMIT*: ``signoff sim signoff/lavrin.toml BENCH --corner C`` at that
+  commit (``--samples N`` where named); *5 corners* is tt, ss_cold, ff_hot, sf_cold, fs_cold.
+- *pending KEY*: the row's key in ``signoff/pending``, with its best figure and reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 26 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run, and the result
+   * - R1
+     - -6 dBFS at ff_hot, every block at its allocation: 77.6 dB
+     - high (sndr)
+     - budget re-cut: noise 75 nV/rtHz, distortion and quantization -88 dBc; later by kind
+       (R22, R25, R26)
+     - bench noise, row noise_band; bench sndr. Not met: noise_band 1285 nV/rtHz at tt
+       (CI d15badb); front end 93.8..103.4 nV/rtHz against 80 (sim sndr 5 corners, commit
+       5f7a5e3); sndr see R22. Pending noise_band, lavrin:spec:sndr
+   * - R2
+     - class-AB transconductor on 1.5 uA a side clips: -50..-64 dBc against -92
+     - high (sndr)
+     - superseded by the conveyor (R9)
+     - bench gm_hd, row gm_hd3: see R9
+   * - R3
+     - g0 cancellation above 100 % cold (pairs latch), 57 % at ff_hot
+     - high (gnet, int1_gain)
+     - cancel at most half; lower g0 itself (long L, cascoded outputs)
+     - benches gnet, intgain; rows gnet, int1_gain, cancel_tt. Met: g_net 67.9 (tt) ..
+       98.5 nS, cancel_frac 0.518 at tt (CI d15badb)
+   * - R4
+     - v1 common mode 0.2..0.4 V: DAC sinks in triode at ff_hot and ss_cold
+     - high (gnet, offset)
+     - v1 common mode 0.45..0.6 V from int1's replica loop on SN1; stated margins
+     - rows v1_cm, dac_headroom. Met: v1 0.479..0.568 V, margins 50.7 (ff_hot) .. 80.4 mV
+       with CLK stopped (CI d15badb); with CLK running see R29
+   * - R5
+     - C1 = 10 pF: x1 swings +-82 mV against +-30, node 1 can latch on peaks
+     - medium (gnet)
+     - C1 = 24 pF of MIM a side; swing +-40 mV; g_net checked over +-40 mV
+     - dc prints x1 peaks, gnet sweeps +-40 mV. x1 peaks 47.8 / 47.0 mV at -0.2 / +0.2 V,
+       tt (CI d15badb), over the 40 mV aimed at; g_net positive over +-40 mV at 5 corners
+       (CI d15badb)
+   * - R6
+     - RZ joins v1p and v1n through a shared tail switch node (0.1..6 uS)
+     - high (gnet)
+     - complementary steered source and sink, both to one node in RZ, alternating p and n
+     - bench dac_iso, rows dac_iso_rz, _d1, _d0 (<= 0.1 nS). Met: at most 0.060 nS
+       (ff_hot, RZ) (CI d15badb)
+   * - R7
+     - a seed with g_net < 0 under a forced current settles latched and passes
+     - high (gnet)
+     - force voltage (floating sources), sign kept; a planted fault
+     - ``[[fault]]`` tests/faults/int1_gnet_negative.patch, fails spec:gnet. Caught: the
+       patched copy reads -118.5 nS at tt (sim gnet tt, working tree of commit f35d33e)
+   * - R8
+     - G_in sized to 16 uS: full scale 0.436 V, -8 % gain
+     - low (gain_error, reported)
+     - every number follows from I_DAC: G_in 19.6 uS at 4.5 uA
+     - row gain_error_tt (+-2 %). Met: -0.13 % at tt (CI d15badb); reported -7.77 % at
+       ss_cold (CI 2a2da0f)
+   * - R9
+     - class-AB inverter neither linear nor biased at 1.08 V: HD3 -50.1 dBc at tt
+     - high (sndr)
+     - rppd R_in into an inverter-regulated cascode (conveyor), class A, 4.5 uA a side
+     - bench gm_hd, row gm_hd3 (<= -90 dBc). Met: -95.4 (ff_hot) .. -100.4 dBc (CI d15badb)
+   * - R10
+     - closed-loop gnet: node 1 reads -7577, -868, +561 nS (scatter +-2 uS)
+     - high (gnet)
+     - open-loop static sweeps, clock stopped, DAC held in each state
+     - benches gnet, intgain; rows gnet, gnet_mismatch, int1_gain. Met: int1_gain 42.9
+       (ff_hot) .. 46.6 dB extracted (CI d15badb)
+   * - R11
+     - CI took 67 minutes; a 600-clock transient 7 minutes at tt
+     - medium (CI time)
+     - reltol 1e-3 with a 1 ns step, checked against a tight run; static block benches
+     - the timed CI run (README, CI time); the accuracy check. Not met: 46 min, 343
+       CPU-minutes (CI d15badb); 0.068 %FS off a reltol 1e-5 run (copies of the offset
+       deck, tt, commit f35d33e). Pending ci_time, r11_accuracy
+   * - R12
+     - x1 read with the wrong sign: the end correction doubles the error
+     - high (offset, linearity)
+     - x1 = v1p - v1n, D = 1 lowers x1, stated in every block
+     - row polarity; pytest test_corrected_mean_polarity_both_signs. -1 at tt (dx1 -21.2
+       mV, CI d15badb); the other corners stopped: pending polarity
+   * - R13
+     - d = +1 for 192 clocks gives 2^18: a 19-bit register wraps +FS to -FS
+     - high (decimator)
+     - 20-bit signed registers and output
+     - bench decimator (all ones, all zeros), ``[[fault]]`` tests/faults/sinc3_19bit.patch
+       fails spec:decimator. Built (commit a4a184c); pending decimator until its CI run
+   * - R14
+     - benches drive INP/INN from VCVSs and CLK from a pulse source directly
+     - medium (gain_error, decision)
+     - 1 kohm a side from sources referred to VCM; CLK through two kit inverters
+     - benches/modulator.inc, in every whole-modulator bench. Built
+   * - R15
+     - no feedback loop shows its stability (TIA, booster)
+     - medium (every row, through ringing)
+     - rows gm_loop_pm and gain_loop_pm, >= 45 degrees at every corner
+     - benches gm_loop, gain_loop. Met: 70.9..79.1 and 57.2..62.2 degrees (CI d15badb)
+   * - R16
+     - operating point with both integrators latched (x1 0.73 V); offset seeds sigma 0.5 %FS
+     - high (offset, offset_mismatch, startup)
+     - start from v1p = v1n, v2p = v2n, latch in D = 1; peaks in the counted window;
+       overload run
+     - rows offset_mismatch, startup, startup_mismatch, overload_recovery. Met:
+       -0.111..+0.750 %FS over 30 seeds, start-up 0..44 clocks (CI d15badb). Not met:
+       pending startup_mismatch, overload_recovery
+   * - R17
+     - DAC mirrors the bias noise by 9: about 225 nV/rtHz against 37
+     - high (sndr)
+     - none built: a 10 Hz gate filter failed three attempts on thin-oxide gate leakage
+       (doc/failures.md); the budget moved to the reference current (R25)
+     - bench noise, shares by block. Pending dac_r17_filter, noise_band
+   * - R18
+     - forced-x1 transient: a 20 mV step moves 0.39 nA, under the +-0.4 nA scatter
+     - high (gnet)
+     - .dc sweeps in each DAC state, time-weighted, plus the DAC's switching charge
+     - benches gnet and gnet_tran, row gnet_tran_tt. The methods differ: static 67.9,
+       transient 41.4 nS at tt (CI d15badb). Pending gnet_methods
+   * - R19
+     - tiny A units: g_net sigma about 100 nS against a 39..91 nS window
+     - high (gnet_mismatch)
+     - A units PMOS 32u x 10u, NMOS 2u x 50u, in moderate inversion
+     - row gnet_mismatch, 30 seeds at 5 corners. Met: least 54.7 nS (tt) (CI d15badb)
+   * - R20
+     - booster margin read at zero input: about 34 degrees at the -6 dBFS peak
+     - medium (gm_hd3, sndr)
+     - gm_loop at 0 and +-0.2 V (the row), +-0.4 V printed
+     - row gm_loop_pm. Met: 70.9..79.1 degrees (CI d15badb); +-0.4 V 57.6..63.2 (sim
+       gm_loop 5 corners, commit b63e727)
+   * - R21
+     - hold point from a bare booster NMOS: X 0.20..0.30 V, sink short of 0.25 V at ff_hot
+     - medium (gm_hd3, noise)
+     - booster and replica NMOS sources on a shared node held by a flipped voltage
+       follower; MC W/L 90
+     - gm_hd prints X and margins. X 0.303..0.325 V, least margin MC 20.3 mV at ff_hot (sim
+       gm_hd 5 corners, commit b63e727)
+   * - R22
+     - DAC flicker counted as stationary; in the loop still about 54 uV in band, SNR 68 dB
+     - high (sndr)
+     - DAC noise multiplied by its state (noise split, loop model); budget by kind
+     - bench sndr (sndr_db, sndr_noiseless_db) and the noise split. Not met: sndr_db 68.2 (ss_cold) .. 68.9 dB,
+       noiseless 92.3..98.9 dB (sim sndr 5 corners, commit 5f7a5e3).
+       Pending lavrin:spec:sndr, noise_band
+   * - R23
+     - near-balanced decision: both isolating inverters high, Q = QB; seed 5 stuck 95 clocks
+     - high (startup_mismatch)
+     - SR stage set only by OP low with ON restored, reset by the reverse (commit a0f0a35)
+     - bench latch, row latch_valid (0, +-1 uV, +-10 uV); startup_mismatch over 30 seeds.
+       Pending startup_mismatch until the CI run
+   * - R24
+     - whole-modulator runs stop ("timestep too small"): dc without figure at 4 corners
+     - high (offset, linearity, polarity, overload_recovery)
+     - mend at the cause (the latch's slow decisions); choose step and tolerances again
+     - a whole CI run with no stopped transient, its CPU-minutes. Not met: 4 dc runs and
+       overload at tt stopped (CI d15badb). Pending bias_convergence, ci_time, offset
+   * - R25
+     - gain noise of the 0.5 uA references about 150 ppm against 25: SNDR about 74.6 dB
+     - high (sndr)
+     - not repaired yet: a 30 ppm budget asks about 0.46 uW in one quiet reference stage,
+       bought back from other blocks
+     - dac_gain_noise_ppm at 5 corners; the model's sndr. Not met: 528..545 ppm
+       (sim sndr 5 corners, commit 5f7a5e3). Pending noise_band
+   * - R26
+     - DAC white about 59 nV/rtHz at ff_hot against 35; node 1 has no headroom for less
+     - medium (sndr)
+     - not repaired yet: booked at 45 nV/rtHz, front end 80
+     - dac_white_nv at 5 corners; dac_iso margins. Not met: 70.6 (ff_hot) ..
+       79.6 nV/rtHz (sim sndr 5 corners, commit 5f7a5e3). Pending noise_band
+   * - R27
+     - larger DAC units slow the references: 90 % at 5.1..5.8 us, start-up seeds drift
+     - medium (startup, startup_mismatch)
+     - not repaired yet: a power-up charge path that turns itself off
+     - startup, startup_mismatch; dac_iso t_start_us. Pending dac_startup, startup_mismatch
+   * - R28
+     - a split by frequency counts the DAC's white noise twice
+     - medium (sndr)
+     - split by device: main source, sink, cascodes white; every device upstream gain noise
+     - benches/noise_post.py split (commit 4a352dc), each device in one group; figures
+       with R25, R26
+   * - R29
+     - DAC headroom read with CLK stopped; running, VCP rises 32..51 mV
+     - medium (gnet, sndr through the DAC current)
+     - not repaired yet: margins with CLK running; a cascode off level outside the
+       reference branch
+     - dac_iso vcp_clocked_shift_mv, row dac_headroom. Pending dac_clocked_bias
+   * - C1
+     - class-AB transconductor without headroom
+     - high (sndr)
+     - the conveyor (R9)
+     - bench gm_hd: fixed, see R9
+   * - C2
+     - gnet measured the closed loop
+     - high (gnet)
+     - open-loop static sweeps (R10, R18) and the fault (R7)
+     - fixed, see R7 and R10
+   * - C3
+     - 19-bit decimator wraps at +FS
+     - high (decimator)
+     - 20-bit registers (R13)
+     - see R13
+   * - C4
+     - sign of x1 in the corrected mean
+     - high (offset, linearity)
+     - x1 = v1p - v1n (R12)
+     - fixed, see R12
