@@ -1,14 +1,14 @@
 SHELL := /bin/bash
 # lavrin: make sim (the modulator at tt), make layout (the drawn integrators), make
 # decimator (the sinc3 benches), make flow (the decimator through ORFS), make test (what CI
-# runs).
+# runs), make datasheet-runs and make datasheet (the datasheet's runs and plots, outside CI).
 PY ?= python3
 # The layout needs the klayout module (the kit's PCells): the EDA Python of the machine.
 LAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG := signoff/lavrin.toml
 DRAWN := signoff/lavrin_int1.toml signoff/lavrin_int2.toml
 
-.PHONY: deps deps-layout sim layout pngs test pytest signoff decimator flow
+.PHONY: deps deps-layout sim layout pngs test pytest signoff decimator flow datasheet datasheet-runs datasheet-sndr datasheet-dc
 
 deps:
 	$(PY) -m pip install --no-cache-dir -q -r requirements.txt
@@ -50,3 +50,21 @@ test: pytest layout
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	  tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
+
+# The datasheet's runs, outside CI (doc/datasheet.py; about two CPU-hours, at most 2 cores,
+# one signoff sim at a time): the sndr command bench at the five corners (the loop model's
+# parameters, the gnet sweeps), then the whole modulator at five DC inputs, one corner at a
+# time (the offset bench, benches/offset.sp, with vin set by --at). Into build/datasheet/.
+DATASHEET_RUNS ?= build/datasheet
+
+datasheet-sndr: deps layout
+	$(PY) doc/datasheet.py sndr-runs --runs $(DATASHEET_RUNS)
+
+datasheet-dc: deps layout
+	$(PY) doc/datasheet.py dc-runs --runs $(DATASHEET_RUNS)
+
+datasheet-runs: datasheet-sndr datasheet-dc
+
+# The datasheet's PNGs in doc/ from those runs; fails when a run, corner or figure is missing.
+datasheet: deps
+	$(PY) doc/datasheet.py plots --runs $(DATASHEET_RUNS)
