@@ -225,6 +225,8 @@ def source_line(rec, corner=None):
 
 def save(fig, name):
     path = ROOT / "doc" / name
+    fig.text(0.995, 0.005, "made by doc/datasheet.py (make datasheet)", ha="right", va="bottom",
+             fontsize=6, color="0.4")
     fig.savefig(path, dpi=100)
     size = path.stat().st_size
     if size > PNG_LIMIT:
@@ -403,7 +405,7 @@ SNDR_FIGS = ("sndr_db", "sndr_noiseless_db", "x1_peak_mv", "gin_us", "noise_fron
 
 def noise_shares(runs, corner):
     """Each block's share (benches/noise_post.py on the sndr run's noise spectra)."""
-    folder = runs / "sndr" / "spec" / "sndr" / corner / "noise"
+    folder = (runs / "sndr" / "spec" / "sndr" / corner / "noise").resolve()
     env = dict(os.environ, SIGNOFF_DIR=str(folder), ROOT=str(ROOT))
     res = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_post.py")], cwd=folder,
                          capture_output=True, text=True, env=env)

@@ -1,0 +1,170 @@
+# lavrin: second-order continuous-time sigma-delta modulator, IHP SG13G2
+
+lavrin converts a differential voltage in a 25 kHz band into a 1-bit stream at 12.8 MHz
+(256 times oversampling), for a battery-powered audio-band sensor chip. It is a
+second-order CIFF loop of two inverter-based C-gm integrators with one feed-forward path,
+a conveyor input transconductor (rppd input resistors), a return-to-zero complementary
+current-steering DAC whose sources never switch off, an inverter I/V summing gain stage
+and a two-stage ("double tail") StrongARM-type latch. Devices: sg13_lv MOS, cap_cmim,
+rppd; one 1.2 V supply. Targets of the specification: 78 dB peak SNDR in 25 kHz within
+30 uW. A sinc3 decimator by 64 (rtl/sinc3.sv, 20-bit signed output) is delivered beside
+the modulator and is not counted in its power.
+
+**Status: not signed off.** Rows not met and parts not built are listed with their reasons
+in `signoff/pending`; where a figure below is not in hand, the table says "see
+signoff/pending".
+
+## Sources of the figures
+
+Every figure names its source and its run:
+
+- *model*: the real-number loop model (model/lavrin_loop.sv) with the parameters that the
+  sndr command bench (benches/sndr.py) takes from block runs at the same corner: G_in's DC
+  transfer (gm_hd), g1, g2, G12, G1s, G2s (the static gnet sweeps), the DAC's charges
+  (dac_iso) and the noise split (noise). Its noise terms are estimates from .noise (ngspice
+  has no periodic noise analysis); the gain stage's delay is the 3 ns design budget.
+- *schematic*: transistor-level blocks from spice/, with junction areas and wire loads.
+- *extracted*: int1 and int2 drawn (layout/integrators.py) and extracted (capacitance);
+  every whole-modulator bench and the gnet benches simulate them extracted, the other
+  blocks as schematics.
+
+Runs: *CI d15badb* is the clean-clone run of `.ci/run` at commit d15badb (`signoff run
+signoff/lavrin.toml`); *sndr 5f7a5e3* is `signoff sim signoff/lavrin.toml sndr --corner
+tt,ss_cold,ff_hot,sf_cold,fs_cold` at commit 5f7a5e3 (blocks, benches and model as at
+commit 40075a6); *dc5* is `make datasheet-dc` (doc/datasheet.py). Corners: tt (1.2 V,
+27 C); ss_cold (ss, 1.08 V, 0 C, passives wcs); ff_hot (ff, 1.32 V, 70 C, passives bcs);
+sf_cold and fs_cold (1.08 V, 0 C).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V (1.08..1.32 V) |
+| INP, INN | in | differential input, full scale +-0.4 V, common mode = VCM, through the input resistors only (no gate) |
+| VCM | out | the transconductor's hold point, 0.303..0.325 V over corners (gm_hd): must not be loaded; drive INP/INN from buffers referred to it |
+| CLK | in | 12.8 MHz, rail to rail, 10 ns high (return to zero and decision) |
+| IBIAS | in | sinks 0.5 uA from a PMOS diode to VDD inside |
+| D | out | bitstream: 1 when the input is positive; no reset (powers up in either state) |
+
+Polarity: x1 = v1p - v1n; the transconductor is non-inverting; D = 1 lowers x1.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.2 V typical, 1.08..1.32 V |
+| Temperature | 0..70 C |
+| Clock | 12.8 MHz (T = 78.125 ns), 10 ns high |
+| Bias | 0.5 uA into IBIAS (the benches use an ideal source) |
+| Input | +-0.4 V differential full scale (FS), set at typical; driven through 1 kohm a side from sources referred to VCM in every bench |
+| Band, oversampling | 25 kHz, 256 |
+| Output | 1-bit stream; corrected mean over 512 clocks after 64 discarded, K = C1 / (2 I_DAC 0.872 T) |
+
+## Binding rows of the specification
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | Seeds | Source, run |
+|---|---|---|---|---|---|---|---|---|
+| offset (%FS) | -1..+1 | 0.062 | see signoff/pending | see signoff/pending | see signoff/pending | see signoff/pending | nominal | extracted int1/int2, CI d15badb (other corners stopped) |
+| offset_mismatch (%FS) | -1..+1 | -0.111..+0.750 (sigma 0.21) | | | | | 30 at tt | extracted, CI d15badb |
+| gain_error (%, reported) | | -0.13 | see signoff/pending | see signoff/pending | see signoff/pending | see signoff/pending | nominal | extracted, CI d15badb |
+| linearity (%FS) | <= 0.5 | 0.134 | see signoff/pending | see signoff/pending | see signoff/pending | see signoff/pending | nominal | extracted, CI d15badb |
+| int1_gain (dB) | >= 40 | 46.6 | 43.0 | 42.9 | 44.7 | 44.3 | nominal | extracted, CI d15badb |
+| gnet (nS, least over +-40 mV) | > 0 | 67.9 | 98.5 | 94.6 | 89.7 | 94.6 | nominal | extracted, CI d15badb |
+| gnet_mismatch (nS) | > 0 | 54.7..79.5 | 80.2..121.5 | 79.6..101.2 | 63.6..99.8 | 80.7..110.1 | 30 a corner | extracted, CI d15badb |
+| startup (clocks) | <= 200 | 0 | 44 | 0 | 41 | 0 | nominal | extracted, CI d15badb |
+| startup_mismatch (clocks) | <= 200 | 21..71, seed 5: 201 (see signoff/pending) | | | | | 30 at tt | extracted, CI d15badb |
+| sndr (dB, -6 dBFS) | >= 78 | 68.6 | 68.2 | 68.9 | 68.9 | 68.5 | nominal, noise seed 1 | model, sndr 5f7a5e3 (not met: see signoff/pending) |
+| power (uW) | <= 30 at tt | 29.65 | | | | | nominal | extracted, CI d15badb |
+| decision (ns) | <= 10 at ss_cold | | 3.21 | | | | nominal | schematic, CI d15badb |
+| model_match (%FS) | <= 1.5 | see signoff/pending | see signoff/pending | see signoff/pending | see signoff/pending | see signoff/pending | | model and transistors |
+| decimator (failures) | 0 | see signoff/pending | | | | | | logic (Icarus) |
+
+Stretch rows (printed, gating nothing): sndr_stretch (>= 85 dB, model) 68.2 dB at the worst
+corner (sndr 5f7a5e3); power_stretch (<= 15 uW) 29.65 uW (CI d15badb).
+
+The figures of CI d15badb were taken with the latch before commit a0f0a35 (design review
+R23); the latch has changed since, and those rows are to be rerun.
+
+## Figures
+
+**Spectrum, -6 dBFS, tt (model).** `doc/spectrum_tt.png`: the model's stream over 2^16
+clocks, Hann window, with the tt parameters of sndr 5f7a5e3.
+
+![Model spectrum at -6 dBFS, tt](spectrum_tt.png)
+
+**SNDR against input level (model).** `doc/sndr_level.png`: -80..0 dBFS in 5 dB steps, at
+tt and at the corner with the lowest sndr_db (ss_cold in sndr 5f7a5e3). Peak 68.6 dB at
+-5 dBFS (tt) and 68.9 dB at 0 dBFS (ss_cold): noise-limited (see the noise budget); at tt
+the SNDR falls at 0 dBFS, where the loop overloads.
+
+![SNDR against input level](sndr_level.png)
+
+**Corrected mean against DC input (transistors).** `doc/dc_transfer.png`: the whole
+modulator at -0.3, -0.15, 0, +0.15, +0.3 V at every corner (dc5), 577 clocks an input; a
+run that stopped has no figure and is marked.
+
+![Corrected mean against DC input](dc_transfer.png)
+
+**Node 1's net conductance against x1 (extracted int1 and int2).** `doc/gnet.png`: the
+static gnet sweeps of sndr 5f7a5e3, time-weighted over the DAC's states, with the DAC's
+switching term (benches/gnet_post.py).
+
+![g_net against x1](gnet.png)
+
+**Layout.** The drawn integrators (`make pngs`): `doc/layout_int1.png` (403.5 x 359.1 um)
+and `doc/layout_int2.png` (165.4 x 206.6 um).
+
+![int1 layout](layout_int1.png) ![int2 layout](layout_int2.png)
+
+## Noise budget by kind
+
+In-band rms over 25 kHz with a -6 dBFS tone, input-referred; estimates from .noise
+(lavrin architecture, section Budgets, for the allocation; sndr 5f7a5e3 for the figures).
+
+| Kind | Blocks | Allocation | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|---|
+| Front end (noise_front_nv, nV/rtHz) | lavrin_gm, lavrin_int1, the bias into gm | 80 | 99.5 | 98.0 | 103.4 | 94.4 | 93.8 |
+| DAC white (dac_white_nv, nV/rtHz) | lavrin_dac main source, sink, cascodes | 45 | 74.8 | 79.6 | 70.6 | 73.3 | 73.4 |
+| DAC gain noise (dac_gain_noise_ppm, of 2 I_DAC, 10 Hz..25 kHz) | lavrin_dac references, lavrin_bias | 30 | 541 | 540 | 528 | 532 | 545 |
+| SNDR with noise (model, dB) | | 78.7 at 27 C, 78.1 at 70 C | 68.6 | 68.2 | 68.9 | 68.9 | 68.5 |
+| SNDR without noise (model, dB) | quantization, leak, G_in's transfer | -86.2 dBc of distortion and quantization | 98.9 | 92.3 | 96.3 | 96.6 | 98.9 |
+
+Each block's share of the stationary noise density of node 1 (benches/noise_post.py,
+share_BLOCK_nv, the four DAC states weighted as they stand: an upper bound that counts the
+DAC's flicker as if it stayed in band), from the noise spectra of sndr 5f7a5e3 (`python3
+doc/datasheet.py figures`):
+
+| Share (nV/rtHz) | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| lavrin_gm | 97.8 | 96.3 | 101.9 | 92.7 | 92.2 |
+| lavrin_int1 | 19.3 | 19.0 | 18.8 | 18.6 | 18.2 |
+| lavrin_bias | 828 | 888 | 754 | 805 | 824 |
+| lavrin_dac | 978 | 1057 | 886 | 957 | 975 |
+| total (noise_band_nv; row noise_band, at most 94) | 1285 | 1383 | 1167 | 1254 | 1280 |
+
+## Power by block
+
+tt, 1.2 V, 27 C; total from the power bench (VDD current over 128 clocks after 64, zero
+input; extracted int1 and int2, CI d15badb); the split by block as measured in "lavrin
+architecture", section Budgets (Power).
+
+| Block | Power (uW) |
+|---|---|
+| lavrin_bias | 1.2 |
+| lavrin_gm | 13.4 |
+| lavrin_int1 | 2.4 |
+| lavrin_int2 | 1.8 |
+| lavrin_gain | 1.8 |
+| lavrin_latch and logic | about 2.4 |
+| lavrin_dac | 6.6 |
+| Total (power bench) | 29.65 (limit 30; stretch 15: see signoff/pending) |
+
+The clock driver (two kit inverters on a supply of their own) and the decimator are not
+counted.
+
+## Regenerating this datasheet's figures
+
+`make datasheet-runs` (outside CI, at most 2 cores, about two CPU-hours) makes the runs in
+build/datasheet/; `make datasheet` draws the PNGs from them and stops with a message when a
+run, corner or figure is missing. `python3 doc/datasheet.py figures` prints the model's and
+the noise split's figures at each corner.
