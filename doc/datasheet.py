@@ -11,7 +11,9 @@
                                                       runs, a table row a corner
 
 `make datasheet-runs` makes both sets of runs (outside CI: about 2 CPU-hours, at most 2
-cores); `make datasheet` the plots. DIR is build/datasheet unless given.
+cores); `make datasheet` the plots. DIR is build/datasheet unless given. The five inputs
+are -0.2, -0.1, 0, +0.1, +0.2 V (+-half scale): the dc bench's three among them, so that
+`figures` also gives offset, gain error and linearity at every corner.
 
 Runs. Each set goes through `signoff sim signoff/lavrin.toml` (the project's sign-off
 command) into DIR/sndr and DIR/dc5/CORNER, and a file run.txt beside it records the
@@ -46,7 +48,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 CONFIG = "signoff/lavrin.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_cold")
-DC_INPUTS = (-0.3, -0.15, 0.0, 0.15, 0.3)          # V differential (full scale 0.4 V)
+DC_INPUTS = (-0.2, -0.1, 0.0, 0.1, 0.2)            # V differential: +-half scale, the dc bench's three among them
 LEVELS = tuple(range(-80, 1, 5))                    # dBFS, SNDR against level
 CLOCKS = 2 ** 16                                    # as the sndr bench
 SEED = 1                                            # as the sndr bench without a sample
@@ -423,8 +425,25 @@ def noise_shares(runs, corner):
 
 
 def cmd_figures(args):
+    from lavrin.measure import dc_figures
     runs = Path(args.runs)
     rec = read_record(runs / "sndr")
+    if (runs / "dc5").is_dir():
+        print("# dc5: corrected mean at each input (transistors); offset, gain error and")
+        print("# linearity as the dc bench reads them from -0.2, 0, +0.2 V (lavrin.measure.dc_figures)")
+        print("| Corner | " + " | ".join(f"m({v:+.1f} V)" for v in DC_INPUTS)
+              + " | offset_pct | gain_error_pct | inl_pct | commit |")
+        print("|---" * (len(DC_INPUTS) + 5) + "|")
+        for corner in CORNERS:
+            crec = read_record(runs / "dc5" / corner)
+            means, stopped = dc_corner(runs, corner)
+            cells = [f"{means[v]:+.5f}" if v in means else stopped[v] for v in DC_INPUTS]
+            if all(v in means for v in (-0.2, 0.0, 0.2)):
+                f = dc_figures(means[-0.2], means[0.0], means[0.2])
+                cells += [f"{f['offset_pct']:.4f}", f"{f['gain_error_pct']:.3f}", f"{f['inl_pct']:.4f}"]
+            else:
+                cells += ["no figure"] * 3
+            print(f"| {corner} | " + " | ".join(cells) + f" | {crec['commit']} |")
     print(f"# {source_line(rec)}")
     print("| Corner | " + " | ".join(SNDR_FIGS + NOISE_SHARES) + " |")
     print("|---" * (1 + len(SNDR_FIGS) + len(NOISE_SHARES)) + "|")

@@ -100,8 +100,9 @@ the SNDR falls at 0 dBFS, where the loop overloads.
 ![SNDR against input level](sndr_level.png)
 
 **Corrected mean against DC input (transistors).** `doc/dc_transfer.png`: the whole
-modulator at -0.3, -0.15, 0, +0.15, +0.3 V at every corner (dc5), 577 clocks an input; a
-run that stopped has no figure and is marked.
+modulator at -0.2, -0.1, 0, +0.1, +0.2 V at every corner (dc5), 577 clocks an input, each
+a transient of the offset bench (the dc deck at one input); a run that stopped has no
+figure and is marked.
 
 ![Corrected mean against DC input](dc_transfer.png)
 
