@@ -310,7 +310,7 @@ def plot_sndr_level(runs, rec):
 def plot_dc(runs):
     import numpy as np
     plt = plt_module()
-    fig, (ax, bx) = plt.subplots(1, 2, figsize=(7.2, 3.6))
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(7.2, 4.2))
     recs, notes = {}, []
     for i, corner in enumerate(CORNERS):
         recs[corner] = read_record(runs / "dc5" / corner)
@@ -334,7 +334,8 @@ def plot_dc(runs):
     title = (f"Whole modulator (transistors, int1 and int2 extracted), 577 clocks an input\n"
              f"{cmd}, C each corner, commit {', '.join(commits)}")
     if notes:
-        title += "\nx: no figure, run " + "; ".join(notes)
+        rows = ["; ".join(notes[i:i + 3]) for i in range(0, len(notes), 3)]
+        title += "\nx: no figure, the run " + ";\n".join(rows)
         print("dc runs without a figure: " + "; ".join(notes))
     fig.suptitle(title, fontsize=7)
     fig.tight_layout()

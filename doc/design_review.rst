@@ -172,7 +172,9 @@ Runs named in the table:
      - high (offset, linearity, polarity, overload_recovery)
      - mend at the cause (the latch's slow decisions); choose step and tolerances again
      - a whole CI run with no stopped transient, its CPU-minutes. Not met: 4 dc runs and
-       overload at tt stopped (CI d15badb). Pending bias_convergence, ci_time, offset
+       overload at tt stopped (CI d15badb); with the latch of commit a0f0a35, 8 of 25
+       single-input dc runs stopped (``make datasheet-dc``, five corners, commit 4fecbf3).
+       Pending bias_convergence, ci_time, offset
    * - R25
      - gain noise of the 0.5 uA references about 150 ppm against 25: SNDR about 74.6 dB
      - high (sndr)

@@ -31,7 +31,9 @@ Every figure names its source and its run:
 Runs: *CI d15badb* is the clean-clone run of `.ci/run` at commit d15badb (`signoff run
 signoff/lavrin.toml`); *sndr 5f7a5e3* is `signoff sim signoff/lavrin.toml sndr --corner
 tt,ss_cold,ff_hot,sf_cold,fs_cold` at commit 5f7a5e3 (blocks, benches and model as at
-commit 40075a6); *dc5* is `make datasheet-dc` (doc/datasheet.py). Corners: tt (1.2 V,
+commit 40075a6); *dc5* is `make datasheet-dc` (doc/datasheet.py: `signoff sim
+signoff/lavrin.toml offset --corner C --samples 0 --at vin=-0.2,-0.1,0,0.1,0.2 -j 2`, one
+corner at a time). Corners: tt (1.2 V,
 27 C); ss_cold (ss, 1.08 V, 0 C, passives wcs); ff_hot (ff, 1.32 V, 70 C, passives bcs);
 sf_cold and fs_cold (1.08 V, 0 C).
 
@@ -64,10 +66,10 @@ Polarity: x1 = v1p - v1n; the transconductor is non-inverting; D = 1 lowers x1.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | Seeds | Source, run |
 |---|---|---|---|---|---|---|---|---|
-| offset (%FS) | -1..+1 | 0.062 | see signoff/pending | see signoff/pending | see signoff/pending | see signoff/pending | nominal | extracted int1/int2, CI d15badb (other corners stopped) |
+| offset (%FS) | -1..+1 | 0.062 | -0.106 | see signoff/pending | -0.028 | -0.092 | nominal | extracted int1/int2; tt CI d15badb (0.062 also in dc5), other corners dc5 (ff_hot stopped) |
 | offset_mismatch (%FS) | -1..+1 | -0.111..+0.750 (sigma 0.21) | | | | | 30 at tt | extracted, CI d15badb |
-| gain_error (%, reported) | | -0.13 | see signoff/pending | see signoff/pending | see signoff/pending | see signoff/pending | nominal | extracted, CI d15badb |
-| linearity (%FS) | <= 0.5 | 0.134 | see signoff/pending | see signoff/pending | see signoff/pending | see signoff/pending | nominal | extracted, CI d15badb |
+| gain_error (%, reported) | | -0.13 | -7.78 | see signoff/pending | see signoff/pending | see signoff/pending | nominal | extracted; tt CI d15badb, ss_cold dc5 (the others stopped at +-0.2 V) |
+| linearity (%FS) | <= 0.5 | 0.134 | 0.336 | see signoff/pending | see signoff/pending | see signoff/pending | nominal | extracted; tt CI d15badb (dc5: 0.177), ss_cold dc5 (the others stopped at +-0.2 V) |
 | int1_gain (dB) | >= 40 | 46.6 | 43.0 | 42.9 | 44.7 | 44.3 | nominal | extracted, CI d15badb |
 | gnet (nS, least over +-40 mV) | > 0 | 67.9 | 98.5 | 94.6 | 89.7 | 94.6 | nominal | extracted, CI d15badb |
 | gnet_mismatch (nS) | > 0 | 54.7..79.5 | 80.2..121.5 | 79.6..101.2 | 63.6..99.8 | 80.7..110.1 | 30 a corner | extracted, CI d15badb |
@@ -83,7 +85,21 @@ Stretch rows (printed, gating nothing): sndr_stretch (>= 85 dB, model) 68.2 dB a
 corner (sndr 5f7a5e3); power_stretch (<= 15 uW) 29.65 uW (CI d15badb).
 
 The figures of CI d15badb were taken with the latch before commit a0f0a35 (design review
-R23); the latch has changed since, and those rows are to be rerun.
+R23); the latch has changed since, and those rows are to be rerun. dc5 was run with the
+latch of commit a0f0a35 (records at commits 295bece and 4fecbf3, whose blocks, benches and
+model are those of 40075a6).
+
+Corrected mean at each DC input (transistors, int1 and int2 extracted; dc5; "stopped": the
+transient ended with "timestep too small" at that time, and the run has no figure; see
+signoff/pending, bias_convergence):
+
+| Corner | -0.2 V | -0.1 V | 0 V | +0.1 V | +0.2 V |
+|---|---|---|---|---|---|
+| tt | -0.49713 | -0.24629 | +0.00062 | stopped at 24.38 us | +0.50191 |
+| ss_cold | -0.45881 | stopped at 15.31 us | -0.00106 | +0.23419 | +0.46339 |
+| ff_hot | -0.52705 | stopped at 31.56 us | stopped at 17.34 us | +0.26961 | stopped at 11.80 us |
+| sf_cold | -0.50030 | -0.24998 | -0.00028 | +0.25236 | stopped at 35.39 us |
+| fs_cold | stopped at 41.72 us | -0.24970 | -0.00092 | stopped at 25.16 us | +0.50631 |
 
 ## Figures
 
