@@ -260,3 +260,62 @@ The conveyor (sim gm_hd, gm_loop unless scratch):
   lavrin.loop`); 40.4 mV at -0.2 V DC, open.
 
 ## Latest
+
+### Latch: Q = QB and start-up seed 5 (R23)
+- Failed: at near-balanced decisions both regenerating outputs fell, both isolating inverters
+  rose and the NOR SR latch saw set and reset together. Fix: set = NOR(OP, ONB), reset =
+  NOR(ON, OPB) behind high-threshold inverters: outputs that fall together leave Q, QB as they
+  were. Bench `latch` (0, +-1 uV, +-10 uV, 64 clocks each), row latch_valid.
+- Start-up seed 5 (tt) read 201 with the gated SR stage too. Cause read from a rerun with the
+  latch's nodes saved (`signoff sim signoff/lavrin.toml startup --corner tt --samples 5`, seed
+  5): D stayed 1 while v(GP) - v(GN) fell to -120 mV; the latch's input offset at that seed
+  was beyond 100 mV. Latch alone, 8 seeds at tt, v(GP), v(GN) at 0.44 V: offset sigma 28 mV.
+  The preamplifier's tail (2u/0.13u) charged DP/DN in about 0.15 ns, so both pull-ups let go
+  together and the regenerating stage's own mismatch decided. Fix: preamplifier tail
+  0.5u/0.5u, pull-ups 1u/0.13u, latch tail 0.15u/0.3u: offset sigma 5.8 mV (8 seeds),
+  seeds 1..5 start in 24..45 clocks. Tried: stronger regenerating devices (broke the
+  decision), pull-ups 1.5u with a 0.3u tail (sigma 5.5 mV but 30.6 uW at tt).
+### Whole-modulator stops with the gated latch (R24)
+- Failed: with the gated SR stage (and the lower-offset latch) the dc bench still stopped with
+  "timestep too small" at ff_hot (vin 0, 27.27 us), sf_cold (-0.2 V, 28.67 us), fs_cold
+  (-0.2 V, 24.14 us; 0 V, 23.05 us), and the latch bench at ss_cold (12.66 us); each
+  0.3..2.8 ns after a CLK rise (`signoff sim signoff/lavrin.toml dc --corner
+  ff_hot,sf_cold,fs_cold`, working tree of commit 7b08b5d).
+- Read at the latch bench's stop (every node saved): v(GP) = v(GN) to 0.1 mV, OP and ON both
+  at 0.50..0.53 V and starting to part, the isolating inverters and the set/reset NORs in
+  their linear region, set and reset at 0.10..0.12 V (never both asserted); the steps had
+  grown to 0.3 ns, then none converged down to 1e-21 s. The SR stage was not the cause.
+- Tried on the five stops (each rerun alone up to its stop time): trapezoidal integration
+  and a 0.5 ns maximum step each ran through all five; on the whole dc deck at ff_hot,
+  sf_cold and fs_cold each stopped elsewhere (trap at 18.75 us, 0.5 ns at 21.88 us). Neither
+  is adopted. The latch bench itself stopped at ff_hot and sf_cold with a 0.5 ns step and at
+  tt, ff_hot and fs_cold with trapezoidal integration, in its exactly balanced clocks
+  (`signoff sim signoff/lavrin.toml latch --corner ...`, scratch edits of the bench).
+- Read at the latch bench's stop at ff_hot (4.454 us): a restart with `uic` from the node
+  voltages of the last accepted point (or of three points before it) runs through and the
+  latch decides; ngspice's own run cut the step from 77 ps to 1e-21 s without converging. The
+  stop follows the integration history, not the circuit's state; one reading is that a
+  device's stored charge does not match its node voltages, so that smaller steps make the
+  companion current larger. Not proven; open (pending bias_convergence).
+- The whole modulator at five DC inputs and five corners (offset deck, `--at vin=...`, latch
+  of commit a0f0a35) stopped in 8 of 25 runs (doc/datasheet.md, section Transfer).
+
+### int1's replica loop margin
+- Failed: with its 0.6 pF capacitor from FB1 to VSS the loop read 45.4 deg at ff_hot (46.6 at
+  tt); a larger capacitor to VSS lowered it (1.2 pF 42.6, 2.4 pF 38.0 deg at ff_hot). Cause: a
+  slow path through v1's common mode (C1 against the A units, a pole near 3 kHz) lags at the
+  crossover. Fix: the same capacitor from FB1 to SN1: 53.7..66.1 deg over the corners
+  (int1_cm_loop, commit 5542d4c).
+
+### Decimator benches and flow
+- The reset bench first read 454 unknown outputs: the bench left d unknown at the first edge
+  after reset. Fix: the bench drives d at release.
+- The flow's first run showed one GDS DRC item, GFil.g (global GatPoly density): a chip-level
+  density rule judged on the block alone. It is now counted with the deck's other chip-level
+  density rules (gds_density_items), apart from violations.
+
+### Measurement software
+- A tone 0.37 bin off a bin centre with a true SNR of 80 dB read about 43 dB without a word:
+  the Hann window's sidelobes fall off slowly. Fix: sndr_db widens the signal lobe up to
+  +-16 bins while the tone's leakage stays under 5 % of the counted noise, and refuses the
+  stream beyond that (tests/test_measure.py).
