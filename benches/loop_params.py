@@ -236,3 +236,25 @@ def write(folder, p, bench):
                  f"{os.environ.get('SIGNOFF_CORNER', '?')}, written by benches/{bench} from "
                  f"the block runs in this folder")
     return pfile
+
+
+def print_params(p, figs):
+    """Prints each model parameter (p_NAME) and each block figure it came from."""
+    for key, val in p.items():
+        print(f"p_{key} = {val:.6g}")
+    for key, val in figs.items():
+        print(f"{key} = {val:.5g}")
+
+
+def bench_main(name, main):
+    """Runs a command bench's main(); any failure is a message and exit status 1."""
+    from lavrin.measure import MeasureError
+    from lavrin.model import ModelError
+    try:
+        sys.exit(main())
+    except (BenchError, ModelError, MeasureError, SystemExit, OSError, ValueError) as exc:
+        if isinstance(exc, SystemExit) and exc.code in (0, None):
+            raise
+        print(f"{name}: {exc}", file=sys.stderr)
+        sys.exit(1)
+

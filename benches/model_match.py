@@ -19,10 +19,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path.cwd().resolve() / "benches"))
-from loop_params import BenchError, corner_params, env, spice, write  # noqa: E402
+from loop_params import bench_main, print_params, corner_params, env, spice, write  # noqa: E402
 import dc_post  # noqa: E402
-from lavrin.measure import MeasureError, corrected_mean, k_design, read_wave, sample_stream  # noqa: E402
-from lavrin.model import ModelError, run as run_model  # noqa: E402
+from lavrin.measure import corrected_mean, k_design, read_wave, sample_stream  # noqa: E402
+from lavrin.model import run as run_model  # noqa: E402
 
 INPUTS = (("-0.2", "minus"), ("0", "zero"), ("0.2", "plus"))   # tags as the deck writes them
 
@@ -49,20 +49,11 @@ def main():
         worst = max(worst, abs(diff))
         lines += [f"m_tr_{name} = {m_tr:.6f}", f"m_model_{name} = {m_model:.6f}",
                   f"diff_{name}_pct = {diff:.4f}"]
-    for key, val in p.items():
-        print(f"p_{key} = {val:.6g}")
-    for key, val in figs.items():
-        print(f"{key} = {val:.5g}")
+    print_params(p, figs)
     print("\n".join(lines))
     print(f"model_error_pct = {worst:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, ModelError, MeasureError, SystemExit, OSError, ValueError) as exc:
-        if isinstance(exc, SystemExit) and exc.code in (0, None):
-            raise
-        print(f"model_match: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("model_match", main)

@@ -18,9 +18,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path.cwd().resolve() / "benches"))
-from loop_params import BenchError, corner_params, env, noiseless, write  # noqa: E402
-from lavrin.measure import MeasureError, sndr_db  # noqa: E402
-from lavrin.model import ModelError, run as run_model  # noqa: E402
+from loop_params import bench_main, print_params, corner_params, env, noiseless, write  # noqa: E402
+from lavrin.measure import sndr_db  # noqa: E402
+from lavrin.model import run as run_model  # noqa: E402
 
 CLOCKS = 2 ** 16
 
@@ -38,10 +38,7 @@ def main():
     s = sndr_db(r["d"], r["fs"], 25e3, r["f_sig_hz"])
     sq = sndr_db(rq["d"], rq["fs"], 25e3, rq["f_sig_hz"])
 
-    for key, val in p.items():
-        print(f"p_{key} = {val:.6g}")
-    for key, val in figs.items():
-        print(f"{key} = {val:.5g}")
+    print_params(p, figs)
     print(f"f_sig_hz = {r['f_sig_hz']:.6g}")
     print(f"amp_v = {r['amp_v']:.6g}")
     print(f"x1_peak_mv = {np.max(np.abs(r['x1'])) * 1e3:.4g}")
@@ -51,10 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, ModelError, MeasureError, SystemExit, OSError, ValueError) as exc:
-        if isinstance(exc, SystemExit) and exc.code in (0, None):
-            raise
-        print(f"sndr: {exc}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("sndr", main)
