@@ -69,7 +69,11 @@ Runs named in the table:
      - high (gnet)
      - force voltage (floating sources), sign kept; a planted fault
      - ``[[fault]]`` tests/faults/int1_gnet_negative.patch, fails spec:gnet. Caught: the
-       patched copy reads -118.5 nS at tt (sim gnet tt, working tree of commit f35d33e)
+       patched copy reads -118.5 nS at tt (sim gnet tt, working tree of commit f35d33e);
+       caught at every corner, -118.5..-66.0 nS (CI 18b9059). The second circuit fault,
+       tests/faults/gm_rin_short.patch (R_in a tenth of its length), fails
+       spec:sndr_noiseless through the model: 8.2 dB at tt (sim sndr tt, patched copy of
+       commit 74f8a47)
    * - R8
      - G_in sized to 16 uS: full scale 0.436 V, -8 % gain
      - low (gain_error, reported)
@@ -91,9 +95,10 @@ Runs named in the table:
      - CI took 67 minutes; a 600-clock transient 7 minutes at tt
      - medium (CI time)
      - reltol 1e-3 with a 1 ns step, checked against a tight run; static block benches
-     - the timed CI run (README, CI time); the accuracy check. Not met: 46 min, 343
-       CPU-minutes (CI d15badb); 0.068 %FS off a reltol 1e-5 run (copies of the offset
-       deck, tt, commit f35d33e). Pending ci_time, r11_accuracy
+     - the timed CI run (README, CI time); the accuracy check. Accuracy met: the offset
+       deck at tt reads 0.0595 %FS against 0.0580 of a reltol 1e-5, 0.5 ns copy (commit
+       7b08b5d's latch). CI time not met: 60 min, 441 CPU-minutes (CI 18b9059). Pending
+       ci_time
    * - R12
      - x1 read with the wrong sign: the end correction doubles the error
      - high (offset, linearity)
@@ -105,7 +110,7 @@ Runs named in the table:
      - high (decimator)
      - 20-bit signed registers and output
      - bench decimator (all ones, all zeros), ``[[fault]]`` tests/faults/sinc3_19bit.patch
-       fails spec:decimator. Built (commit a4a184c); pending decimator until its CI run
+       fails spec:decimator. Met: 0 failures, fault caught (CI 18b9059)
    * - R14
      - benches drive INP/INN from VCVSs and CLK from a pulse source directly
      - medium (gain_error, decision)
@@ -115,15 +120,18 @@ Runs named in the table:
      - no feedback loop shows its stability (TIA, booster)
      - medium (every row, through ringing)
      - rows gm_loop_pm and gain_loop_pm, >= 45 degrees at every corner
-     - benches gm_loop, gain_loop. Met: 70.9..79.1 and 57.2..62.2 degrees (CI d15badb)
+     - benches gm_loop, gain_loop, and for the two loops found later gm_vsb_loop (the VSB
+       follower) and int1_cm_loop (int1's replica loop; its capacitor moved from FB1-VSS to
+       FB1-SN1). Met: 70.9..79.1, 57.3..62.2, 49.8..80.4 and 53.7..66.1 degrees (CI 18b9059)
    * - R16
      - operating point with both integrators latched (x1 0.73 V); offset seeds sigma 0.5 %FS
      - high (offset, offset_mismatch, startup)
      - start from v1p = v1n, v2p = v2n, latch in D = 1; peaks in the counted window;
        overload run
-     - rows offset_mismatch, startup, startup_mismatch, overload_recovery. Met:
-       -0.111..+0.750 %FS over 30 seeds, start-up 0..44 clocks (CI d15badb). Not met:
-       pending startup_mismatch, overload_recovery
+     - rows offset_mismatch, startup, startup_mismatch, overload_recovery. Start-up 0..45
+       clocks at every corner, 0..45 over 29 seeds; offset -0.271..+0.776 %FS over 21 seeds;
+       overload 33..50 clocks (CI 18b9059). No figure where runs stopped: pending
+       offset_mismatch, startup_mismatch, overload_recovery
    * - R17
      - DAC mirrors the bias noise by 9: about 225 nV/rtHz against 37
      - high (sndr)
@@ -158,36 +166,42 @@ Runs named in the table:
      - DAC flicker counted as stationary; in the loop still about 54 uV in band, SNR 68 dB
      - high (sndr)
      - DAC noise multiplied by its state (noise split, loop model); budget by kind
-     - bench sndr (sndr_db, sndr_noiseless_db) and the noise split. Not met: sndr_db 68.2 (ss_cold) .. 68.9 dB,
-       noiseless 92.3..98.9 dB (sim sndr 5 corners, commit 5f7a5e3).
-       Pending lavrin:spec:sndr, noise_band
+     - bench sndr (sndr_db, sndr_noiseless_db) and the noise split rows noise_front,
+       dac_white, dac_gain_noise. Not met: sndr_db 68.5..69.2 dB, noiseless 92.3..98.9 dB
+       (CI 18b9059). Pending lavrin:spec:sndr, noise_front, dac_white, dac_gain_noise
    * - R23
      - near-balanced decision: both isolating inverters high, Q = QB; seed 5 stuck 95 clocks
      - high (startup_mismatch)
      - SR stage set only by OP low with ON restored, reset by the reverse (commit a0f0a35)
-     - bench latch, row latch_valid (0, +-1 uV, +-10 uV); startup_mismatch over 30 seeds.
-       Pending startup_mismatch until the CI run
+     - bench latch, row latch_valid (0, +-1 uV, +-10 uV). 0 invalid clocks at tt and
+       sf_cold; stopped at the other corners (CI 18b9059, pending latch_valid). Seed 5's
+       start-up (201) was the latch's input offset, beyond 100 mV there: preamplifier and
+       pull-ups resized, sigma 28 to 5.8 mV (latch alone, 8 seeds); seed 5 now 45 clocks
    * - R24
      - whole-modulator runs stop ("timestep too small"): dc without figure at 4 corners
      - high (offset, linearity, polarity, overload_recovery)
      - mend at the cause (the latch's slow decisions); choose step and tolerances again
      - a whole CI run with no stopped transient, its CPU-minutes. Not met: 4 dc runs and
        overload at tt stopped (CI d15badb); with the latch of commit a0f0a35, 8 of 25
-       single-input dc runs stopped (``make datasheet-dc``, five corners, commit 4fecbf3).
-       Pending bias_convergence, ci_time, offset
+       single-input dc runs stopped (``make datasheet-dc``, five corners, commit 4fecbf3);
+       CI 18b9059 stopped the dc deck at 3 corners, 9 of 30 offset seeds, 1 start-up seed,
+       overload and the latch bench at 3 corners. A restart from the last accepted point
+       runs through; trap and a 0.5 ns step moved the stops. Pending bias_convergence
    * - R25
      - gain noise of the 0.5 uA references about 150 ppm against 25: SNDR about 74.6 dB
      - high (sndr)
      - not repaired yet: a 30 ppm budget asks about 0.46 uW in one quiet reference stage,
        bought back from other blocks
      - dac_gain_noise_ppm at 5 corners; the model's sndr. Not met: 528..545 ppm
-       (sim sndr 5 corners, commit 5f7a5e3). Pending noise_band
+       (sim sndr 5 corners, commit 5f7a5e3); 490..583 ppm (CI 18b9059). Pending
+       dac_gain_noise
    * - R26
      - DAC white about 59 nV/rtHz at ff_hot against 35; node 1 has no headroom for less
      - medium (sndr)
      - not repaired yet: booked at 45 nV/rtHz, front end 80
      - dac_white_nv at 5 corners; dac_iso margins. Not met: 70.6 (ff_hot) ..
-       79.6 nV/rtHz (sim sndr 5 corners, commit 5f7a5e3). Pending noise_band
+       79.6 nV/rtHz (sim sndr 5 corners, commit 5f7a5e3; the same in CI 18b9059). Pending
+       dac_white
    * - R27
      - larger DAC units slow the references: 90 % at 5.1..5.8 us, start-up seeds drift
      - medium (startup, startup_mismatch)

@@ -6,7 +6,8 @@ devices, cap_cmim, rppd): 1.2 V, 12.8 MHz clock, 25 kHz band at 256 times oversa
 a return-to-zero complementary current-steering DAC, an inverter I/V summing gain stage and a
 two-stage ("double tail") StrongARM-type latch (a PMOS integrating preamplifier and a
 regenerating stage with its own tail; the one-stage StrongARM could not regenerate early
-at the slow corner: doc/failures.md). Target: 78 dB peak SNDR within 30 uW. Full scale is +-0.4 V differential.
+at the slow corner: doc/failures.md) whose SR stage is set or reset only by one output
+low with the other restored, so that Q and QB stay complementary at a balanced decision. Target: 78 dB peak SNDR within 30 uW. Full scale is +-0.4 V differential.
 
 ```
          VCM (out)                      CLK (in, 10 ns high = RZ + decision)
@@ -30,106 +31,138 @@ operating point with D = 1).
 
 ## Status and results
 
-The modulator converts at every corner with the rebuilt front end (the conveyor
-transconductor with its VSB follower, the integrators with large matched A units, int1's
-replica loop on SN1, the DAC with kicked-off cascode gates) and the drawn, extracted
-integrators. Rows not met and parts not built are listed with their reasons in
-`signoff/pending`, which CI prints; only a last line of `SIGNOFF PASS` is a sign-off, and
-this project is not signed off. The whole `signoff run` gives every row at every corner and
-seed in build/signoff/lavrin/report.json.
+Everything the specification names is built: the modulator as transistors with int1 and
+int2 drawn and extracted, the real-number loop model (`model/lavrin_loop.sv`) with its
+sndr and model_match command benches, the sinc3 decimator (`rtl/sinc3.sv`) with its
+self-checking bench, reset test and OpenROAD flow, and the datasheet
+(`doc/datasheet.md`, with its figures and their runs). The project is not signed off:
+rows not met are listed with their figures and reasons in `signoff/pending`, which CI
+prints; only a last line of `SIGNOFF PASS` is a sign-off.
 
-Not yet robust: whole-modulator transients still stop now and then with ngspice's
-"timestep too small" (ngspice names node ibias, which is only the first free node of its
-list); a stopped run gives its rows no value, and those rows stand in `signoff/pending`. The
-two-stage latch decides quickly and took most of the stops and about half of CI's time away,
-but a decision of a very small input can still drive both sides of its SR latch, and at one
-start-up seed the latch did not decide for about 95 clocks (doc/failures.md; pending
-bias_convergence, startup_mismatch).
+Not met:
+- SNDR: the model gives 68.5..69.2 dB at -6 dBFS against 78, set by noise: the DAC's
+  references (gain noise 490..583 ppm against 30), the DAC's main devices (70.6..79.6
+  nV/rtHz against 45) and the front end (93.8..103.4 against 80). Without noise it gives
+  92.3..98.9 dB.
+- Runs that stop: whole-modulator transients and the latch bench still stop with
+  ngspice's "timestep too small" at near-balanced latch decisions, 0.3..2.8 ns after a CLK
+  rise (doc/failures.md; pending bias_convergence). In the run below 16 transients stopped,
+  and the rows they feed have no figure there (offset, linearity, polarity and model_match
+  at ss_cold, sf_cold, fs_cold; 9 offset seeds; 1 start-up seed; overload at ss_cold; the
+  latch bench at ss_cold, ff_hot, fs_cold). On this kind of machine the same runs stop in
+  every run; another machine may stop elsewhere.
+- CI time: 441 CPU-minutes against 200 (section CI time).
+- Power: 29.9991 uW at tt, met by 0.001 uW.
 
-Figures below are from the clean-clone run of `.ci/run` at commit d15badb (`signoff run
-signoff/lavrin.toml`, folders build/signoff/lavrin/spec/BENCH/CORNER); "stopped" marks a run
-that ended with "timestep too small" and gave no value.
+Figures below are from the clean-clone run of `.ci/run` at commit 18b9059 (`signoff run
+signoff/lavrin.toml`, folders build/signoff/lavrin/spec/BENCH/CORNER); "stopped" marks a
+run that ended with "timestep too small" and gave no value. Sources: int1 and int2
+extracted, the other blocks schematic; sndr and model_match use the loop model.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|
-| offset (dc.offset_pct) | -1..+1 %FS | 0.062 | stopped | stopped | stopped | stopped |
-| gain_error (dc.gain_error_pct) | reported | -0.13 | stopped | stopped | stopped | stopped |
-| linearity (dc.inl_pct) | <= 0.5 %FS | 0.134 | stopped | stopped | stopped | stopped |
-| offset_mismatch (30 seeds at tt) | -1..+1 %FS | -0.111..+0.750 (sigma 0.21) | | | | |
-| int1_gain (intgain.int1_gain_db, extracted int1) | >= 40 dB | 46.6 | 43.0 | 42.9 | 44.7 | 44.3 |
-| gnet (gnet.gnet_min_ns) | > 0 nS | 67.9 | 98.5 | 94.6 | 89.7 | 94.6 |
-| gnet_mismatch (30 seeds) | > 0 nS | 54.7..79.5 | 80.2..121.5 | 79.6..101.2 | 63.6..99.8 | 80.7..110.1 |
-| startup (startup.startup_clocks) | <= 200 | 0 | 44 | 0 | 41 | 0 |
-| startup_mismatch (30 seeds at tt) | <= 200 | 21..71 and seed 5: 201, not met | | | | |
-| power (power.power_uw) | <= 30 uW at tt | 29.65 | | | | |
-| power_stretch | <= 15 uW | 29.65, not met | | | | |
-| decision (decision.decision_ns) | <= 10 ns at ss_cold | | 3.21 | | | |
-| sndr, sndr_stretch, model_match, decimator | | not built (pending) | | | | |
+| offset (dc.offset_pct) | -1..+1 %FS | 0.057 | stopped | 0.307 | stopped | stopped |
+| gain_error (dc.gain_error_pct) | reported | -0.20 | stopped | +6.35 | stopped | stopped |
+| linearity (dc.inl_pct) | <= 0.5 %FS | 0.239 | stopped | 0.101 | stopped | stopped |
+| offset_mismatch (30 seeds at tt) | -1..+1 %FS | -0.271..+0.776 (21 seeds; 9 stopped) | | | | |
+| int1_gain (intgain, extracted int1) | >= 40 dB | 46.6 | 43.0 | 42.9 | 44.7 | 44.3 |
+| gnet (gnet.gnet_min_ns) | > 0 nS | 67.9 | 98.5 | 94.5 | 89.7 | 94.6 |
+| gnet_mismatch (30 seeds) | > 0 nS | 54.7..79.5 | 80.2..121.5 | 79.6..101.2 | 63.6..99.8 | 80.8..110.1 |
+| startup (startup.startup_clocks) | <= 200 | 6 | 45 | 0 | 41 | 0 |
+| startup_mismatch (30 seeds at tt) | <= 200 | 0..45 (29 seeds; seed 6 stopped) | | | | |
+| sndr (model, -6 dBFS) | >= 78 dB | 68.5, not met | 68.6 | 69.2 | 68.7 | 68.5 |
+| power (power.power_uw) | <= 30 uW at tt | 29.9991 | | | | |
+| power_stretch | <= 15 uW | 30.0, not met | | | | |
+| decision (decision.decision_ns) | <= 10 ns at ss_cold | | 4.66 | | | |
+| model_match (model_error_pct) | <= 1.5 %FS | 0.285 | stopped | 1.198 | stopped | stopped |
+| decimator (failures) | 0 | 0 | | | | |
 
 The project's own rows (every corner unless said):
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|
+| latch_valid (latch.invalid_clocks) | 0 | 0 | stopped | stopped | 0 | stopped |
 | gm_hd3 (gm_hd.hd3_dbc) | <= -90 dBc | -99.2 | -100.4 | -95.4 | -99.3 | -99.4 |
-| gm_loop_pm (gm_loop.phase_margin_deg) | >= 45 deg | 76.1 | 72.6 | 79.1 | 70.9 | 74.9 |
-| gain_loop_pm (gain_loop.phase_margin_deg) | >= 45 deg | 59.0 | 57.2 | 62.2 | 58.1 | 58.2 |
-| dac_iso_rz (dac_iso.g_pn_rz_ns; d1, d0 alike) | <= 0.1 nS | 0.0015 | 0.00005 | 0.060 | 0.0009 | 0.0002 |
-| dac_headroom (dac_iso.margin_min_mv) | >= 50 mV | 62.2 | 67.4 | 50.7 | 58.4 | 80.4 |
-| noise_band (noise.noise_band_nv) | <= 94 nV/rtHz | 1285, not met | 1383 | 1167 | 1254 | 1280 |
-| overload_recovery (overload.overload_clocks) | <= 200 | stopped | 49 | 30 | 44 | 50 |
-| v1_cm (gnet.v1_cm_v) | 0.45..0.6 V | 0.524 | 0.568 | 0.479 | 0.521 | 0.519 |
-| cancel_tt (gnet.cancel_frac) | >= 0.5 at tt | 0.518 | | | | |
-| gnet_tran_tt (gnet_tran.gnet1_tran_ns) | > 0 at tt | 41.4 (static at x1 = 0: 67.9) | | | | |
-| gain_error_tt, offset_tt, linearity_tt | as the dc rows, at tt | -0.13 %, 0.062 %FS, 0.134 %FS | | | | |
-| polarity (dc.dx1_sign_d1) | -1 | -1 | stopped | stopped | stopped | stopped |
+| gm_loop_pm, gm_vsb_loop_pm, int1_cm_loop_pm, gain_loop_pm | >= 45 deg | least 70.9, 49.8, 53.7, 57.3 over the corners | | | | |
+| dac_iso_rz/d1/d0 | <= 0.1 nS | at most 0.060 (ff_hot) | | | | |
+| dac_headroom | >= 50 mV | least 50.7 (ff_hot) | | | | |
+| v1_cm | 0.45..0.6 V | 0.479..0.568 | | | | |
+| overload_recovery | <= 200 clocks | 43 | stopped | 33 | 44 | 50 |
+| sndr_noiseless (model) | >= 85 dB | 98.9 | 92.3 | 96.3 | 96.6 | 98.9 |
+| noise_front / dac_white (nV/rtHz) | <= 80 / <= 45 | 99.5 / 74.8 | 98.0 / 79.6 | 103.4 / 70.6 | 94.4 / 73.3 | 93.8 / 73.4 |
+| dac_gain_noise (ppm) | <= 30 | 541 | 583 | 490 | 528 | 539 |
+| noise_band | <= 94 nV/rtHz | 1285 | 1383 | 1167 | 1254 | 1280 |
+| cancel_tt, gnet_tran_tt, gain_error_tt, offset_tt, linearity_tt | as set, at tt | 0.518, 42.2 nS, -0.20 %, 0.057 %FS, 0.239 %FS | | | | |
+| polarity (dc.dx1_sign_d1) | -1 | -1 | stopped | -1 | stopped | stopped |
+| decimator_reset, flow (setup, hold, violations) | 0; >= 0 ns; 0 | 0; 60.75 ns, 0.111 ns, 0 | | | | |
 
 The drawn integrators alone (`signoff run signoff/lavrin_int1.toml` and `lavrin_int2.toml`,
-clean-clone CI run of commit d15badb, both SIGNOFF PASS: drc, lvs, pex, the row at every corner, and for int1 the
-Re-open layout fault caught). Layouts: doc/layout_int1.png, doc/layout_int2.png (`make pngs`).
+the same CI run, both SIGNOFF PASS: drc, lvs, pex, the row at every corner, and for int1
+the Re-open layout fault caught). Faults of `signoff/lavrin.toml`: int1_gnet_negative
+caught by gnet (-118.5..-66.0 nS), sinc3_19bit by decimator (14 failed samples); the
+third, gm_rin_short (sndr_noiseless, 8.2 dB at tt in a patched copy of commit 74f8a47),
+did not apply in that run (its patch predated the netlists' restyle) and was regenerated.
+Crossings of the ranges: doc/crossings.md (dac_headroom missed at three crossings).
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit d15badb on 8 cores (empty HOME, CI=true): the
-spec check of `signoff run signoff/lavrin.toml` 2722 s, then its faults check (28 s); the
-two integrator configurations take seconds. The whole `.ci/run` took 46 minutes of wall
-clock and 343 CPU-minutes (20,509 s user, 101 s system, `/usr/bin/time -v` around
-`.ci/run`), with five whole-modulator runs stopped early. That is within CI's 120 minutes
-and over the 30 minutes and 240 CPU-minutes aimed at (design review R11); on a 2-core
-machine it would take about three hours (pending ci_time). Before the two-stage latch the
-same run took 92..94 minutes and 637..722 CPU-minutes (commits 4415c03, 5a42748): the old
-latch's slow decisions cost most of it. The run of commit 2a2da0f, the same with a 2 ns
-maximum step, took 43 minutes and 312 CPU-minutes but stopped seven runs (doc/failures.md).
-The clean-clone run of commit 3e944a2 (the same benches and blocks, pending and docs updated) ended SIGNOFF OPEN, exit 0, in 46 min 42 s and 350 CPU-minutes, with the same stopped runs.
-Run lengths: dc 3 x 577 clocks a corner; offset 577 clocks a seed, 30 seeds; startup 100
-clocks, 35 runs; overload 833 clocks, 5 runs (about 6 minutes of CPU each at a corner alone);
-gnet about 22 s a run alone (165 runs with its mismatch row, intgain and the fault).
+The clean-clone run of `.ci/run` at commit 18b9059 on 8 cores (empty HOME, CI=true,
+`/usr/bin/time -v`): 60 minutes of wall clock, 26,327 s user and 145 s system, 441
+CPU-minutes, with 16 transients stopped early (so a run with none stopped costs more).
+The spec check of `signoff run signoff/lavrin.toml` took 3468 s of wall clock. That is
+within CI's 120 minutes on 8 cores and over the 30 minutes and 200 CPU-minutes aimed at; a
+2-core machine would need about 3.7 hours (pending ci_time).
 
-Accuracy of the transient setting (R11), the offset deck at tt, zero input (scratch copies
-of the deck, working tree of commit f35d33e with the gnet and overload changes, the
-one-stage latch): the corrected mean reads 0.0579 %FS at reltol 1e-5 (0.5 ns step), 0.1262 at
-reltol 1e-3 with the benches' 1 ns step and 0.1333 with a 2 ns maximum step: the setting is
-0.068 %FS off, against the 0.05 aimed at (pending r11_accuracy). reltol 1e-3 is kept for CI
-time.
+CPU by bench in that run (minutes, from the run folders' times; each ngspice run has one
+thread): offset 134.5 (30 seeds of 577 clocks); model_match 77.9 (three transients of 577
+clocks a corner and its block runs); dc 70.2 (three of 577 a corner); gnet 57.9 (155 runs:
+5 corners and 30 seeds at each); overload 32.9 (833 clocks a corner); startup 30.9 (35
+runs of 100 clocks); latch 8.8; sndr 6.1; gnet_tran 4.5; int1_cm_loop 4.2; dac_iso 2.6;
+flow 2.3; intgain 1.9; power 1.7; noise 0.9; gm_hd 0.5; gm_vsb_loop, decimator, gm_loop
+0.2 each; decision, gain_loop, decimator_reset 0.1 or less. Whole-modulator clocks cost
+about 0.5 s of CPU each (the power bench: 108 s for 192 clocks at tt).
+
+Accuracy of the transient setting (design review R11), the offset deck at tt, zero input,
+the latch of commit 7b08b5d: the corrected mean reads 0.0595 %FS with the benches' setting
+(gear, reltol 1e-3, 1 ns step: `signoff sim signoff/lavrin.toml offset --corner tt
+--samples 0`) against 0.0580 in a copy at reltol 1e-5 and a 0.5 ns step (1316 s of CPU
+against 326): 0.0015 %FS off, within the 0.05 aimed at. Trapezoidal integration read
+0.1234, 0.065 off; it is not used.
 
 ## Commands
 
-- `make sim`: the main job, the dc bench of the modulator at tt through `signoff sim`.
+- `make sim`: the main job: the modulator at tt through the dc bench, then the loop model at
+  -6 dBFS with the block parameters of tt (bench sndr, which prints sndr_db), each through
+  `signoff sim`.
 - `make layout`: draws the two integrators (`layout/integrators.py`, the kit's PCells through
   the klayout module of `$PYTHON_EXE`, gdstk) into build/layout/ (never committed);
   `make pngs` redraws doc/layout_int1.png and doc/layout_int2.png.
+- `make decimator`: the sinc3 decimator's self-checking bench and its reset test (Icarus).
+- `make flow`: the decimator through the kit's stock OpenROAD flow (flow/run.sh, build/flow/).
+- `make crossings`: each block's shortest bench at the crossings of the ranges, outside CI
+  (crossings/lavrin_crossings.toml; results in doc/crossings.md).
+- `make datasheet-runs` (outside CI, about two CPU-hours) and `make datasheet`: the
+  datasheet's runs and its PNGs (doc/datasheet.py).
 - `make test`: what CI runs (`.ci/run` installs the Python packages and calls it): pytest of
-  the measurement software, the layout, then `signoff run` of `signoff/lavrin.toml`,
-  `signoff/lavrin_int1.toml` and `signoff/lavrin_int2.toml`.
+  the measurement software, the model and the decimator's reference, the layout, then
+  `signoff run` of `signoff/lavrin.toml`, `signoff/lavrin_int1.toml` and
+  `signoff/lavrin_int2.toml`.
 
 The project needs the `signoff` command (the project's sign-off tool, on the machine's
-PATH) with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`, and klayout in `$PYTHON_EXE`.
+PATH) with ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts
+(`$FLOW_HOME`) and the IHP SG13G2 kit under `$PDK_ROOT`, and klayout in `$PYTHON_EXE`.
 Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
 item is on the pending list, which is not a sign-off.
 
 ## Layout of the repository
 
-`spice/` blocks and the top level `lavrin.spice`; `benches/` plain ngspice decks and their
-post scripts (`modulator.inc` is the whole-modulator fixture); `layout/` the integrators'
-layout script and its PNG renderer; `signoff/` configurations, the locked limits copies and
-`pending`; `lavrin/` Python (measurement, ideal loop, tables); `tests/` pytest and the
-planted faults (`tests/faults/`); `doc/` failures, the review table and the layout PNGs.
+`spice/` blocks and the top level `lavrin.spice`; `benches/` plain ngspice decks, their post
+scripts and the command benches of the model (`sndr.py`, `model_match.py`, with
+`loop_params.py`; `modulator.inc` is the whole-modulator fixture); `model/` the
+real-number loop model; `rtl/` the sinc3 decimator, `tb/` its benches, `flow/` its
+OpenROAD flow; `layout/` the integrators' layout script and its PNG renderer; `signoff/`
+configurations, the locked limits copies and `pending`; `crossings/` the crossings
+configuration (outside CI); `lavrin/` Python (measurement, ideal loop, model driver,
+tables); `tests/` pytest, its own input files (`tests/cases/`) and the planted faults
+(`tests/faults/`); `doc/` the datasheet and its generator, the review table
+(`design_review.rst`), the failure notes, the crossings and the PNGs.
