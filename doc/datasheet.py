@@ -409,16 +409,13 @@ SNDR_FIGS = ("sndr_db", "sndr_noiseless_db", "x1_peak_mv", "gin_us", "noise_fron
 def noise_shares(runs, corner):
     """Each block's share (benches/noise_post.py on the sndr run's noise spectra)."""
     folder = (runs / "sndr" / "spec" / "sndr" / corner / "noise").resolve()
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), ROOT=str(ROOT))
-    res = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_post.py")], cwd=folder,
-                         capture_output=True, text=True, env=env)
-    if res.returncode != 0:
-        raise DatasheetError(f"{folder}: noise_post.py failed: {res.stderr.strip()[-300:]}")
-    figs = {}
-    for line in res.stdout.splitlines():
-        m = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if m:
-            figs[m.group(1)] = float(m.group(2))
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: no noise run (make datasheet-sndr)")
+    import loop_params
+    try:
+        figs = loop_params.post("noise_post.py", folder)
+    except loop_params.BenchError as exc:
+        raise DatasheetError(f"{folder}: {exc}") from None
     for key in NOISE_SHARES:
         if key not in figs:
             raise DatasheetError(f"{folder}: noise_post.py printed no {key}")
