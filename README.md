@@ -51,7 +51,7 @@ Not met:
   at ss_cold, sf_cold, fs_cold; 9 offset seeds; 1 start-up seed; overload at ss_cold; the
   latch bench at ss_cold, ff_hot, fs_cold). On this kind of machine the same runs stop in
   every run; another machine may stop elsewhere.
-- CI time: 441 CPU-minutes against 200 (section CI time).
+- CI time: 441..465 CPU-minutes against 200 (section CI time).
 - Power: 29.9991 uW at tt, met by 0.001 uW.
 
 Figures below are from the clean-clone run of `.ci/run` at commit 18b9059 (`signoff run
@@ -109,7 +109,11 @@ Crossings of the ranges: doc/crossings.md (dac_headroom missed at three crossing
 The clean-clone run of `.ci/run` at commit 18b9059 on 8 cores (empty HOME, CI=true,
 `/usr/bin/time -v`): 60 minutes of wall clock, 26,327 s user and 145 s system, 441
 CPU-minutes, with 16 transients stopped early (so a run with none stopped costs more).
-The spec check of `signoff run signoff/lavrin.toml` took 3468 s of wall clock. That is
+The spec check of `signoff run signoff/lavrin.toml` took 3468 s of wall clock. The final clean-clone run of commit 8c0cf6f (the same circuits and
+benches; pending, README and review table updated, the gm_rin_short patch regenerated)
+ended SIGNOFF OPEN for lavrin (faults 3 of 3 caught) and SIGNOFF PASS for lavrin_int1 and
+lavrin_int2, exit 0, in 65 minutes 43 s of wall clock and 465 CPU-minutes (27,744 s user,
+168 s system), with the same 16 transients stopped. That is
 within CI's 120 minutes on 8 cores and over the 30 minutes and 200 CPU-minutes aimed at; a
 2-core machine would need about 3.7 hours (pending ci_time).
 
