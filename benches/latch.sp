@@ -26,6 +26,18 @@ Iinp 0 sp pwl(0 0 {64*tq} 0 {64*tq+1n} {gs*1u/2} {128*tq} {gs*1u/2} {128*tq+1n} 
 + {192*tq} {-gs*1u/2} {192*tq+1n} {gs*10u/2} {256*tq} {gs*10u/2} {256*tq+1n} {-gs*10u/2})
 Iinn 0 sn pwl(0 0 {64*tq} 0 {64*tq+1n} {-gs*1u/2} {128*tq} {-gs*1u/2} {128*tq+1n} {gs*1u/2}
 + {192*tq} {gs*1u/2} {192*tq+1n} {-gs*10u/2} {256*tq} {-gs*10u/2} {256*tq+1n} {gs*10u/2})
+* Step aid at the latch's decision (design review R24): a step longer than the latch's
+* regeneration time constant (40..80 ps) lets Newton's iteration diverge, and ngspice retries
+* from the diverged values until "timestep too small". Two 0.8 ns sines in quadrature, each on
+* a 1 pF capacitor of its own, with an amplitude of 1 V only while CLK is high and neither
+* OP nor ON has fallen (from the CLK rise to the decision), hold the steps near 30 ps there;
+* they load no node of the circuit.
+Bws STEPWS 0 V = '1/(1+exp((0.55-v(CLK))/0.05)) / (1+exp((0.3-min(v(xlatch.op),v(xlatch.on)))/0.02)) * sin(6.28318531*time/0.8e-9)'
+Bwc STEPWC 0 V = '1/(1+exp((0.55-v(CLK))/0.05)) / (1+exp((0.3-min(v(xlatch.op),v(xlatch.on)))/0.02)) * cos(6.28318531*time/0.8e-9)'
+Rws STEPWS STEPS 1
+Rwc STEPWC STEPC 1
+Cws STEPS 0 1p
+Cwc STEPC 0 1p
 .option method=gear
 .save v(CLK) v(D) v(qb) v(xlatch.s) v(xlatch.r) v(xlatch.op) v(xlatch.on)
 .control

@@ -34,11 +34,23 @@ Vstart STRT 0 pwl(0 1 0.5n 1 1n 0)
 Sx1 xdut.v1p xdut.v1n STRT 0 swstart
 Sx2 xdut.v2p xdut.v2n STRT 0 swstart
 .model swstart sw vt=0.5 vh=0.1 ron=1 roff=1e15
+* Step aid at the latch's decision (design review R24): a step longer than the latch's
+* regeneration time constant (40..80 ps) lets Newton's iteration diverge, and ngspice retries
+* from the diverged values until "timestep too small". Two 0.8 ns sines in quadrature, each on
+* a 1 pF capacitor of its own, with an amplitude of 1 V only while CLK is high and neither
+* OP nor ON has fallen (from the CLK rise to the decision), hold the steps near 30 ps there;
+* they load no node of the circuit.
+Bws STEPWS 0 V = '1/(1+exp((0.55-v(CLK))/0.05)) / (1+exp((0.3-min(v(xdut.xlatch.op),v(xdut.xlatch.on)))/0.02)) * sin(6.28318531*time/0.8e-9)'
+Bwc STEPWC 0 V = '1/(1+exp((0.55-v(CLK))/0.05)) / (1+exp((0.3-min(v(xdut.xlatch.op),v(xdut.xlatch.on)))/0.02)) * cos(6.28318531*time/0.8e-9)'
+Rws STEPWS STEPS 1
+Rwc STEPWC STEPC 1
+Cws STEPS 0 1p
+Cwc STEPC 0 1p
 * Transient tolerance of the whole-modulator benches (design review R11): reltol 1e-3 with
 * the benches' 1 ns step (also the maximum step), against the configuration's 1e-4; the
-* accuracy check of this setting against a tighter run is recorded in doc/design_review.rst (row
-* R11): at tt, zero input, 0.068 %FS off a reltol 1e-5, 0.5 ns run. A 2 ns maximum step saved
-* about 15 % of the CPU but stopped more runs (doc/failures.md). rshunt 1e11: 10 pS
+* accuracy check of this setting against a reltol 1e-5, 0.5 ns run is recorded in
+* doc/design_review.rst (row R11). A 2 ns maximum step saved about 15 % of the CPU but
+* stopped more runs (doc/failures.md). rshunt 1e11: 10 pS
 * from every node to ground (0.015 % of node 1's 67 nS, 5 pA at 0.5 V), so that no node is
 * left without a DC path while Newton iterates: without it, runs stopped at the latch's
 * regeneration with "timestep too small" at points from which no step converged, with

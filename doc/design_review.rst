@@ -95,10 +95,11 @@ Runs named in the table:
      - CI took 67 minutes; a 600-clock transient 7 minutes at tt
      - medium (CI time)
      - reltol 1e-3 with a 1 ns step, checked against a tight run; static block benches
-     - the timed CI run (README, CI time); the accuracy check. Accuracy met: the offset
-       deck at tt reads 0.0595 %FS against 0.0580 of a reltol 1e-5, 0.5 ns copy (commit
-       7b08b5d's latch). CI time not met: 60 min, 441 CPU-minutes (CI 18b9059). Pending
-       ci_time
+     - the timed CI run (README, CI time); the accuracy check. Accuracy met with the step
+       aid of R24: the offset deck at tt reads 0.0592 %FS against 0.0579 of a reltol 1e-5,
+       0.5 ns copy (2126 s of CPU); before the aid 0.0595 against 0.0580. CI time not met:
+       629 CPU-minutes for the spec run alone with the aid (441 before it, CI 18b9059).
+       Pending ci_time
    * - R12
      - x1 read with the wrong sign: the end correction doubles the error
      - high (offset, linearity)
@@ -173,20 +174,23 @@ Runs named in the table:
      - near-balanced decision: both isolating inverters high, Q = QB; seed 5 stuck 95 clocks
      - high (startup_mismatch)
      - SR stage set only by OP low with ON restored, reset by the reverse (commit a0f0a35)
-     - bench latch, row latch_valid (0, +-1 uV, +-10 uV). 0 invalid clocks at tt and
-       sf_cold; stopped at the other corners (CI 18b9059, pending latch_valid). Seed 5's
+     - bench latch, row latch_valid (0, +-1 uV, +-10 uV). Met: 0 invalid clocks at every
+       corner, slowest decision 1.67..4.24 ns (whole run with the step aid of R24). Seed 5's
        start-up (201) was the latch's input offset, beyond 100 mV there: preamplifier and
        pull-ups resized, sigma 28 to 5.8 mV (latch alone, 8 seeds); seed 5 now 45 clocks
    * - R24
      - whole-modulator runs stop ("timestep too small"): dc without figure at 4 corners
      - high (offset, linearity, polarity, overload_recovery)
-     - mend at the cause (the latch's slow decisions); choose step and tolerances again
-     - a whole CI run with no stopped transient, its CPU-minutes. Not met: 4 dc runs and
-       overload at tt stopped (CI d15badb); with the latch of commit a0f0a35, 8 of 25
-       single-input dc runs stopped (``make datasheet-dc``, five corners, commit 4fecbf3);
-       CI 18b9059 stopped the dc deck at 3 corners, 9 of 30 offset seeds, 1 start-up seed,
-       overload and the latch bench at 3 corners. A restart from the last accepted point
-       runs through; trap and a 0.5 ns step moved the stops. Pending bias_convergence
+     - cause: a step longer than the latch's regeneration time constant (40..80 ps) lets a
+       Newton iterate diverge to NaN, and ngspice retries every shorter step from it (OSDI
+       devices load at the last iterate). Fix: a step aid in the fixture, two 0.8 ns sines
+       in quadrature on capacitors of their own from each CLK rise to the decision (steps
+       near 30 ps, 44 % more CPU); no tolerance loosened
+     - a whole CI run with no stopped transient, its CPU-minutes. Before the aid CI 18b9059
+       stopped 16 transients. With it (``signoff run signoff/lavrin.toml``) 1 stopped:
+       offset seed 4 at 41.65 us, at a CLK fall with 8..30 ps steps, a divergence the aid
+       does not reach; dc, model_match, overload, start-up and latch ran through at every
+       corner and seed, 629 CPU-minutes. Pending bias_convergence, ci_time
    * - R25
      - gain noise of the 0.5 uA references about 150 ppm against 25: SNDR about 74.6 dB
      - high (sndr)

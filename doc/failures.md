@@ -299,6 +299,33 @@ The conveyor (sim gm_hd, gm_loop unless scratch):
   companion current larger. Not proven; open (pending bias_convergence).
 - The whole modulator at five DC inputs and five corners (offset deck, `--at vin=...`, latch
   of commit a0f0a35) stopped in 8 of 25 runs (doc/datasheet.md, section Transfer).
+- Cause, read with `set ngdebug` at the latch bench's stop (ff_hot, 10.08 us): the Newton
+  iteration of the failing step diverged and left every node NaN ("node ibias is nan": ibias
+  is only the first node of the list). ngspice evaluates OSDI devices at the last iterate
+  (src/osdi/osdiload.c of ngspice's source), so each shorter retry started from NaN and none
+  converged; a restart from the last accepted point starts from finite values and runs
+  through. PSP 103.6 has no $limit to bound a Newton step. The divergence follows a step
+  longer than the latch's regeneration time constant (40..80 ps, median 71 ps, latch bench
+  at ff_hot): the steps before the stops were 117..172 ps, and 151 ps at an offset seed's
+  stop 0.6 ns after a CLK rise, with OP and ON still at 1.1 V and DP, DN rising.
+- Tried: KLU as the solver (latch bench through at five corners; offset seeds 2, 5, 7 and
+  the dc deck at ss_cold, sf_cold and fs_cold still stopped); itl4 3, 5 and 7 (same stop); a
+  0.8 ns sine on a capacitor of its own while OP or ON was between 0.15 V and VDD - 0.2 V
+  (offset seeds 6 and 8 of 10 stopped: the sine's error estimate let steps of 60..80 ps
+  through at some phases, and nothing held them before OP and ON left the rail).
+- Fix: two 0.8 ns sines in quadrature, each on a 1 pF capacitor of its own, with an
+  amplitude only from the CLK rise until OP or ON falls below 0.3 V (benches/modulator.inc,
+  benches/latch.sp): steps near 30 ps through each decision, nothing loaded in the circuit.
+  With the window's cut-off at 0.3 V over 0.05 V, offset seeds 6 and 8 ran through (0.416
+  and 0.059 %FS) and the latch bench decided every clock at ff_hot, sf_cold and fs_cold
+  (`signoff sim signoff/lavrin.toml latch --corner ff_hot,sf_cold,fs_cold`); that window
+  left 2.5 mV of sine after the decision and cost 73 % more CPU (4 us at tt, offset deck,
+  seed 8). Over 0.02 V: 7992 timepoints against 6375 without the aid, 44 % more CPU.
+- Result (`signoff run signoff/lavrin.toml`, the benches with this aid): one transient of
+  the whole run stopped, offset seed 4 at 41.65 us, at a CLK fall: the steps were 8..30 ps as
+  the fixture's clock buffer switched, and the latch had decided 30 ns before. The dc deck,
+  model_match, overload, start-up and the latch bench ran through at every corner and seed.
+  Open for that stop (pending bias_convergence, offset_mismatch).
 
 ### int1's replica loop margin
 - Failed: with its 0.6 pF capacitor from FB1 to VSS the loop read 45.4 deg at ff_hot (46.6 at
