@@ -104,8 +104,8 @@ Runs named in the table:
      - x1 read with the wrong sign: the end correction doubles the error
      - high (offset, linearity)
      - x1 = v1p - v1n, D = 1 lowers x1, stated in every block
-     - row polarity; pytest test_corrected_mean_polarity_both_signs. -1 at tt (dx1 -21.2
-       mV, CI d15badb); the other corners stopped: pending polarity
+     - row polarity; pytest test_corrected_mean_polarity_both_signs. Met: -1 at every
+       corner (dx1 -21.2 mV at tt, CI b020b65)
    * - R13
      - d = +1 for 192 clocks gives 2^18: a 19-bit register wraps +FS to -FS
      - high (decimator)
@@ -129,10 +129,10 @@ Runs named in the table:
      - high (offset, offset_mismatch, startup)
      - start from v1p = v1n, v2p = v2n, latch in D = 1; peaks in the counted window;
        overload run
-     - rows offset_mismatch, startup, startup_mismatch, overload_recovery. Start-up 0..45
-       clocks at every corner, 0..45 over 29 seeds; offset -0.271..+0.776 %FS over 21 seeds;
-       overload 33..50 clocks (CI 18b9059). No figure where runs stopped: pending
-       offset_mismatch, startup_mismatch, overload_recovery
+     - rows offset_mismatch, startup, startup_mismatch, overload_recovery. Start-up 0..44
+       clocks at every corner, 22..45 over 30 seeds; overload 30..50 clocks; offset
+       -0.043..+0.789 %FS over 29 seeds, seed 4 stopped (CI b020b65): pending
+       offset_mismatch
    * - R17
      - DAC mirrors the bias noise by 9: about 225 nV/rtHz against 37
      - high (sndr)

@@ -44,64 +44,60 @@ Not met:
   references (gain noise 490..583 ppm against 30), the DAC's main devices (70.6..79.6
   nV/rtHz against 45) and the front end (93.8..103.4 against 80). Without noise it gives
   92.3..98.9 dB.
-- Runs that stop: whole-modulator transients and the latch bench still stop with
-  ngspice's "timestep too small" at near-balanced latch decisions, 0.3..2.8 ns after a CLK
-  rise (doc/failures.md; pending bias_convergence). In the run below 16 transients stopped,
-  and the rows they feed have no figure there (offset, linearity, polarity and model_match
-  at ss_cold, sf_cold, fs_cold; 9 offset seeds; 1 start-up seed; overload at ss_cold; the
-  latch bench at ss_cold, ff_hot, fs_cold). On this kind of machine the same runs stop in
-  every run; another machine may stop elsewhere.
-- CI time: 441..465 CPU-minutes against 200 (section CI time).
-- Power: 29.9991 uW at tt, met by 0.001 uW.
+- Runs that stop: with the step aid of design review R24 (benches/modulator.inc) one
+  transient of the run below stopped with ngspice's "timestep too small": offset seed 4 at
+  41.65 us, at a CLK fall (doc/failures.md; pending bias_convergence and offset_mismatch).
+  Every other whole-modulator run, at every corner and seed, gave its figure; without the aid
+  16 stopped (CI 18b9059). Another machine may stop elsewhere.
+- CI time: 672 CPU-minutes against 200 (93 minutes on 8 cores, CI b020b65) (section CI time).
+- Power: 29.90 uW at tt, met by 0.1 uW.
 
-Figures below are from the clean-clone run of `.ci/run` at commit 18b9059 (`signoff run
+Figures below are from the clean-clone run of `.ci/run` at commit b020b65 (`signoff run
 signoff/lavrin.toml`, folders build/signoff/lavrin/spec/BENCH/CORNER); "stopped" marks a
 run that ended with "timestep too small" and gave no value. Sources: int1 and int2
 extracted, the other blocks schematic; sndr and model_match use the loop model.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|
-| offset (dc.offset_pct) | -1..+1 %FS | 0.057 | stopped | 0.307 | stopped | stopped |
-| gain_error (dc.gain_error_pct) | reported | -0.20 | stopped | +6.35 | stopped | stopped |
-| linearity (dc.inl_pct) | <= 0.5 %FS | 0.239 | stopped | 0.101 | stopped | stopped |
-| offset_mismatch (30 seeds at tt) | -1..+1 %FS | -0.271..+0.776 (21 seeds; 9 stopped) | | | | |
+| offset (dc.offset_pct) | -1..+1 %FS | 0.059 | -0.106 | 0.291 | 0.044 | -0.026 |
+| gain_error (dc.gain_error_pct) | reported | -0.22 | -7.84 | +6.44 | +0.54 | +0.79 |
+| linearity (dc.inl_pct) | <= 0.5 %FS | 0.128 | 0.436 | 0.099 | 0.189 | 0.249 |
+| offset_mismatch (30 seeds at tt) | -1..+1 %FS | -0.043..+0.789 (29 seeds; seed 4 stopped) | | | | |
 | int1_gain (intgain, extracted int1) | >= 40 dB | 46.6 | 43.0 | 42.9 | 44.7 | 44.3 |
 | gnet (gnet.gnet_min_ns) | > 0 nS | 67.9 | 98.5 | 94.5 | 89.7 | 94.6 |
 | gnet_mismatch (30 seeds) | > 0 nS | 54.7..79.5 | 80.2..121.5 | 79.6..101.2 | 63.6..99.8 | 80.8..110.1 |
-| startup (startup.startup_clocks) | <= 200 | 6 | 45 | 0 | 41 | 0 |
-| startup_mismatch (30 seeds at tt) | <= 200 | 0..45 (29 seeds; seed 6 stopped) | | | | |
+| startup (startup.startup_clocks) | <= 200 | 20 | 44 | 14 | 41 | 0 |
+| startup_mismatch (30 seeds at tt) | <= 200 | 22..45 | | | | |
 | sndr (model, -6 dBFS) | >= 78 dB | 68.5, not met | 68.6 | 69.2 | 68.7 | 68.5 |
-| power (power.power_uw) | <= 30 uW at tt | 29.9991 | | | | |
-| power_stretch | <= 15 uW | 30.0, not met | | | | |
+| power (power.power_uw) | <= 30 uW at tt | 29.90 | | | | |
+| power_stretch | <= 15 uW | 29.90, not met | | | | |
 | decision (decision.decision_ns) | <= 10 ns at ss_cold | | 4.66 | | | |
-| model_match (model_error_pct) | <= 1.5 %FS | 0.285 | stopped | 1.198 | stopped | stopped |
+| model_match (model_error_pct) | <= 1.5 %FS | 0.283 | 0.546 | 1.176 | 0.321 | 0.291 |
 | decimator (failures) | 0 | 0 | | | | |
 
 The project's own rows (every corner unless said):
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|
-| latch_valid (latch.invalid_clocks) | 0 | 0 | stopped | stopped | 0 | stopped |
+| latch_valid (latch.invalid_clocks) | 0 | 0 | 0 | 0 | 0 | 0 |
 | gm_hd3 (gm_hd.hd3_dbc) | <= -90 dBc | -99.2 | -100.4 | -95.4 | -99.3 | -99.4 |
 | gm_loop_pm, gm_vsb_loop_pm, int1_cm_loop_pm, gain_loop_pm | >= 45 deg | least 70.9, 49.8, 53.7, 57.3 over the corners | | | | |
 | dac_iso_rz/d1/d0 | <= 0.1 nS | at most 0.060 (ff_hot) | | | | |
 | dac_headroom | >= 50 mV | least 50.7 (ff_hot) | | | | |
 | v1_cm | 0.45..0.6 V | 0.479..0.568 | | | | |
-| overload_recovery | <= 200 clocks | 43 | stopped | 33 | 44 | 50 |
+| overload_recovery | <= 200 clocks | 43 | 49 | 30 | 44 | 50 |
 | sndr_noiseless (model) | >= 85 dB | 98.9 | 92.3 | 96.3 | 96.6 | 98.9 |
 | noise_front / dac_white (nV/rtHz) | <= 80 / <= 45 | 99.5 / 74.8 | 98.0 / 79.6 | 103.4 / 70.6 | 94.4 / 73.3 | 93.8 / 73.4 |
 | dac_gain_noise (ppm) | <= 30 | 541 | 583 | 490 | 528 | 539 |
 | noise_band | <= 94 nV/rtHz | 1285 | 1383 | 1167 | 1254 | 1280 |
-| cancel_tt, gnet_tran_tt, gain_error_tt, offset_tt, linearity_tt | as set, at tt | 0.518, 42.2 nS, -0.20 %, 0.057 %FS, 0.239 %FS | | | | |
-| polarity (dc.dx1_sign_d1) | -1 | -1 | stopped | -1 | stopped | stopped |
+| cancel_tt, gnet_tran_tt, gain_error_tt, offset_tt, linearity_tt | as set, at tt | 0.518, 42.2 nS, -0.22 %, 0.059 %FS, 0.128 %FS | | | | |
+| polarity (dc.dx1_sign_d1) | -1 | -1 | -1 | -1 | -1 | -1 |
 | decimator_reset, flow (setup, hold, violations) | 0; >= 0 ns; 0 | 0; 60.75 ns, 0.111 ns, 0 | | | | |
 
 The drawn integrators alone (`signoff run signoff/lavrin_int1.toml` and `lavrin_int2.toml`,
-the same CI run, both SIGNOFF PASS: drc, lvs, pex, the row at every corner, and for int1
-the Re-open layout fault caught). Faults of `signoff/lavrin.toml`: int1_gnet_negative
-caught by gnet (-118.5..-66.0 nS), sinc3_19bit by decimator (14 failed samples); the
-third, gm_rin_short (sndr_noiseless, 8.2 dB at tt in a patched copy of commit 74f8a47),
-did not apply in that run (its patch predated the netlists' restyle) and was regenerated.
+the same CI run): both SIGNOFF PASS. Faults of `signoff/lavrin.toml`, all three caught:
+int1_gnet_negative by gnet (-118.5..-66.0 nS), sinc3_19bit by decimator (14 failed samples),
+gm_rin_short by sndr_noiseless (8.2 dB at every corner).
 Crossings of the ranges: doc/crossings.md (dac_headroom missed at three crossings).
 
 ## CI time
@@ -127,11 +123,12 @@ flow 2.3; intgain 1.9; power 1.7; noise 0.9; gm_hd 0.5; gm_vsb_loop, decimator, 
 about 0.5 s of CPU each (the power bench: 108 s for 192 clocks at tt).
 
 Accuracy of the transient setting (design review R11), the offset deck at tt, zero input,
-the latch of commit 7b08b5d: the corrected mean reads 0.0595 %FS with the benches' setting
+with the step aid of R24: the corrected mean reads 0.0592 %FS with the benches' setting
 (gear, reltol 1e-3, 1 ns step: `signoff sim signoff/lavrin.toml offset --corner tt
---samples 0`) against 0.0580 in a copy at reltol 1e-5 and a 0.5 ns step (1316 s of CPU
-against 326): 0.0015 %FS off, within the 0.05 aimed at. Trapezoidal integration read
-0.1234, 0.065 off; it is not used.
+--samples 0`, commit b020b65's benches) against 0.0579 in a copy at reltol 1e-5 and a
+0.5 ns step (2126 s of CPU): 0.0013 %FS off, within the 0.05 aimed at. Before the aid:
+0.0595 against 0.0580. Trapezoidal integration read 0.1234 (before the aid), 0.065 off; it
+is not used.
 
 ## Commands
 

@@ -28,8 +28,8 @@ Every figure names its source and its run:
   every whole-modulator bench and the gnet benches simulate them extracted, the other
   blocks as schematics.
 
-Runs: *CI 18b9059* is the clean-clone run of `.ci/run` at commit 18b9059 (`signoff run
-signoff/lavrin.toml`); *sndr 5f7a5e3* is `signoff sim signoff/lavrin.toml sndr --corner
+Runs: *CI b020b65* is the clean-clone run of `.ci/run` at commit b020b65 (`signoff run
+signoff/lavrin.toml`); *CI 18b9059* the same at commit 18b9059, before the step aid; *sndr 5f7a5e3* is `signoff sim signoff/lavrin.toml sndr --corner
 tt,ss_cold,ff_hot,sf_cold,fs_cold` at commit 5f7a5e3 (blocks, benches and model as at
 commit 40075a6); *dc5* is `make datasheet-dc` (doc/datasheet.py: `signoff sim
 signoff/lavrin.toml offset --corner C --samples 0 --at vin=-0.2,-0.1,0,0.1,0.2 -j 2`, one
@@ -64,44 +64,47 @@ Polarity: x1 = v1p - v1n; the transconductor is non-inverting; D = 1 lowers x1.
 
 ## Binding rows of the specification
 
-Figures of *CI 18b9059*, the clean-clone run of `.ci/run` at commit 18b9059 (`signoff run
+Figures of *CI b020b65*, the clean-clone run of `.ci/run` at commit b020b65 (`signoff run
 signoff/lavrin.toml`, every corner and seed; int1 and int2 extracted, the other blocks
-schematic). "stopped": the transient ended with "timestep too small" and the row has no
-figure there (signoff/pending, bias_convergence).
+schematic; the whole-modulator benches with the step aid of design review R24). "stopped":
+the transient ended with "timestep too small" and the row has no figure there
+(signoff/pending, bias_convergence).
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | Seeds | Source |
 |---|---|---|---|---|---|---|---|---|
-| offset (%FS) | -1..+1 | 0.057 | stopped | 0.307 | stopped | stopped | nominal | extracted |
-| offset_mismatch (%FS) | -1..+1 | -0.271..+0.776 over 21 seeds; 9 stopped | | | | | 30 at tt | extracted |
-| gain_error (%, reported) | | -0.20 | stopped | +6.35 | stopped | stopped | nominal | extracted |
-| linearity (%FS) | <= 0.5 | 0.239 | stopped | 0.101 | stopped | stopped | nominal | extracted |
+| offset (%FS) | -1..+1 | 0.059 | -0.106 | 0.291 | 0.044 | -0.026 | nominal | extracted |
+| offset_mismatch (%FS) | -1..+1 | -0.043..+0.789 over 29 seeds; seed 4 stopped | | | | | 30 at tt | extracted |
+| gain_error (%, reported) | | -0.22 | -7.84 | +6.44 | +0.54 | +0.79 | nominal | extracted |
+| linearity (%FS) | <= 0.5 | 0.128 | 0.436 | 0.099 | 0.189 | 0.249 | nominal | extracted |
 | int1_gain (dB) | >= 40 | 46.6 | 43.0 | 42.9 | 44.7 | 44.3 | nominal | extracted |
 | gnet (nS, least over +-40 mV) | > 0 | 67.9 | 98.5 | 94.5 | 89.7 | 94.6 | nominal | extracted |
 | gnet_mismatch (nS) | > 0 | 54.7..79.5 | 80.2..121.5 | 79.6..101.2 | 63.6..99.8 | 80.8..110.1 | 30 a corner | extracted |
-| startup (clocks) | <= 200 | 6 | 45 | 0 | 41 | 0 | nominal | extracted |
-| startup_mismatch (clocks) | <= 200 | 0..45 over 29 seeds; seed 6 stopped | | | | | 30 at tt | extracted |
+| startup (clocks) | <= 200 | 20 | 44 | 14 | 41 | 0 | nominal | extracted |
+| startup_mismatch (clocks) | <= 200 | 22..45 | | | | | 30 at tt | extracted |
 | sndr (dB, -6 dBFS) | >= 78 | 68.5 | 68.6 | 69.2 | 68.7 | 68.5 | nominal | model (not met) |
-| power (uW) | <= 30 at tt | 29.9991 | | | | | nominal | extracted |
+| power (uW) | <= 30 at tt | 29.90 | | | | | nominal | extracted |
 | decision (ns) | <= 10 at ss_cold | | 4.66 | | | | nominal | schematic |
-| model_match (%FS) | <= 1.5 | 0.285 | stopped | 1.198 | stopped | stopped | nominal | model and extracted |
+| model_match (%FS) | <= 1.5 | 0.283 | 0.546 | 1.176 | 0.321 | 0.291 | nominal | model and extracted |
 | decimator (failures) | 0 | 0 | | | | | | logic (Icarus) |
 
 Stretch rows (printed, gating nothing): sndr_stretch (>= 85 dB, model) 68.5 dB at the worst
-corner; power_stretch (<= 15 uW) 30.0 uW.
+corner; power_stretch (<= 15 uW) 29.90 uW.
 
-The project's own rows of CI 18b9059, every corner unless said: gm_hd3 -100.4..-95.4 dBc;
+The project's own rows of CI b020b65, every corner unless said: gm_hd3 -100.4..-95.4 dBc;
 gm_loop_pm 70.9..79.1 deg; gm_vsb_loop_pm 49.8..80.4 deg; int1_cm_loop_pm 53.7..66.1 deg;
 gain_loop_pm 57.3..62.2 deg; dac_iso_rz/d1/d0 at most 0.060 nS; dac_headroom 50.7..80.4 mV;
-v1_cm 0.479..0.568 V; latch_valid 0 invalid clocks at tt and sf_cold (stopped at ss_cold,
-ff_hot, fs_cold); overload_recovery 43 (tt), 33 (ff_hot), 44 (sf_cold), 50 (fs_cold) clocks
-(stopped at ss_cold); sndr_noiseless 92.3..98.9 dB (model); noise_front 93.8..103.4,
+v1_cm 0.479..0.568 V; latch_valid 0 invalid clocks at every corner (slowest decision
+1.67..4.24 ns); overload_recovery 43 (tt), 49 (ss_cold), 30 (ff_hot), 44 (sf_cold), 50
+(fs_cold) clocks; sndr_noiseless 92.3..98.9 dB (model); noise_front 93.8..103.4,
 dac_white 70.6..79.6 nV/rtHz, dac_gain_noise 490..583 ppm (not met); cancel_tt 0.518;
-gnet_tran_tt 42.2 nS; gain_error_tt -0.20 %; offset_tt 0.057 %FS; linearity_tt 0.239 %FS;
+gnet_tran_tt 42.2 nS; gain_error_tt -0.22 %; offset_tt 0.059 %FS; linearity_tt 0.128 %FS;
 decimator_reset 0 unknown outputs; flow: setup slack 60.75 ns, hold slack 0.111 ns, 0
 violations.
 
 Corrected mean at each DC input (transistors, int1 and int2 extracted; dc5, with the latch
-of commit a0f0a35, before its offset was cut; "stopped": the
+of commit a0f0a35, before its offset was cut and before the step aid of R24, not rerun
+since; the dc deck of CI b020b65 reads -0.49703, +0.00059, +0.50076 at tt for -0.2, 0,
++0.2 V and runs through at every corner; "stopped": the
 transient ended with "timestep too small" at that time, and the run has no figure; see
 signoff/pending, bias_convergence):
 
@@ -174,7 +177,7 @@ doc/datasheet.py figures`):
 ## Power by block
 
 tt, 1.2 V, 27 C; total from the power bench (VDD current over 128 clocks after 64, zero
-input; extracted int1 and int2, CI 18b9059); the split by block as measured in "lavrin
+input; extracted int1 and int2, CI b020b65); the split by block as measured in "lavrin
 architecture", section Budgets (Power).
 
 | Block | Power (uW) |
@@ -186,11 +189,14 @@ architecture", section Budgets (Power).
 | lavrin_gain | 1.8 |
 | lavrin_latch and logic | about 2.4 |
 | lavrin_dac | 6.6 |
-| Total (power bench) | 29.9991 (limit 30; stretch 15: see signoff/pending) |
+| Total (power bench) | 29.90 (limit 30; stretch 15: see signoff/pending) |
 
 The split is that of the architecture, measured with the latch before commit a0f0a35 (total
 29.65 uW then); the latch of commit 18b9059 with its offset cut and wire loads added
-brought the total to 29.9991 uW (about 0.35 uW more in the latch and its logic).
+brought the total to 29.9991 uW (about 0.35 uW more in the latch and its logic; CI
+18b9059). With the step aid of R24 the same circuit reads 29.90 uW (CI b020b65): the
+aid draws nothing from VDD; the 0.1 uW came with its shorter steps at each decision and
+was not separated further.
 
 The clock driver (two kit inverters on a supply of their own) and the decimator are not
 counted.
