@@ -98,7 +98,7 @@ Runs named in the table:
      - the timed CI run (README, CI time); the accuracy check. Accuracy met with the step
        aid of R24: the offset deck at tt reads 0.0592 %FS against 0.0579 of a reltol 1e-5,
        0.5 ns copy (2126 s of CPU); before the aid 0.0595 against 0.0580. CI time not met:
-       629 CPU-minutes for the spec run alone with the aid (441 before it, CI 18b9059).
+       672 CPU-minutes with the aid (CI b020b65; 441 before it, CI 18b9059).
        Pending ci_time
    * - R12
      - x1 read with the wrong sign: the end correction doubles the error
@@ -175,7 +175,7 @@ Runs named in the table:
      - high (startup_mismatch)
      - SR stage set only by OP low with ON restored, reset by the reverse (commit a0f0a35)
      - bench latch, row latch_valid (0, +-1 uV, +-10 uV). Met: 0 invalid clocks at every
-       corner, slowest decision 1.67..4.24 ns (whole run with the step aid of R24). Seed 5's
+       corner, slowest decision 1.67..4.24 ns (CI b020b65, with the step aid of R24). Seed 5's
        start-up (201) was the latch's input offset, beyond 100 mV there: preamplifier and
        pull-ups resized, sigma 28 to 5.8 mV (latch alone, 8 seeds); seed 5 now 45 clocks
    * - R24
@@ -187,10 +187,10 @@ Runs named in the table:
        in quadrature on capacitors of their own from each CLK rise to the decision (steps
        near 30 ps, 44 % more CPU); no tolerance loosened
      - a whole CI run with no stopped transient, its CPU-minutes. Before the aid CI 18b9059
-       stopped 16 transients. With it (``signoff run signoff/lavrin.toml``) 1 stopped:
+       stopped 16 transients. With it (CI b020b65) 1 stopped:
        offset seed 4 at 41.65 us, at a CLK fall with 8..30 ps steps, a divergence the aid
        does not reach; dc, model_match, overload, start-up and latch ran through at every
-       corner and seed, 629 CPU-minutes. Pending bias_convergence, ci_time
+       corner and seed; 93 minutes, 672 CPU-minutes. Pending bias_convergence, ci_time
    * - R25
      - gain noise of the 0.5 uA references about 150 ppm against 25: SNDR about 74.6 dB
      - high (sndr)

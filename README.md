@@ -102,25 +102,23 @@ Crossings of the ranges: doc/crossings.md (dac_headroom missed at three crossing
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit 18b9059 on 8 cores (empty HOME, CI=true,
-`/usr/bin/time -v`): 60 minutes of wall clock, 26,327 s user and 145 s system, 441
-CPU-minutes, with 16 transients stopped early (so a run with none stopped costs more).
-The spec check of `signoff run signoff/lavrin.toml` took 3468 s of wall clock. The final clean-clone run of commit 8c0cf6f (the same circuits and
-benches; pending, README and review table updated, the gm_rin_short patch regenerated)
-ended SIGNOFF OPEN for lavrin (faults 3 of 3 caught) and SIGNOFF PASS for lavrin_int1 and
-lavrin_int2, exit 0, in 65 minutes 43 s of wall clock and 465 CPU-minutes (27,744 s user,
-168 s system), with the same 16 transients stopped. That is
-within CI's 120 minutes on 8 cores and over the 30 minutes and 200 CPU-minutes aimed at; a
-2-core machine would need about 3.7 hours (pending ci_time).
+The clean-clone run of `.ci/run` at commit b020b65 on 8 cores (empty HOME, CI=true,
+`/usr/bin/time -v`): 93 minutes 17 s of wall clock, 40,095 s user and 200 s system, 672
+CPU-minutes; SIGNOFF OPEN for lavrin (faults 3 of 3 caught), SIGNOFF PASS for lavrin_int1
+and lavrin_int2, 71 pytest cases passed, exit 0; one transient stopped (offset seed 4).
+That is within CI's 120 minutes on 8 cores and over the 30 minutes and 200 CPU-minutes
+aimed at; a 2-core machine would need about 5.6 hours (pending ci_time). Before the step
+aid of R24: 60..66 minutes and 441..465 CPU-minutes with 16 transients stopped (CI 18b9059,
+8c0cf6f).
 
-CPU by bench in that run (minutes, from the run folders' times; each ngspice run has one
-thread): offset 134.5 (30 seeds of 577 clocks); model_match 77.9 (three transients of 577
-clocks a corner and its block runs); dc 70.2 (three of 577 a corner); gnet 57.9 (155 runs:
-5 corners and 30 seeds at each); overload 32.9 (833 clocks a corner); startup 30.9 (35
-runs of 100 clocks); latch 8.8; sndr 6.1; gnet_tran 4.5; int1_cm_loop 4.2; dac_iso 2.6;
-flow 2.3; intgain 1.9; power 1.7; noise 0.9; gm_hd 0.5; gm_vsb_loop, decimator, gm_loop
-0.2 each; decision, gain_loop, decimator_reset 0.1 or less. Whole-modulator clocks cost
-about 0.5 s of CPU each (the power bench: 108 s for 192 clocks at tt).
+CPU by bench in that run (minutes, from each run folder's first and last file times; each
+ngspice run has one thread): offset 218.9 (30 seeds of 577 clocks); model_match 118.9
+(three transients of 577 clocks a corner and its block runs); dc 109.3 (three of 577 a
+corner); gnet 65.9 (155 runs: 5 corners and 30 seeds at each); overload 50.4 (833 clocks a
+corner); startup 46.6 (35 runs of 100 clocks); latch 23.3; sndr 7.5; gnet_tran 4.7;
+int1_cm_loop 4.0; power 2.6; dac_iso 2.5; flow 2.2; intgain 1.9; noise 1.0; gm_hd 0.5;
+decimator 0.2; gm_loop, gm_vsb_loop, decision, gain_loop, decimator_reset 0.1 or less. An
+offset seed of 577 clocks takes about 7.3 CPU-minutes with the aid (4.5 before it).
 
 Accuracy of the transient setting (design review R11), the offset deck at tt, zero input,
 with the step aid of R24: the corrected mean reads 0.0592 %FS with the benches' setting

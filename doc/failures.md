@@ -321,7 +321,7 @@ The conveyor (sim gm_hd, gm_loop unless scratch):
   (`signoff sim signoff/lavrin.toml latch --corner ff_hot,sf_cold,fs_cold`); that window
   left 2.5 mV of sine after the decision and cost 73 % more CPU (4 us at tt, offset deck,
   seed 8). Over 0.02 V: 7992 timepoints against 6375 without the aid, 44 % more CPU.
-- Result (`signoff run signoff/lavrin.toml`, the benches with this aid): one transient of
+- Result (`signoff run signoff/lavrin.toml` with this aid, and the same in CI b020b65): one transient of
   the whole run stopped, offset seed 4 at 41.65 us, at a CLK fall: the steps were 8..30 ps as
   the fixture's clock buffer switched, and the latch had decided 30 ns before. The dc deck,
   model_match, overload, start-up and the latch bench ran through at every corner and seed.
