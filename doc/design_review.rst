@@ -96,9 +96,10 @@ Runs named in the table:
      - medium (CI time)
      - reltol 1e-3 with a 1 ns step, checked against a tight run; static block benches
      - the timed CI run (README, CI time); the accuracy check. Accuracy met with the step
-       aid of R24: the offset deck at tt reads 0.0592 %FS against 0.0579 of a reltol 1e-5,
-       0.5 ns copy (2126 s of CPU); before the aid 0.0595 against 0.0580. CI time not met:
-       672 CPU-minutes with the aid (CI b020b65; 441 before it, CI 18b9059).
+       aid of R24: the offset deck at tt reads 0.0581 %FS (commit eae10c8) against 0.0579
+       of a reltol 1e-5, 0.5 ns copy (2126 s of CPU); before the aid 0.0595 against 0.0580.
+       CI time not met: 672 CPU-minutes with the aid (CI b020b65; 441 before it, CI
+       18b9059).
        Pending ci_time
    * - R12
      - x1 read with the wrong sign: the end correction doubles the error

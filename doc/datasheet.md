@@ -29,11 +29,11 @@ Every figure names its source and its run:
   blocks as schematics.
 
 Runs: *CI b020b65* is the clean-clone run of `.ci/run` at commit b020b65 (`signoff run
-signoff/lavrin.toml`); *CI 18b9059* the same at commit 18b9059, before the step aid; *sndr 5f7a5e3* is `signoff sim signoff/lavrin.toml sndr --corner
-tt,ss_cold,ff_hot,sf_cold,fs_cold` at commit 5f7a5e3 (blocks, benches and model as at
-commit 40075a6); *dc5* is `make datasheet-dc` (doc/datasheet.py: `signoff sim
-signoff/lavrin.toml offset --corner C --samples 0 --at vin=-0.2,-0.1,0,0.1,0.2 -j 2`, one
-corner at a time). Corners: tt (1.2 V,
+signoff/lavrin.toml`); *CI 18b9059* the same at commit 18b9059, before the step aid; *sndr eae10c8* is `signoff sim signoff/lavrin.toml sndr --corner
+tt,ss_cold,ff_hot,sf_cold,fs_cold` at commit eae10c8 (`make datasheet-sndr`); *dc5* is
+`make datasheet-dc` at commit eae10c8 (doc/datasheet.py: `signoff sim signoff/lavrin.toml
+offset --corner C --samples 0 --at vin=-0.2,-0.1,0,0.1,0.2 -j 2`, one corner a process,
+the five corners side by side; the step aid of R24 at each CLK rise and fall). Corners: tt (1.2 V,
 27 C); ss_cold (ss, 1.08 V, 0 C, passives wcs); ff_hot (ff, 1.32 V, 70 C, passives bcs);
 sf_cold and fs_cold (1.08 V, 0 C).
 
@@ -101,32 +101,32 @@ gnet_tran_tt 42.2 nS; gain_error_tt -0.22 %; offset_tt 0.059 %FS; linearity_tt 0
 decimator_reset 0 unknown outputs; flow: setup slack 60.75 ns, hold slack 0.111 ns, 0
 violations.
 
-Corrected mean at each DC input (transistors, int1 and int2 extracted; dc5, with the latch
-of commit a0f0a35, before its offset was cut and before the step aid of R24, not rerun
-since; the dc deck of CI b020b65 reads -0.49703, +0.00059, +0.50076 at tt for -0.2, 0,
-+0.2 V and runs through at every corner; "stopped": the
-transient ended with "timestep too small" at that time, and the run has no figure; see
-signoff/pending, bias_convergence):
+Corrected mean at each DC input (transistors, int1 and int2 extracted; dc5, commit
+eae10c8; every one of the 25 transients ran through), with offset, gain error and
+linearity read from -0.2, 0 and +0.2 V as the dc bench reads them (`python3
+doc/datasheet.py figures`, lavrin.measure.dc_figures). These are other transients than the
+dc bench's, so the figures differ from its rows by the run-to-run spread of a 512-clock
+mean (0.128 against 0.191 %FS linearity at tt):
 
-| Corner | -0.2 V | -0.1 V | 0 V | +0.1 V | +0.2 V |
-|---|---|---|---|---|---|
-| tt | -0.49713 | -0.24629 | +0.00062 | stopped at 24.38 us | +0.50191 |
-| ss_cold | -0.45881 | stopped at 15.31 us | -0.00106 | +0.23419 | +0.46339 |
-| ff_hot | -0.52705 | stopped at 31.56 us | stopped at 17.34 us | +0.26961 | stopped at 11.80 us |
-| sf_cold | -0.50030 | -0.24998 | -0.00028 | +0.25236 | stopped at 35.39 us |
-| fs_cold | stopped at 41.72 us | -0.24970 | -0.00092 | stopped at 25.16 us | +0.50631 |
+| Corner | -0.2 V | -0.1 V | 0 V | +0.1 V | +0.2 V | offset (%FS) | gain error (%) | linearity (%FS) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -0.49647 | -0.24645 | +0.00058 | +0.25162 | +0.50145 | 0.058 | -0.21 | 0.191 |
+| ss_cold | -0.45862 | -0.22854 | -0.00017 | +0.23368 | +0.46330 | -0.017 | -7.81 | 0.251 |
+| ff_hot | -0.52766 | -0.26162 | +0.00227 | +0.27016 | +0.53669 | 0.227 | +6.44 | 0.224 |
+| sf_cold | -0.50007 | -0.24937 | +0.00049 | +0.25189 | +0.50494 | 0.049 | +0.50 | 0.195 |
+| fs_cold | -0.50106 | -0.24932 | +0.00040 | +0.25479 | +0.50539 | 0.040 | +0.65 | 0.176 |
 
 ## Figures
 
 **Spectrum, -6 dBFS, tt (model).** `doc/spectrum_tt.png`: the model's stream over 2^16
-clocks, Hann window, with the tt parameters of sndr 5f7a5e3.
+clocks, Hann window, with the tt parameters of sndr eae10c8.
 
 ![Model spectrum at -6 dBFS, tt](spectrum_tt.png)
 
 **SNDR against input level (model).** `doc/sndr_level.png`: -80..0 dBFS in 5 dB steps, at
-tt and at the corner with the lowest sndr_db (ss_cold in sndr 5f7a5e3). Peak 68.6 dB at
--5 dBFS (tt) and 68.9 dB at 0 dBFS (ss_cold): noise-limited (see the noise budget); at tt
-the SNDR falls at 0 dBFS, where the loop overloads.
+tt and at the corner with the lowest sndr_db (tt itself in sndr eae10c8, so one curve).
+Peak 68.8 dB at -5 dBFS: noise-limited (see the noise budget); the SNDR falls at 0 dBFS,
+where the loop overloads.
 
 ![SNDR against input level](sndr_level.png)
 
@@ -138,7 +138,7 @@ figure and is marked.
 ![Corrected mean against DC input](dc_transfer.png)
 
 **Node 1's net conductance against x1 (extracted int1 and int2).** `doc/gnet.png`: the
-static gnet sweeps of sndr 5f7a5e3, time-weighted over the DAC's states, with the DAC's
+static gnet sweeps of sndr eae10c8, time-weighted over the DAC's states, with the DAC's
 switching term (benches/gnet_post.py).
 
 ![g_net against x1](gnet.png)
@@ -151,19 +151,24 @@ and `doc/layout_int2.png` (165.4 x 206.6 um).
 ## Noise budget by kind
 
 In-band rms over 25 kHz with a -6 dBFS tone, input-referred; estimates from .noise
-(lavrin architecture, section Budgets, for the allocation; sndr 5f7a5e3 for the figures).
+(lavrin architecture, section Budgets, for the allocation; sndr eae10c8 for the figures).
 
 | Kind | Blocks | Allocation | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
 | Front end (noise_front_nv, nV/rtHz) | lavrin_gm, lavrin_int1, the bias into gm | 80 | 99.5 | 98.0 | 103.4 | 94.4 | 93.8 |
 | DAC white (dac_white_nv, nV/rtHz) | lavrin_dac main source, sink, cascodes | 45 | 74.8 | 79.6 | 70.6 | 73.3 | 73.4 |
 | DAC gain noise (dac_gain_noise_ppm, of 2 I_DAC, 10 Hz..25 kHz) | lavrin_dac references, lavrin_bias | 30 | 541 | 540 | 528 | 532 | 545 |
-| SNDR with noise (model, dB) | | 78.7 at 27 C, 78.1 at 70 C | 68.6 | 68.2 | 68.9 | 68.9 | 68.5 |
+| SNDR with noise (model, dB) | | 78.7 at 27 C, 78.1 at 70 C | 68.5 | 68.6 | 69.2 | 68.7 | 68.5 |
 | SNDR without noise (model, dB) | quantization, leak, G_in's transfer | -86.2 dBc of distortion and quantization | 98.9 | 92.3 | 96.3 | 96.6 | 98.9 |
+
+The noise split above is the sndr bench's, referred with the G_in and DAC pulse current
+measured at the corner; the noise bench (the rows noise_front, dac_white, dac_gain_noise)
+refers it with their design values: dac_gain_noise 541 (tt), 583 (ss_cold), 490 (ff_hot),
+528 (sf_cold), 539 ppm (fs_cold) in CI b020b65.
 
 Each block's share of the stationary noise density of node 1 (benches/noise_post.py,
 share_BLOCK_nv, the four DAC states weighted as they stand: an upper bound that counts the
-DAC's flicker as if it stayed in band), from the noise spectra of sndr 5f7a5e3 (`python3
+DAC's flicker as if it stayed in band), from the noise spectra of sndr eae10c8 (`python3
 doc/datasheet.py figures`):
 
 | Share (nV/rtHz) | tt | ss_cold | ff_hot | sf_cold | fs_cold |

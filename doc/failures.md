@@ -325,7 +325,17 @@ The conveyor (sim gm_hd, gm_loop unless scratch):
   the whole run stopped, offset seed 4 at 41.65 us, at a CLK fall: the steps were 8..30 ps as
   the fixture's clock buffer switched, and the latch had decided 30 ns before. The dc deck,
   model_match, overload, start-up and the latch bench ran through at every corner and seed.
-  Open for that stop (pending bias_convergence, offset_mismatch).
+- The stop at the CLK fall, rerun alone (the offset deck of seed 4 at tt, every node saved
+  from 41.60 us, one thread): it stops at the same point, 41.6506 us. The clock source's fall
+  (CLKS, a breakpoint at 41.6505 us) was taken with a 71 ps step where other clocks take
+  20 ps, and the next step (54 ps, CLKS at 0.77 V and falling, the fixture's first inverter
+  starting to switch) diverged as at the decision; the latch had decided 8 ns before and no
+  node of the modulator moved fast. The same aid, windowed by a pulse on each CLK fall (9.9
+  to 10.2 ns into the period, 0.1 ns edges), ran through to 41.70 us; a window with 10 ps
+  edges ran through too but took 25 % more time points (the amplitude's step on the 1 pF
+  capacitor), the 0.1 ns edges 17 % more points at about the same CPU (0..8 us at tt, one
+  thread, runs side by side: 129 s against 133 s without the fall window). Adopted in
+  benches/modulator.inc and benches/latch.sp (commit eae10c8).
 
 ### int1's replica loop margin
 - Failed: with its 0.6 pF capacitor from FB1 to VSS the loop read 45.4 deg at ff_hot (46.6 at
