@@ -186,12 +186,13 @@ Runs named in the table:
        Newton iterate diverge to NaN, and ngspice retries every shorter step from it (OSDI
        devices load at the last iterate). Fix: a step aid in the fixture, two 0.8 ns sines
        in quadrature on capacitors of their own from each CLK rise to the decision (steps
-       near 30 ps, 44 % more CPU); no tolerance loosened
+       near 30 ps, 44 % more CPU), and over each CLK fall (commit eae10c8); no tolerance
+       loosened
      - a whole CI run with no stopped transient, its CPU-minutes. Before the aid CI 18b9059
-       stopped 16 transients. With it (CI b020b65) 1 stopped:
-       offset seed 4 at 41.65 us, at a CLK fall with 8..30 ps steps, a divergence the aid
-       does not reach; dc, model_match, overload, start-up and latch ran through at every
-       corner and seed; 93 minutes, 672 CPU-minutes. Pending bias_convergence, ci_time
+       stopped 16 transients. With the aid at the rise only (CI b020b65) 1 stopped: offset
+       seed 4 at 41.65 us, at the clock source's fall, after a 71 ps step; with the aid over
+       the fall too it runs through (commit eae10c8: offset at tt, 30 seeds, and the 25 dc5
+       runs of the datasheet, none stopped). Pending ci_time
    * - R25
      - gain noise of the 0.5 uA references about 150 ppm against 25: SNDR about 74.6 dB
      - high (sndr)
