@@ -40,11 +40,8 @@ Sx2 xdut.v2p xdut.v2n STRT 0 swstart
 * a 1 pF capacitor of its own, with an amplitude of 1 V only while CLK is high and neither
 * OP nor ON has fallen (from the CLK rise to the decision), hold the steps near 30 ps there;
 * they load no node of the circuit.
-* The same aid at each CLK fall (9.9..10.2 ns into the period, edges of 0.1 ns): one offset
-* run stopped there as the clock buffer switched, after a 71 ps step (doc/failures.md).
-Vstf STEPF 0 pulse(0 1 9.8n 0.1n 0.1n 0.3n 78.125n)
-Bws STEPWS 0 V = '(v(STEPF) + 1/(1+exp((0.55-v(CLK))/0.05)) / (1+exp((0.3-min(v(xdut.xlatch.op),v(xdut.xlatch.on)))/0.02))) * sin(6.28318531*time/0.8e-9)'
-Bwc STEPWC 0 V = '(v(STEPF) + 1/(1+exp((0.55-v(CLK))/0.05)) / (1+exp((0.3-min(v(xdut.xlatch.op),v(xdut.xlatch.on)))/0.02))) * cos(6.28318531*time/0.8e-9)'
+Bws STEPWS 0 V = '1/(1+exp((0.55-v(CLK))/0.05)) / (1+exp((0.3-min(v(xdut.xlatch.op),v(xdut.xlatch.on)))/0.02)) * sin(6.28318531*time/0.8e-9)'
+Bwc STEPWC 0 V = '1/(1+exp((0.55-v(CLK))/0.05)) / (1+exp((0.3-min(v(xdut.xlatch.op),v(xdut.xlatch.on)))/0.02)) * cos(6.28318531*time/0.8e-9)'
 Rws STEPWS STEPS 1
 Rwc STEPWC STEPC 1
 Cws STEPS 0 1p

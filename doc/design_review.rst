@@ -96,7 +96,7 @@ Runs named in the table:
      - medium (CI time)
      - reltol 1e-3 with a 1 ns step, checked against a tight run; static block benches
      - the timed CI run (README, CI time); the accuracy check. Accuracy met with the step
-       aid of R24: the offset deck at tt reads 0.0581 %FS (commit eae10c8) against 0.0579
+       aid of R24: the offset deck at tt reads 0.0592 %FS (commit b020b65) against 0.0579
        of a reltol 1e-5, 0.5 ns copy (2126 s of CPU); before the aid 0.0595 against 0.0580.
        CI time not met: 672 CPU-minutes with the aid (CI b020b65; 441 before it, CI
        18b9059).
@@ -186,13 +186,14 @@ Runs named in the table:
        Newton iterate diverge to NaN, and ngspice retries every shorter step from it (OSDI
        devices load at the last iterate). Fix: a step aid in the fixture, two 0.8 ns sines
        in quadrature on capacitors of their own from each CLK rise to the decision (steps
-       near 30 ps, 44 % more CPU), and over each CLK fall (commit eae10c8); no tolerance
-       loosened
+       near 30 ps, 44 % more CPU); no tolerance loosened. An aid over each CLK fall too
+       (commit eae10c8) was taken out again for its CPU
      - a whole CI run with no stopped transient, its CPU-minutes. Before the aid CI 18b9059
        stopped 16 transients. With the aid at the rise only (CI b020b65) 1 stopped: offset
-       seed 4 at 41.65 us, at the clock source's fall, after a 71 ps step; with the aid over
-       the fall too it runs through (commit eae10c8: offset at tt, 30 seeds, and the 25 dc5
-       runs of the datasheet, none stopped). Pending ci_time
+       seed 4 at 41.65 us, at the clock source's fall, after a 71 ps step. With the aid over
+       the fall too (CI b495219) nothing stopped, but CI took 117 minutes and 828
+       CPU-minutes, too near CI's 120; taken out (doc/failures.md). Pending
+       bias_convergence, offset_mismatch, ci_time
    * - R25
      - gain noise of the 0.5 uA references about 150 ppm against 25: SNDR about 74.6 dB
      - high (sndr)

@@ -48,7 +48,10 @@ Not met:
   transient of the run below stopped with ngspice's "timestep too small": offset seed 4 at
   41.65 us, at a CLK fall (doc/failures.md; pending bias_convergence and offset_mismatch).
   Every other whole-modulator run, at every corner and seed, gave its figure; without the aid
-  16 stopped (CI 18b9059). Another machine may stop elsewhere.
+  16 stopped (CI 18b9059). Another machine may stop elsewhere. The same aid over each CLK
+  fall as well ran every transient through (clean-clone CI of commit b495219: exit 0, no
+  stop) but took 116 minutes 50 s and 828 CPU-minutes, too near CI's 120 minutes; it is
+  not in the benches (doc/failures.md, R24).
 - CI time: 672 CPU-minutes against 200 (93 minutes on 8 cores, CI b020b65) (section CI time).
 - Power: 29.90 uW at tt, met by 0.1 uW.
 
@@ -121,12 +124,10 @@ decimator 0.2; gm_loop, gm_vsb_loop, decision, gain_loop, decimator_reset 0.1 or
 offset seed of 577 clocks takes about 7.3 CPU-minutes with the aid (4.5 before it).
 
 Accuracy of the transient setting (design review R11), the offset deck at tt, zero input,
-with the step aid of R24: the corrected mean reads 0.0581 %FS with the benches' setting
+with the step aid of R24: the corrected mean reads 0.0592 %FS with the benches' setting
 (gear, reltol 1e-3, 1 ns step: `signoff sim signoff/lavrin.toml offset --corner tt
---samples 0`, commit eae10c8, aid at each CLK rise and fall) against 0.0579 in a copy at
-reltol 1e-5 and a 0.5 ns step (2126 s of CPU; commit b020b65's benches, aid at the rise
-only): 0.0002 %FS off, within the 0.05 aimed at. At commit b020b65 (aid at the rise only)
-the benches' setting read 0.0592. Before the aid:
+--samples 0`, commit b020b65's benches) against 0.0579 in a copy at reltol 1e-5 and a
+0.5 ns step (2126 s of CPU): 0.0013 %FS off, within the 0.05 aimed at. Before the aid:
 0.0595 against 0.0580. Trapezoidal integration read 0.1234 (before the aid), 0.065 off; it
 is not used.
 

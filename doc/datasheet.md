@@ -33,7 +33,8 @@ signoff/lavrin.toml`); *CI 18b9059* the same at commit 18b9059, before the step 
 tt,ss_cold,ff_hot,sf_cold,fs_cold` at commit eae10c8 (`make datasheet-sndr`); *dc5* is
 `make datasheet-dc` at commit eae10c8 (doc/datasheet.py: `signoff sim signoff/lavrin.toml
 offset --corner C --samples 0 --at vin=-0.2,-0.1,0,0.1,0.2 -j 2`, one corner a process,
-the five corners side by side; the step aid of R24 at each CLK rise and fall). Corners: tt (1.2 V,
+the five corners side by side; the step aid of R24 at each CLK rise and fall, where the
+committed benches keep it at the rise only: doc/failures.md, R24). Corners: tt (1.2 V,
 27 C); ss_cold (ss, 1.08 V, 0 C, passives wcs); ff_hot (ff, 1.32 V, 70 C, passives bcs);
 sf_cold and fs_cold (1.08 V, 0 C).
 

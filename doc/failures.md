@@ -334,8 +334,21 @@ The conveyor (sim gm_hd, gm_loop unless scratch):
   to 10.2 ns into the period, 0.1 ns edges), ran through to 41.70 us; a window with 10 ps
   edges ran through too but took 25 % more time points (the amplitude's step on the 1 pF
   capacitor), the 0.1 ns edges 17 % more points at about the same CPU (0..8 us at tt, one
-  thread, runs side by side: 129 s against 133 s without the fall window). Adopted in
+  thread, runs side by side: 129 s against 133 s without the fall window). Tried in
   benches/modulator.inc and benches/latch.sp (commit eae10c8).
+- Failed: CI time with the fall window. The clean-clone run of `.ci/run` at commit b495219
+  (fall window in) stopped no transient at all (offset at tt -0.057..+0.779 %FS over 30
+  seeds, every row with its figure at every corner and seed; exit 0), but took 116 minutes
+  50 s and 828 CPU-minutes against 93 minutes and 672 for the rise window alone (CI
+  b020b65): offset 285 against 219, model_match 148 against 119, dc 147 against 109,
+  overload 65 against 50 CPU-minutes. Cause: the 0..8 us comparison above read CPU from runs
+  sharing the machine unevenly; its 17 % more time points were the true measure. CI's
+  landing runs have taken about 10 % longer than a clean clone here (6178 s against 5597 s
+  for commit b020b65's set), which would pass CI's 120 minutes. Fix: none kept; the benches
+  are back to the rise window alone (as at commit b020b65), and seed 4's stop stays pending
+  (offset_mismatch, bias_convergence). Next to try: a window timed by the clock chain itself
+  (from CLKS falling through mid-rail to CLK reaching it, about 0.2 ns, smooth edges), in
+  place of the 0.5 ns pulse.
 
 ### int1's replica loop margin
 - Failed: with its 0.6 pF capacitor from FB1 to VSS the loop read 45.4 deg at ff_hot (46.6 at
