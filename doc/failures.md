@@ -322,8 +322,8 @@ The conveyor (sim gm_hd, gm_loop unless scratch):
   left 2.5 mV of sine after the decision and cost 73 % more CPU (4 us at tt, offset deck,
   seed 8). Over 0.02 V: 7992 timepoints against 6375 without the aid, 44 % more CPU.
 - Result (`signoff run signoff/lavrin.toml` with this aid, and the same in CI b020b65): one transient of
-  the whole run stopped, offset seed 4 at 41.65 us, at a CLK fall: the steps were 8..30 ps as
-  the fixture's clock buffer switched, and the latch had decided 30 ns before. The dc deck,
+  the whole run stopped, offset seed 4 at 41.65 us, at a CLK fall (read in the next
+  note). The dc deck,
   model_match, overload, start-up and the latch bench ran through at every corner and seed.
 - The stop at the CLK fall, rerun alone (the offset deck of seed 4 at tt, every node saved
   from 41.60 us, one thread): it stops at the same point, 41.6506 us. The clock source's fall
@@ -342,7 +342,8 @@ The conveyor (sim gm_hd, gm_loop unless scratch):
   50 s and 828 CPU-minutes against 93 minutes and 672 for the rise window alone (CI
   b020b65): offset 285 against 219, model_match 148 against 119, dc 147 against 109,
   overload 65 against 50 CPU-minutes. Cause: the 0..8 us comparison above read CPU from runs
-  sharing the machine unevenly; its 17 % more time points were the true measure. CI's
+  sharing the machine unevenly; its 17 % more time points were the better guide, and the
+  whole run's CPU-minutes grew by 23 %. CI's
   landing runs have taken about 10 % longer than a clean clone here (6178 s against 5597 s
   for commit b020b65's set), which would pass CI's 120 minutes. Fix: none kept; the benches
   are back to the rise window alone (as at commit b020b65), and seed 4's stop stays pending
