@@ -33,6 +33,8 @@ Bcm VCMG 0 V=(v(gp)+v(gn))/2
 Isp 0 SP PWL(0 22.5n 30.000n 22.5n 30.100n -22.5n 108.125n -22.5n 108.225n 22.5n 186.250n 22.5n 186.350n -22.5n 264.375n -22.5n 264.475n 22.5n 342.500n 22.5n 342.600n -22.5n 420.625n -22.5n 420.725n 22.5n 498.750n 22.5n 498.850n -22.5n)
 Isn 0 SN PWL(0 -22.5n 30.000n -22.5n 30.100n 22.5n 108.125n 22.5n 108.225n -22.5n 186.250n -22.5n 186.350n 22.5n 264.375n 22.5n 264.475n -22.5n 342.500n -22.5n 342.600n 22.5n 420.625n 22.5n 420.725n -22.5n 498.750n -22.5n 498.850n 22.5n)
 .option method=gear reltol=1e-4
+* One thread a run: ngspice's default of two costs about a quarter more CPU (doc/failures.md).
+.option num_threads=1
 .save v(vd) v(vcmg) v(gp) v(gn) v(clk) v(q) v(qb) i(vsg) i(vsl)
 .tran 0.05n 503.750n
 .meas tran tz2 WHEN v(vd)=0 CROSS=LAST FROM=186.300n TO=254.375n

@@ -41,6 +41,8 @@ Rshbn xint1.eb1n xint1.rail1 1e12
 Icmp 0 v1p dc 0
 Icmn 0 v1n dc 0
 .option method=gear reltol=1e-6 abstol=1e-13 vntol=1e-8 rshunt=1e11
+* One thread a run: ngspice's default of two costs about a quarter more CPU (doc/failures.md).
+.option num_threads=1
 .control
 * No transient operating point: a .dc point that Newton does not solve fails the run
 * instead of taking ngspice's 10 us transient from zero, which left v1 still charging and

@@ -21,4 +21,6 @@ xdacs QS QBS CLKS OP ON vbp vbn VDD 0 lavrin_dac
 Vtffs TFS 0 0
 Rtffs TFS xdacs.xtff.s 10k
 .option method=gear reltol=1e-6 abstol=1e-13 vntol=1e-8 rshunt=1e11
+* One thread a run: ngspice's default of two costs about a quarter more CPU (doc/failures.md).
+.option num_threads=1
 .end

@@ -20,6 +20,8 @@ xdac Q QB CLK v1p v1n vbp vbn VDD 0 lavrin_dac
 Vx1 v1p v1n pwl(0 -0.02 7.5u -0.02 7.501u 0.02 12.5u 0.02 12.501u -0.02)
 Vx2 v2p v2n 0
 .option method=gear reltol=1e-5 abstol=1e-13
+* One thread a run: ngspice's default of two costs about a quarter more CPU (doc/failures.md).
+.option num_threads=1
 .save i(vx1) v(v1p) v(v1n) v(CLK)
 .control
 set wr_singlescale

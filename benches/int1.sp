@@ -48,6 +48,8 @@ xdut V1P V1N O2P O2N OSP OSN VBP VDD 0 lavrin_int1
 * short (g read -29 and -469 nS against 3 to 4 nS beside). Figures from
 * `signoff sim signoff/lavrin_int1.toml int1 --schematic` at tt, ss_cold and sf_cold.
 .option reltol=1e-6 abstol=1e-14 vntol=1e-10 itl2=500
+* One thread a run: ngspice's default of two costs about a quarter more CPU (doc/failures.md).
+.option num_threads=1
 .control
 dc Vx -40m 40m 2m
 * Index 20 of the 41 points is x1 = 0.

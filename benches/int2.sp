@@ -18,6 +18,8 @@ xdut V2P V2N OSP OSN VBP VDD 0 lavrin_int2
 * 1e-14 A is far below the node's current change of a 2 mV step (about 0.2 nA here). itl2
 * 500 as there (at the default 50, single points of the sweep stop short).
 .option reltol=1e-6 abstol=1e-14 vntol=1e-10 itl2=500
+* One thread a run: ngspice's default of two costs about a quarter more CPU (doc/failures.md).
+.option num_threads=1
 .control
 dc Vx -40m 40m 2m
 * Index 20 of the 41 points is x2 = 0.

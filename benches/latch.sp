@@ -39,6 +39,8 @@ Rwc STEPWC STEPC 1
 Cws STEPS 0 1p
 Cwc STEPC 0 1p
 .option method=gear
+* One thread a run: ngspice's default of two costs about a quarter more CPU (doc/failures.md).
+.option num_threads=1
 .save v(CLK) v(D) v(qb) v(xlatch.s) v(xlatch.r) v(xlatch.op) v(xlatch.on)
 .control
 set wr_singlescale

@@ -39,9 +39,11 @@ Sx2 xdut.v2p xdut.v2n STRT 0 swstart
 * from the diverged values until "timestep too small". Two 0.8 ns sines in quadrature, each on
 * a 1 pF capacitor of its own, with an amplitude of 1 V only while CLK is high and neither
 * OP nor ON has fallen (from the CLK rise to the decision), hold the steps near 30 ps there;
-* they load no node of the circuit.
-Bws STEPWS 0 V = '1/(1+exp((0.55-v(CLK))/0.05)) / (1+exp((0.3-min(v(xdut.xlatch.op),v(xdut.xlatch.on)))/0.02)) * sin(6.28318531*time/0.8e-9)'
-Bwc STEPWC 0 V = '1/(1+exp((0.55-v(CLK))/0.05)) / (1+exp((0.3-min(v(xdut.xlatch.op),v(xdut.xlatch.on)))/0.02)) * cos(6.28318531*time/0.8e-9)'
+* they load no node of the circuit. The second term, a Gaussian in time 0.15 ns wide on each
+* fall of CLKS and CLK (10.05 ns into the clock source's period), does the same at the CLK
+* fall, where a 71 ps step diverged alike (doc/failures.md, R24).
+Bws STEPWS 0 V = '(1/(1+exp((0.55-v(CLK))/0.05)) / (1+exp((0.3-min(v(xdut.xlatch.op),v(xdut.xlatch.on)))/0.02)) + exp(-((time-78.125e-9*floor(time/78.125e-9)-10.05e-9)/0.15e-9)^2)) * sin(6.28318531*time/0.8e-9)'
+Bwc STEPWC 0 V = '(1/(1+exp((0.55-v(CLK))/0.05)) / (1+exp((0.3-min(v(xdut.xlatch.op),v(xdut.xlatch.on)))/0.02)) + exp(-((time-78.125e-9*floor(time/78.125e-9)-10.05e-9)/0.15e-9)^2)) * cos(6.28318531*time/0.8e-9)'
 Rws STEPWS STEPS 1
 Rwc STEPWC STEPC 1
 Cws STEPS 0 1p
@@ -56,3 +58,6 @@ Cwc STEPC 0 1p
 * regeneration with "timestep too small" at points from which no step converged, with
 * trtol 7 and with trtol 1 (doc/failures.md).
 .option method=gear reltol=1e-3 rshunt=1e11
+* One thread a run: ngspice's default of two OpenMP threads costs about a quarter more CPU
+* for the same points (doc/failures.md, CI time).
+.option num_threads=1
