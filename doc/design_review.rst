@@ -96,17 +96,17 @@ Runs named in the table:
      - medium (CI time)
      - reltol 1e-3 with a 1 ns step, checked against a tight run; static block benches
      - the timed CI run (README, CI time); the accuracy check. Accuracy met with the step
-       aid of R24: the offset deck at tt reads 0.0592 %FS (commit b020b65) against 0.0579
-       of a reltol 1e-5, 0.5 ns copy (2126 s of CPU); before the aid 0.0595 against 0.0580.
-       CI time not met: 672 CPU-minutes with the aid (CI b020b65; 441 before it, CI
-       18b9059).
-       Pending ci_time
+       aid of R24 at each CLK rise and fall: the offset deck at tt reads 0.0599 %FS (commit
+       ea4df0b) against 0.0579 of a reltol 1e-5, 0.5 ns copy (2126 s of CPU); before the
+       aid 0.0595 against 0.0580. CI time not met: 590 CPU-minutes with the aid and one
+       ngspice thread a run (CI ea4df0b; 672 with two threads, CI b020b65; 441 before the
+       aid, CI 18b9059). Pending ci_time, three attempts in doc/failures.md
    * - R12
      - x1 read with the wrong sign: the end correction doubles the error
      - high (offset, linearity)
      - x1 = v1p - v1n, D = 1 lowers x1, stated in every block
      - row polarity; pytest test_corrected_mean_polarity_both_signs. Met: -1 at every
-       corner (dx1 -21.2 mV at tt, CI b020b65)
+       corner (dx1 -21.2 mV at tt, CI ea4df0b)
    * - R13
      - d = +1 for 192 clocks gives 2^18: a 19-bit register wraps +FS to -FS
      - high (decimator)
@@ -132,8 +132,7 @@ Runs named in the table:
        overload run
      - rows offset_mismatch, startup, startup_mismatch, overload_recovery. Start-up 0..44
        clocks at every corner, 22..45 over 30 seeds; overload 30..50 clocks; offset
-       -0.043..+0.789 %FS over 29 seeds, seed 4 stopped (CI b020b65): pending
-       offset_mismatch
+       -0.058..+0.699 %FS over 30 seeds (CI ea4df0b)
    * - R17
      - DAC mirrors the bias noise by 9: about 225 nV/rtHz against 37
      - high (sndr)
@@ -176,7 +175,7 @@ Runs named in the table:
      - high (startup_mismatch)
      - SR stage set only by OP low with ON restored, reset by the reverse (commit a0f0a35)
      - bench latch, row latch_valid (0, +-1 uV, +-10 uV). Met: 0 invalid clocks at every
-       corner, slowest decision 1.67..4.24 ns (CI b020b65, with the step aid of R24). Seed 5's
+       corner, slowest decision 1.67..4.24 ns (CI ea4df0b, with the step aid of R24). Seed 5's
        start-up (201) was the latch's input offset, beyond 100 mV there: preamplifier and
        pull-ups resized, sigma 28 to 5.8 mV (latch alone, 8 seeds); seed 5 now 45 clocks
    * - R24
@@ -186,14 +185,13 @@ Runs named in the table:
        Newton iterate diverge to NaN, and ngspice retries every shorter step from it (OSDI
        devices load at the last iterate). Fix: a step aid in the fixture, two 0.8 ns sines
        in quadrature on capacitors of their own from each CLK rise to the decision (steps
-       near 30 ps, 44 % more CPU); no tolerance loosened. An aid over each CLK fall too
-       (commit eae10c8) was taken out again for its CPU
-     - a whole CI run with no stopped transient, its CPU-minutes. Before the aid CI 18b9059
-       stopped 16 transients. With the aid at the rise only (CI b020b65) 1 stopped: offset
-       seed 4 at 41.65 us, at the clock source's fall, after a 71 ps step. With the aid over
-       the fall too (CI b495219) nothing stopped, but CI took 117 minutes and 828
-       CPU-minutes, too near CI's 120; taken out (doc/failures.md). Pending
-       bias_convergence, offset_mismatch, ci_time
+       near 30 ps, 44 % more CPU), and the same aid on each CLK fall, a Gaussian in time
+       0.15 ns wide (8 % more time points; commit ea4df0b); no tolerance loosened
+     - a whole CI run with no stopped transient, its CPU-minutes. Met: CI ea4df0b stopped
+       no transient at any corner or seed (590 CPU-minutes, 85 minutes on 8 cores). Before
+       the aid CI 18b9059 stopped 16; with the aid at the rise only (CI b020b65) one, offset
+       seed 4 at the clock source's fall; a pulse window at the fall (CI b495219) stopped
+       none but took 117 minutes (doc/failures.md). CPU-minutes: pending ci_time (R11)
    * - R25
      - gain noise of the 0.5 uA references about 150 ppm against 25: SNDR about 74.6 dB
      - high (sndr)

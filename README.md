@@ -44,38 +44,35 @@ Not met:
   references (gain noise 490..583 ppm against 30), the DAC's main devices (70.6..79.6
   nV/rtHz against 45) and the front end (93.8..103.4 against 80). Without noise it gives
   92.3..98.9 dB.
-- Runs that stop: with the step aid of design review R24 (benches/modulator.inc) one
-  transient of the run below stopped with ngspice's "timestep too small": offset seed 4 at
-  41.65 us, at a CLK fall (doc/failures.md; pending bias_convergence and offset_mismatch).
-  Every other whole-modulator run, at every corner and seed, gave its figure; without the aid
-  16 stopped (CI 18b9059). Another machine may stop elsewhere. The same aid over each CLK
-  fall as well ran every transient through (clean-clone CI of commit b495219: exit 0, no
-  stop) but took 116 minutes 50 s and 828 CPU-minutes, too near CI's 120 minutes; it is
-  not in the benches (doc/failures.md, R24).
-- CI time: 672 CPU-minutes against 200 (93 minutes on 8 cores, CI b020b65) (section CI time).
-- Power: 29.90 uW at tt, met by 0.1 uW.
+- CI time: 590 CPU-minutes against 200 (85 minutes on 8 cores, CI ea4df0b; section CI
+  time). The rows fix about 43,900 whole-modulator clocks, and a clock takes about half a
+  second of CPU with the step aid that keeps every run from stopping (pending ci_time).
+- Power: 29.91 uW at tt, met by 0.09 uW.
 
-Figures below are from the clean-clone run of `.ci/run` at commit b020b65 (`signoff run
-signoff/lavrin.toml`, folders build/signoff/lavrin/spec/BENCH/CORNER); "stopped" marks a
-run that ended with "timestep too small" and gave no value. Sources: int1 and int2
-extracted, the other blocks schematic; sndr and model_match use the loop model.
+Figures below are from the clean-clone run of `.ci/run` at commit ea4df0b (`signoff run
+signoff/lavrin.toml`, folders build/signoff/lavrin/spec/BENCH/CORNER). No transient of that
+run stopped: every whole-modulator run, at every corner and seed, gave its figure, with
+the step aid of design review R24 at each CLK rise and fall (benches/modulator.inc;
+doc/failures.md). Without the aid 16 runs stopped (CI 18b9059), with it at the rise only
+one (offset seed 4, CI b020b65). Sources: int1 and int2 extracted, the other blocks
+schematic; sndr and model_match use the loop model.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|
-| offset (dc.offset_pct) | -1..+1 %FS | 0.059 | -0.106 | 0.291 | 0.044 | -0.026 |
-| gain_error (dc.gain_error_pct) | reported | -0.22 | -7.84 | +6.44 | +0.54 | +0.79 |
-| linearity (dc.inl_pct) | <= 0.5 %FS | 0.128 | 0.436 | 0.099 | 0.189 | 0.249 |
-| offset_mismatch (30 seeds at tt) | -1..+1 %FS | -0.043..+0.789 (29 seeds; seed 4 stopped) | | | | |
+| offset (dc.offset_pct) | -1..+1 %FS | 0.060 | -0.105 | 0.211 | 0.048 | -0.025 |
+| gain_error (dc.gain_error_pct) | reported | -0.21 | -7.96 | +6.46 | +0.50 | +0.70 |
+| linearity (dc.inl_pct) | <= 0.5 %FS | 0.103 | 0.407 | 0.198 | 0.198 | 0.289 |
+| offset_mismatch (30 seeds at tt) | -1..+1 %FS | -0.058..+0.699 | | | | |
 | int1_gain (intgain, extracted int1) | >= 40 dB | 46.6 | 43.0 | 42.9 | 44.7 | 44.3 |
 | gnet (gnet.gnet_min_ns) | > 0 nS | 67.9 | 98.5 | 94.5 | 89.7 | 94.6 |
 | gnet_mismatch (30 seeds) | > 0 nS | 54.7..79.5 | 80.2..121.5 | 79.6..101.2 | 63.6..99.8 | 80.8..110.1 |
 | startup (startup.startup_clocks) | <= 200 | 20 | 44 | 14 | 41 | 0 |
 | startup_mismatch (30 seeds at tt) | <= 200 | 22..45 | | | | |
 | sndr (model, -6 dBFS) | >= 78 dB | 68.5, not met | 68.6 | 69.2 | 68.7 | 68.5 |
-| power (power.power_uw) | <= 30 uW at tt | 29.90 | | | | |
-| power_stretch | <= 15 uW | 29.90, not met | | | | |
+| power (power.power_uw) | <= 30 uW at tt | 29.91 | | | | |
+| power_stretch | <= 15 uW | 29.91, not met | | | | |
 | decision (decision.decision_ns) | <= 10 ns at ss_cold | | 4.66 | | | |
-| model_match (model_error_pct) | <= 1.5 %FS | 0.283 | 0.546 | 1.176 | 0.321 | 0.291 |
+| model_match (model_error_pct) | <= 1.5 %FS | 0.282 | 0.545 | 1.142 | 0.317 | 0.291 |
 | decimator (failures) | 0 | 0 | | | | |
 
 The project's own rows (every corner unless said):
@@ -93,7 +90,7 @@ The project's own rows (every corner unless said):
 | noise_front / dac_white (nV/rtHz) | <= 80 / <= 45 | 99.5 / 74.8 | 98.0 / 79.6 | 103.4 / 70.6 | 94.4 / 73.3 | 93.8 / 73.4 |
 | dac_gain_noise (ppm) | <= 30 | 541 | 583 | 490 | 528 | 539 |
 | noise_band | <= 94 nV/rtHz | 1285 | 1383 | 1167 | 1254 | 1280 |
-| cancel_tt, gnet_tran_tt, gain_error_tt, offset_tt, linearity_tt | as set, at tt | 0.518, 42.2 nS, -0.22 %, 0.059 %FS, 0.128 %FS | | | | |
+| cancel_tt, gnet_tran_tt, gain_error_tt, offset_tt, linearity_tt | as set, at tt | 0.518, 42.2 nS, -0.21 %, 0.060 %FS, 0.103 %FS | | | | |
 | polarity (dc.dx1_sign_d1) | -1 | -1 | -1 | -1 | -1 | -1 |
 | decimator_reset, flow (setup, hold, violations) | 0; >= 0 ns; 0 | 0; 60.75 ns, 0.111 ns, 0 | | | | |
 
@@ -105,30 +102,36 @@ Crossings of the ranges: doc/crossings.md (dac_headroom missed at three crossing
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit b020b65 on 8 cores (empty HOME, CI=true,
-`/usr/bin/time -v`): 93 minutes 17 s of wall clock, 40,095 s user and 200 s system, 672
-CPU-minutes; SIGNOFF OPEN for lavrin (faults 3 of 3 caught), SIGNOFF PASS for lavrin_int1
-and lavrin_int2, 71 pytest cases passed, exit 0; one transient stopped (offset seed 4).
-That is within CI's 120 minutes on 8 cores and over the 30 minutes and 200 CPU-minutes
-aimed at; a 2-core machine would need about 5.6 hours (pending ci_time). Before the step
-aid of R24: 60..66 minutes and 441..465 CPU-minutes with 16 transients stopped (CI 18b9059,
-8c0cf6f).
+The clean-clone run of `.ci/run` at commit ea4df0b on 8 cores (empty HOME, CI=true,
+`/usr/bin/time -v`): 84 minutes 34 s of wall clock, 35,227 s user and 184 s system, 590
+CPU-minutes; no transient stopped; 71 pytest cases passed, SIGNOFF PASS for lavrin_int1
+and lavrin_int2, faults 3 of 3 caught. Its verdict for lavrin was SIGNOFF FAIL, for one
+item only: the pending row offset_mismatch, under which nothing failed any more (seed 4
+read 0.018 %FS), so the row was taken out. That is within CI's 120 minutes on 8 cores and
+over the 30 minutes and 200 CPU-minutes aimed at; a 2-core machine would need about 5
+hours (pending ci_time). Earlier runs: 93 minutes and 672 CPU-minutes with the step aid
+at the rise only and two ngspice threads a run (CI b020b65, one stop); 117 minutes and
+828 CPU-minutes with a pulse window at the fall and two threads (CI b495219, no stop);
+60..66 minutes and 441..465 CPU-minutes before the aid, with 16 transients stopped (CI
+18b9059, 8c0cf6f).
 
-CPU by bench in that run (minutes, from each run folder's first and last file times; each
-ngspice run has one thread): offset 218.9 (30 seeds of 577 clocks); model_match 118.9
-(three transients of 577 clocks a corner and its block runs); dc 109.3 (three of 577 a
-corner); gnet 65.9 (155 runs: 5 corners and 30 seeds at each); overload 50.4 (833 clocks a
-corner); startup 46.6 (35 runs of 100 clocks); latch 23.3; sndr 7.5; gnet_tran 4.7;
-int1_cm_loop 4.0; power 2.6; dac_iso 2.5; flow 2.2; intgain 1.9; noise 1.0; gm_hd 0.5;
-decimator 0.2; gm_loop, gm_vsb_loop, decision, gain_loop, decimator_reset 0.1 or less. An
-offset seed of 577 clocks takes about 7.3 CPU-minutes with the aid (4.5 before it).
+Wall-clock minutes by bench in that run (from each run folder's first and last file times;
+each ngspice run has one thread, so these are about its CPU-minutes): offset 223.9 (30 seeds
+of 577 clocks); dc 113.4 (three transients of 577 clocks a corner); model_match 99.8 (three
+of 577 a corner and its block runs); gnet 55.1 (155 runs: 5 corners and 30 seeds at each);
+overload 42.5 (833 clocks a corner); startup 39.2 (35 runs of 100 clocks); latch 17.5;
+sndr 5.2; int1_cm_loop 3.5; gnet_tran 3.5; dac_iso 2.0; power 1.8; flow 1.8; intgain 1.8;
+noise 0.6; gm_hd 0.4; decimator, gm_loop, gm_vsb_loop, decision, gain_loop,
+decimator_reset 0.1 or less. An offset seed of 577 clocks takes about 7.5 minutes with
+eight runs side by side.
 
 Accuracy of the transient setting (design review R11), the offset deck at tt, zero input,
-with the step aid of R24: the corrected mean reads 0.0592 %FS with the benches' setting
-(gear, reltol 1e-3, 1 ns step: `signoff sim signoff/lavrin.toml offset --corner tt
---samples 0`, commit b020b65's benches) against 0.0579 in a copy at reltol 1e-5 and a
-0.5 ns step (2126 s of CPU): 0.0013 %FS off, within the 0.05 aimed at. Before the aid:
-0.0595 against 0.0580. Trapezoidal integration read 0.1234 (before the aid), 0.065 off; it
+with the step aid of R24: the corrected mean reads 0.0599 %FS with the benches' setting
+(gear, reltol 1e-3, 1 ns step, the aid at each CLK rise and fall: `signoff sim
+signoff/lavrin.toml offset --corner tt --samples 0`, commit ea4df0b) against 0.0579 in a
+copy at reltol 1e-5 and a 0.5 ns step with the aid at the rise (commit b020b65's benches,
+2126 s of CPU): 0.0020 %FS off, within the 0.05 aimed at. With the aid at the rise only
+0.0592 (commit b020b65); before the aid 0.0595 against 0.0580. Trapezoidal integration read 0.1234 (before the aid), 0.065 off; it
 is not used.
 
 ## Commands

@@ -28,13 +28,15 @@ Every figure names its source and its run:
   every whole-modulator bench and the gnet benches simulate them extracted, the other
   blocks as schematics.
 
-Runs: *CI b020b65* is the clean-clone run of `.ci/run` at commit b020b65 (`signoff run
-signoff/lavrin.toml`); *CI 18b9059* the same at commit 18b9059, before the step aid; *sndr eae10c8* is `signoff sim signoff/lavrin.toml sndr --corner
+Runs: *CI ea4df0b* is the clean-clone run of `.ci/run` at commit ea4df0b (`signoff run
+signoff/lavrin.toml`); *CI b020b65* the same at commit b020b65, with the step aid at the
+CLK rise only; *CI 18b9059* the same at commit 18b9059, before the step aid; *sndr eae10c8* is `signoff sim signoff/lavrin.toml sndr --corner
 tt,ss_cold,ff_hot,sf_cold,fs_cold` at commit eae10c8 (`make datasheet-sndr`); *dc5* is
 `make datasheet-dc` at commit eae10c8 (doc/datasheet.py: `signoff sim signoff/lavrin.toml
 offset --corner C --samples 0 --at vin=-0.2,-0.1,0,0.1,0.2 -j 2`, one corner a process,
-the five corners side by side; the step aid of R24 at each CLK rise and fall, where the
-committed benches keep it at the rise only: doc/failures.md, R24). Corners: tt (1.2 V,
+the five corners side by side; the step aid of R24 at each CLK rise and, as a 0.5 ns
+pulse window, at each fall, where the benches of commit ea4df0b use a Gaussian 0.15 ns wide
+at the fall: doc/failures.md, R24). Corners: tt (1.2 V,
 27 C); ss_cold (ss, 1.08 V, 0 C, passives wcs); ff_hot (ff, 1.32 V, 70 C, passives bcs);
 sf_cold and fs_cold (1.08 V, 0 C).
 
@@ -65,40 +67,39 @@ Polarity: x1 = v1p - v1n; the transconductor is non-inverting; D = 1 lowers x1.
 
 ## Binding rows of the specification
 
-Figures of *CI b020b65*, the clean-clone run of `.ci/run` at commit b020b65 (`signoff run
+Figures of *CI ea4df0b*, the clean-clone run of `.ci/run` at commit ea4df0b (`signoff run
 signoff/lavrin.toml`, every corner and seed; int1 and int2 extracted, the other blocks
-schematic; the whole-modulator benches with the step aid of design review R24). "stopped":
-the transient ended with "timestep too small" and the row has no figure there
-(signoff/pending, bias_convergence).
+schematic; the whole-modulator benches with the step aid of design review R24). No
+transient of that run stopped.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | Seeds | Source |
 |---|---|---|---|---|---|---|---|---|
-| offset (%FS) | -1..+1 | 0.059 | -0.106 | 0.291 | 0.044 | -0.026 | nominal | extracted |
-| offset_mismatch (%FS) | -1..+1 | -0.043..+0.789 over 29 seeds; seed 4 stopped | | | | | 30 at tt | extracted |
-| gain_error (%, reported) | | -0.22 | -7.84 | +6.44 | +0.54 | +0.79 | nominal | extracted |
-| linearity (%FS) | <= 0.5 | 0.128 | 0.436 | 0.099 | 0.189 | 0.249 | nominal | extracted |
+| offset (%FS) | -1..+1 | 0.060 | -0.105 | 0.211 | 0.048 | -0.025 | nominal | extracted |
+| offset_mismatch (%FS) | -1..+1 | -0.058..+0.699 | | | | | 30 at tt | extracted |
+| gain_error (%, reported) | | -0.21 | -7.96 | +6.46 | +0.50 | +0.70 | nominal | extracted |
+| linearity (%FS) | <= 0.5 | 0.103 | 0.407 | 0.198 | 0.198 | 0.289 | nominal | extracted |
 | int1_gain (dB) | >= 40 | 46.6 | 43.0 | 42.9 | 44.7 | 44.3 | nominal | extracted |
 | gnet (nS, least over +-40 mV) | > 0 | 67.9 | 98.5 | 94.5 | 89.7 | 94.6 | nominal | extracted |
 | gnet_mismatch (nS) | > 0 | 54.7..79.5 | 80.2..121.5 | 79.6..101.2 | 63.6..99.8 | 80.8..110.1 | 30 a corner | extracted |
 | startup (clocks) | <= 200 | 20 | 44 | 14 | 41 | 0 | nominal | extracted |
 | startup_mismatch (clocks) | <= 200 | 22..45 | | | | | 30 at tt | extracted |
 | sndr (dB, -6 dBFS) | >= 78 | 68.5 | 68.6 | 69.2 | 68.7 | 68.5 | nominal | model (not met) |
-| power (uW) | <= 30 at tt | 29.90 | | | | | nominal | extracted |
+| power (uW) | <= 30 at tt | 29.91 | | | | | nominal | extracted |
 | decision (ns) | <= 10 at ss_cold | | 4.66 | | | | nominal | schematic |
-| model_match (%FS) | <= 1.5 | 0.283 | 0.546 | 1.176 | 0.321 | 0.291 | nominal | model and extracted |
+| model_match (%FS) | <= 1.5 | 0.282 | 0.545 | 1.142 | 0.317 | 0.291 | nominal | model and extracted |
 | decimator (failures) | 0 | 0 | | | | | | logic (Icarus) |
 
 Stretch rows (printed, gating nothing): sndr_stretch (>= 85 dB, model) 68.5 dB at the worst
-corner; power_stretch (<= 15 uW) 29.90 uW.
+corner; power_stretch (<= 15 uW) 29.91 uW.
 
-The project's own rows of CI b020b65, every corner unless said: gm_hd3 -100.4..-95.4 dBc;
+The project's own rows of CI ea4df0b, every corner unless said: gm_hd3 -100.4..-95.4 dBc;
 gm_loop_pm 70.9..79.1 deg; gm_vsb_loop_pm 49.8..80.4 deg; int1_cm_loop_pm 53.7..66.1 deg;
 gain_loop_pm 57.3..62.2 deg; dac_iso_rz/d1/d0 at most 0.060 nS; dac_headroom 50.7..80.4 mV;
 v1_cm 0.479..0.568 V; latch_valid 0 invalid clocks at every corner (slowest decision
 1.67..4.24 ns); overload_recovery 43 (tt), 49 (ss_cold), 30 (ff_hot), 44 (sf_cold), 50
 (fs_cold) clocks; sndr_noiseless 92.3..98.9 dB (model); noise_front 93.8..103.4,
 dac_white 70.6..79.6 nV/rtHz, dac_gain_noise 490..583 ppm (not met); cancel_tt 0.518;
-gnet_tran_tt 42.2 nS; gain_error_tt -0.22 %; offset_tt 0.059 %FS; linearity_tt 0.128 %FS;
+gnet_tran_tt 42.2 nS; gain_error_tt -0.21 %; offset_tt 0.060 %FS; linearity_tt 0.103 %FS;
 decimator_reset 0 unknown outputs; flow: setup slack 60.75 ns, hold slack 0.111 ns, 0
 violations.
 
@@ -107,7 +108,7 @@ eae10c8; every one of the 25 transients ran through), with offset, gain error an
 linearity read from -0.2, 0 and +0.2 V as the dc bench reads them (`python3
 doc/datasheet.py figures`, lavrin.measure.dc_figures). These are other transients than the
 dc bench's, so the figures differ from its rows by the run-to-run spread of a 512-clock
-mean (0.128 against 0.191 %FS linearity at tt):
+mean (0.103 in CI ea4df0b against 0.191 here, linearity at tt):
 
 | Corner | -0.2 V | -0.1 V | 0 V | +0.1 V | +0.2 V | offset (%FS) | gain error (%) | linearity (%FS) |
 |---|---|---|---|---|---|---|---|---|
@@ -165,7 +166,7 @@ In-band rms over 25 kHz with a -6 dBFS tone, input-referred; estimates from .noi
 The noise split above is the sndr bench's, referred with the G_in and DAC pulse current
 measured at the corner; the noise bench (the rows noise_front, dac_white, dac_gain_noise)
 refers it with their design values: dac_gain_noise 541 (tt), 583 (ss_cold), 490 (ff_hot),
-528 (sf_cold), 539 ppm (fs_cold) in CI b020b65.
+528 (sf_cold), 539 ppm (fs_cold) in CI ea4df0b.
 
 Each block's share of the stationary noise density of node 1 (benches/noise_post.py,
 share_BLOCK_nv, the four DAC states weighted as they stand: an upper bound that counts the
@@ -183,7 +184,7 @@ doc/datasheet.py figures`):
 ## Power by block
 
 tt, 1.2 V, 27 C; total from the power bench (VDD current over 128 clocks after 64, zero
-input; extracted int1 and int2, CI b020b65); the split by block as measured in "lavrin
+input; extracted int1 and int2, CI ea4df0b); the split by block as measured in "lavrin
 architecture", section Budgets (Power).
 
 | Block | Power (uW) |
@@ -195,14 +196,14 @@ architecture", section Budgets (Power).
 | lavrin_gain | 1.8 |
 | lavrin_latch and logic | about 2.4 |
 | lavrin_dac | 6.6 |
-| Total (power bench) | 29.90 (limit 30; stretch 15: see signoff/pending) |
+| Total (power bench) | 29.91 (limit 30; stretch 15: see signoff/pending) |
 
 The split is that of the architecture, measured with the latch before commit a0f0a35 (total
 29.65 uW then); the latch of commit 18b9059 with its offset cut and wire loads added
 brought the total to 29.9991 uW (about 0.35 uW more in the latch and its logic; CI
-18b9059). With the step aid of R24 the same circuit reads 29.90 uW (CI b020b65): the
-aid draws nothing from VDD; the 0.1 uW came with its shorter steps at each decision and
-was not separated further.
+18b9059). With the step aid of R24 the same circuit reads 29.90 uW (CI b020b65, the aid at
+the rise) and 29.91 uW (CI ea4df0b, at the rise and fall): the aid draws nothing from VDD;
+the 0.1 uW came with its shorter steps at each decision and was not separated further.
 
 The clock driver (two kit inverters on a supply of their own) and the decimator are not
 counted.

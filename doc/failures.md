@@ -347,9 +347,41 @@ The conveyor (sim gm_hd, gm_loop unless scratch):
   landing runs have taken about 10 % longer than a clean clone here (6178 s against 5597 s
   for commit b020b65's set), which would pass CI's 120 minutes. Fix: none kept; the benches
   are back to the rise window alone (as at commit b020b65), and seed 4's stop stays pending
-  (offset_mismatch, bias_convergence). Next to try: a window timed by the clock chain itself
-  (from CLKS falling through mid-rail to CLK reaching it, about 0.2 ns, smooth edges), in
-  place of the 0.5 ns pulse.
+  (offset_mismatch, bias_convergence).
+- Fall windows with smooth edges, tried on seed 4's deck at tt (one thread a run, every node
+  saved from 41.60 us; time points counted over 0..8 us without interpolation, against 15,936
+  with the rise window alone): a window timed by the clock chain itself (CLKS below 1.15 V
+  while CLK is above 0.1 V, 10 mV logistic edges) ran through to 41.70 us but took 29,232
+  points (+83 %: it opened at the CLKS rise too); a Gaussian in time on each CLKS fall (10.0
+  ns into the period, 0.25 ns wide) ran through with 17,684 (+11 %); the same at 10.05 ns,
+  0.15 ns wide, ran through with 17,177 (+7.8 %). Fix: the last, in benches/modulator.inc
+  (commit ea4df0b); the latch bench keeps the rise window (it has stopped at no fall).
+- Result: the clean-clone run of `.ci/run` at commit ea4df0b stopped no transient at any
+  corner or seed (offset at tt -0.058..+0.699 %FS over 30 seeds, seed 4 0.018; dc,
+  model_match, overload, start-up and latch at every corner and seed), in 85 minutes and
+  590 CPU-minutes with one ngspice thread a run (next note). Pending bias_convergence and
+  offset_mismatch closed.
+
+### CI time (ci_time)
+- Failed: the whole `.ci/run` within 200 CPU-minutes. CI ea4df0b took 590 (85 minutes on 8
+  cores), CI b020b65 672.
+- Cause: the rows fix the clocks (the specification's counts: 577-clock transients, 30
+  seeds), about 43,900 whole-modulator clocks in all, and a clock costs about 0.5 s of CPU
+  with the steps of 30 ps through each decision and CLK fall that keep runs from stopping
+  (R24). 200 CPU-minutes would need about 0.2 s a clock with nothing else run.
+- Attempt 1: tolerances. reltol 1e-3 with a 1 ns step (0.44 s a clock before the aid, 0.83
+  at 1e-4) kept, checked against a tight run (R11); a 4 ns step left D half-way at a
+  decision.
+- Attempt 2: a 2 ns maximum step saved about 15 % of the CPU but stopped seven runs (CI
+  2a2da0f); back to 1 ns. Trapezoidal integration read the offset 0.065 %FS off the tight
+  run (against 0.05); not used.
+- Attempt 3: ngspice ran each deck with its default of two OpenMP threads. One thread a
+  run (`.option num_threads=1` in every deck) gave the same waveform to the last digit with
+  24 % less CPU (offset deck at tt, 0..4 us: 25.7 s against 33.9 s); kept (commit
+  ea4df0b). The whole run went from 672 to 590 CPU-minutes with the fall window's 8 % more
+  time points in it.
+- Stays pending (ci_time) with 590 CPU-minutes: out of reach with this fixture and
+  simulator unless the rows' clock counts change.
 
 ### int1's replica loop margin
 - Failed: with its 0.6 pF capacitor from FB1 to VSS the loop read 45.4 deg at ff_hot (46.6 at
