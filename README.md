@@ -44,7 +44,7 @@ Not met:
   references (gain noise 490..583 ppm against 30), the DAC's main devices (70.6..79.6
   nV/rtHz against 45) and the front end (93.8..103.4 against 80). Without noise it gives
   92.3..98.9 dB.
-- CI time: 590 CPU-minutes against 200 (85 minutes on 8 cores, CI ea4df0b; section CI
+- CI time: 548 CPU-minutes against 200 (76 minutes on 8 cores, CI 11bcb81; section CI
   time). The rows fix about 43,900 whole-modulator clocks, and a clock takes about half a
   second of CPU with the step aid that keeps every run from stopping (pending ci_time).
 - Power: 29.91 uW at tt, met by 0.09 uW.
@@ -107,9 +107,13 @@ The clean-clone run of `.ci/run` at commit ea4df0b on 8 cores (empty HOME, CI=tr
 CPU-minutes; no transient stopped; 71 pytest cases passed, SIGNOFF PASS for lavrin_int1
 and lavrin_int2, faults 3 of 3 caught. Its verdict for lavrin was SIGNOFF FAIL, for one
 item only: the pending row offset_mismatch, under which nothing failed any more (seed 4
-read 0.018 %FS), so the row was taken out. That is within CI's 120 minutes on 8 cores and
-over the 30 minutes and 200 CPU-minutes aimed at; a 2-core machine would need about 5
-hours (pending ci_time). Earlier runs: 93 minutes and 672 CPU-minutes with the step aid
+read 0.018 %FS), so the row was taken out. The clean-clone run at commit 11bcb81 (the same
+benches, with that row out) gave the same figure in every row, stopped no transient and
+ended in SIGNOFF OPEN for lavrin (faults 3 of 3 caught), SIGNOFF PASS for lavrin_int1 and
+lavrin_int2, exit 0, in 75 minutes 54 s and 548 CPU-minutes (32,745 s user, 161 s
+system; the ea4df0b run shared the machine with one other simulation). That is within
+CI's 120 minutes on 8 cores and over the 30 minutes and 200 CPU-minutes aimed at; a
+2-core machine would need about 4.6 hours (pending ci_time). Earlier runs: 93 minutes and 672 CPU-minutes with the step aid
 at the rise only and two ngspice threads a run (CI b020b65, one stop); 117 minutes and
 828 CPU-minutes with a pulse window at the fall and two threads (CI b495219, no stop);
 60..66 minutes and 441..465 CPU-minutes before the aid, with 16 transients stopped (CI

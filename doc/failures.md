@@ -380,7 +380,7 @@ The conveyor (sim gm_hd, gm_loop unless scratch):
   24 % less CPU (offset deck at tt, 0..4 us: 25.7 s against 33.9 s); kept (commit
   ea4df0b). The whole run went from 672 to 590 CPU-minutes with the fall window's 8 % more
   time points in it.
-- Stays pending (ci_time) with 590 CPU-minutes: out of reach with this fixture and
+- Stays pending (ci_time) with 548 CPU-minutes (CI 11bcb81, 76 minutes on 8 cores): out of reach with this fixture and
   simulator unless the rows' clock counts change.
 
 ### int1's replica loop margin
