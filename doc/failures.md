@@ -380,8 +380,8 @@ The conveyor (sim gm_hd, gm_loop unless scratch):
   24 % less CPU (offset deck at tt, 0..4 us: 25.7 s against 33.9 s); kept (commit
   ea4df0b). The whole run went from 672 to 590 CPU-minutes with the fall window's 8 % more
   time points in it.
-- Stays pending (ci_time) with 548 CPU-minutes (CI 11bcb81, 76 minutes on 8 cores): out of reach with this fixture and
-  simulator unless the rows' clock counts change.
+- Stays pending (ci_time) with 548 CPU-minutes (CI 11bcb81, 76 minutes on 8 cores): out of
+  reach with this fixture and simulator unless the rows' clock counts change.
 
 ### int1's replica loop margin
 - Failed: with its 0.6 pF capacitor from FB1 to VSS the loop read 45.4 deg at ff_hot (46.6 at
