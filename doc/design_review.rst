@@ -3,7 +3,8 @@ Design review: findings, fixes and the runs that cover them
 
 Findings R1 to R29 of "lavrin design review of the plan" (the plan, R1 to R8; the first
 cut and the revised plan, R9 to R21; the rebuilt front end and its revised plan, R22 to
-R29) and the cases C1 to C4 of "Cases from a second review of the plan".
+R29) and the cases C1 to C4 of "Cases from a second review of the plan"; D1 concerns the
+datasheet.
 
 Severity is the effect on a binding row of the specification: **high**, a binding row
 fails or has no figure; **medium**, a binding row only through a margin, a project row or
@@ -244,3 +245,8 @@ Runs named in the table:
      - high (offset, linearity)
      - x1 = v1p - v1n (R12)
      - fixed, see R12
+   * - D1
+     - design K omits node 1's gate capacitance; the corrected mean keeps part of x1's change
+     - low (datasheet)
+     - datasheet Output row: K measured from one pulse's x1 change
+     - none: the specification's check and the benches use the design K

@@ -43,7 +43,7 @@ class MeasureError(Exception):
 
 
 def k_design():
-    """K = C1 / (2 I_DAC 0.872 T): inverse of the x1 change of one DAC pulse (1/V)."""
+    """K = C1 / (2 I_DAC 0.872 T) from the design values, C1 being the MIM alone (1/V)."""
     return C1 / (2.0 * I_DAC * PULSE * T_CLK)
 
 

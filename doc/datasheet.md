@@ -63,7 +63,7 @@ Polarity: x1 = v1p - v1n; the transconductor is non-inverting; D = 1 lowers x1.
 | Bias | 0.5 uA into IBIAS (the benches use an ideal source) |
 | Input | +-0.4 V differential full scale (FS), set at typical; driven through 1 kohm a side from sources referred to VCM in every bench |
 | Band, oversampling | 25 kHz, 256 |
-| Output | 1-bit stream; corrected mean over 512 clocks after 64 discarded, K = C1 / (2 I_DAC 0.872 T) |
+| Output | 1-bit stream; corrected mean over 512 clocks after 64 discarded. K is the inverse of the x1 change of one DAC pulse, as measured. C1 / (2 I_DAC 0.872 T) with C1 = 24 pF (39.1 /V), which this datasheet's figures use, gives a lower K, because the pairs' and output devices' gates add to node 1. |
 
 ## Binding rows of the specification
 
