@@ -119,6 +119,13 @@ at the rise only and two ngspice threads a run (CI b020b65, one stop); 117 minut
 60..66 minutes and 441..465 CPU-minutes before the aid, with 16 transients stopped (CI
 18b9059, 8c0cf6f).
 
+The clean-clone run at commit 5a9f556 (the same benches; bash `time`, empty HOME, CI=true,
+8 cores) ended the same way with the same figure in every open row and no transient
+stopped, but took 151 minutes 35 s and 1,118 CPU-minutes (66,745 s user, 312 s system):
+every run took 1.5 to 2.1 times as long as in the 11bcb81 run (offset 378.5, model_match
+210.3, dc 187.6, overload 88.6, gnet 83.6, startup 82.9, latch 31.9 run-folder minutes),
+so that machine was slower per core, and on it CI's 120 minutes would stop the run.
+
 Wall-clock minutes by bench in that run (from each run folder's first and last file times;
 each ngspice run has one thread, so these are about its CPU-minutes): offset 223.9 (30 seeds
 of 577 clocks); dc 113.4 (three transients of 577 clocks a corner); model_match 99.8 (three
