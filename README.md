@@ -119,13 +119,6 @@ at the rise only and two ngspice threads a run (CI b020b65, one stop); 117 minut
 60..66 minutes and 441..465 CPU-minutes before the aid, with 16 transients stopped (CI
 18b9059, 8c0cf6f).
 
-The clean-clone run at commit 5a9f556 (the same benches; bash `time`, empty HOME, CI=true,
-8 cores) ended the same way with the same figure in every open row and no transient
-stopped, but took 151 minutes 35 s and 1,118 CPU-minutes (66,745 s user, 312 s system):
-every run took 1.5 to 2.1 times as long as in the 11bcb81 run (offset 378.5, model_match
-210.3, dc 187.6, overload 88.6, gnet 83.6, startup 82.9, latch 31.9 run-folder minutes),
-so that machine was slower per core, and on it CI's 120 minutes would stop the run.
-
 Wall-clock minutes by bench in that run (from each run folder's first and last file times;
 each ngspice run has one thread, so these are about its CPU-minutes): offset 223.9 (30 seeds
 of 577 clocks); dc 113.4 (three transients of 577 clocks a corner); model_match 99.8 (three
@@ -135,6 +128,19 @@ sndr 5.2; int1_cm_loop 3.5; gnet_tran 3.5; dac_iso 2.0; power 1.8; flow 1.8; int
 noise 0.6; gm_hd 0.4; decimator, gm_loop, gm_vsb_loop, decision, gain_loop,
 decimator_reset 0.1 or less. An offset seed of 577 clocks takes about 7.5 minutes with
 eight runs side by side.
+
+The clean-clone run of `.ci/run` at commit 5a9f556 (the same benches; bash `time`, empty
+HOME, CI=true, 8 cores) exited 0 with SIGNOFF OPEN for lavrin (faults 3 of 3 caught) and
+SIGNOFF PASS for lavrin_int1 and lavrin_int2; 71 pytest cases passed and no transient
+stopped. The worst, least and greatest value of every row that the datasheet lists
+(build/signoff/lavrin/spec/table.md) read as its CI ea4df0b figures. It took 151 minutes 35 s and 1,118
+CPU-minutes (66,746 s user, 312 s system). Run-folder minutes by bench, as above: offset
+378.5; model_match 210.3; dc 187.6; overload 88.6; gnet 83.6; startup 82.9; latch 31.9;
+sndr 8.3; gnet_tran 7.2; int1_cm_loop 6.2; power 4.9; dac_iso 3.9; flow 3.2; intgain 2.8;
+noise 1.4; gm_hd 0.6; decimator 0.3; gm_loop, gm_vsb_loop, decision, gain_loop,
+decimator_reset 0.2 or less. Each bench of more than a minute took 1.5 to 2.7 times its
+minutes above with the same benches and figures, so that machine was slower per core; on it CI's 120 minutes
+would stop the run (pending ci_time).
 
 Accuracy of the transient setting (design review R11), the offset deck at tt, zero input,
 with the step aid of R24: the corrected mean reads 0.0599 %FS with the benches' setting
