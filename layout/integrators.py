@@ -17,7 +17,9 @@ chain (xrref01, xrref02, ...; each piece upright as Re, its inner nets on the ch
 band is, bottom to top: NMOS gate and source channel, ptap strip, NMOS row, NMOS drain
 channel, PMOS source/drain channel, ntap strip, PMOS row, ntap strip, PMOS gate channel. The
 NMOS units stand turned (channel length upward: source at the bottom, drain at the top, gate
-contact at the side), the PMOS units upright. In a row the units of both sides stand in
+contact at the side), the PMOS units upright. Where a unit's Activ reaches farther than 20 um
+from the ptap strip (LU.b), a ptap column stands in the gap right of each unit of its row,
+from above the gate contact to the Activ top, joined to VSS on the drain channel. In a row the units of both sides stand in
 common centroid (each device's units mirrored about the row's middle; an odd unit in a p/n
 mirror pair at the middle), with a shorted dummy (gate, source and drain on the row's
 supply) at each end; the enhancement resistors (Re, and Rp in A1's PMOS source where a
@@ -59,6 +61,10 @@ GAP_WELL = 4.0     # between two NWells of different nets
 CAP_GAP = 6.0      # between capacitors
 MIM_MAX = 5625.0   # um2, largest MIM device (MIM.g)
 GATE_OFF = 0.32    # gate contact centre from the Activ edge (0.08 + Cnt.e 0.14 + 0.1)
+LU_B = 20.0        # kit rule LU.b: each part of N+Activ in PWell within 20 um of a substrate tie
+STRIP_GAP = 1.1    # ptap strip to the NMOS row's Activ
+TIE_W = 0.3        # ptap column between NMOS units: one Cont 0.16 and Cnt.c 0.07 a side; its
+                   # pSD (0.03 more a side) stays 0.32 from both gates in a 1.0 gap (pSD.j 0.3)
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
@@ -239,11 +245,19 @@ class Block:
             x += (ax1 - ax0) + GAP
         return x - GAP
 
-    def nmos_row(self, seq, x, y_act, chan_b, chan_t):
+    def tall(self, seq):
+        """Whether an NMOS unit of seq reaches farther than LU.b from the ptap strip below
+        its row."""
+        return any(STRIP_GAP + span(boxes(self.mos_cell(d, rot=1), ACTIV))[3]
+                   - span(boxes(self.mos_cell(d, rot=1), ACTIV))[1] > LU_B for d, _ in seq)
+
+    def nmos_row(self, seq, x, y_act, chan_b, chan_t, tie=None):
         """Places turned NMOS units (dev, nets d, g, s) from x with their Activ bottom at
         y_act: the source opens downward to chan_b, the drain upward to chan_t, the gate
-        (a contact right of the Activ, low on the gate) downward to chan_b. Returns the
-        right edge of the last gate contact."""
+        (a contact right of the Activ, low on the gate) downward to chan_b. With tie (the
+        substrate net), a ptap column stands right of each unit, in the gap above the gate
+        contact up to the Activ top, and opens upward to chan_t. Returns the right edge of
+        the last gate contact."""
         for dev, (d_net, g_net, s_net) in seq:
             cell = self.mos_cell(dev, rot=1)
             ax0, ay0, ax1, ay1 = span(boxes(cell, ACTIV))
@@ -262,6 +276,14 @@ class Block:
             self.via("gp", gx, gy)
             self.via("m1", gx, gy)
             self.lands.append((chan_b, g_net, gx, gy))
+            if tie:
+                # Above the gate's poly and Metal1 pad, up to the unit's Activ top.
+                y0, y1 = g5(gy + 0.6), g5(dy + ay1)
+                col = self.pc.get("ptap1", {"w": TIE_W * 1e-6, "l": g5(y1 - y0) * 1e-6})
+                cx = g5(dx + ax1 + GAP / 2)
+                self.ref(col, cx - TIE_W / 2, y0)
+                self.via("m1", cx, y1 - 0.3)
+                self.lands.append((chan_t, tie, cx, g5(y1 - 0.3)))
             x = g5(dx + ax1 + GAP)
         return x - GAP + GATE_OFF + 0.15
 
@@ -318,11 +340,15 @@ class Block:
         rseq_p = [(replica["p"], tuple(replica["p"]["nodes"][:3]))] if replica else []
         pseq += rseq_p
         ch = {k: f"{tag}_{k}" for k in ("nb", "nt", "psd", "pg")}
+        # Ptap columns between the NMOS units of a row that reaches beyond LU.b.
+        tie_n = vss if self.tall(nseq) else None
+        tie_r = vss if rseq_n and self.tall(rseq_n) else None
         nets = {
             "nb": {n[i] for _, n in nseq + rseq_n for i in (1, 2)}
             | {r["nodes"][0] for r in [r for rs in res.values() for r in rs] + list(chain)}
             | {vss} | {n for d in decaps for n in d["nodes"][:2]},
-            "nt": {n[0] for _, n in nseq + rseq_n} | {r["nodes"][1] for r in [r for rs in res.values() for r in rs] + list(chain)},
+            "nt": {n[0] for _, n in nseq + rseq_n} | {r["nodes"][1] for r in [r for rs in res.values() for r in rs] + list(chain)}
+            | ({vss} if tie_n or tie_r else set()),
             "psd": {n[i] for _, n in pseq + mseq for i in (0, 2)},
             "pg": {n[1] for _, n in pseq + mseq} | {rail} | ({mirror["nodes"][3]} if mirror else set()),
         }
@@ -340,19 +366,19 @@ class Block:
         # sink and the inner nodes' capacitors.
         y = channel("nb", y0)
         y_ptap = y + 0.6
-        y_nact = g5(y_ptap + 0.78 + 1.1)
+        y_nact = g5(y_ptap + 0.78 + STRIP_GAP)
         x, top = 0.0, y_nact
         # Side p's resistors from the left end inward, side n's mirrored at the right end.
         for r in res.get("p", []):
             x, t = self.res(r, x, y_nact, ch["nb"], ch["nt"])
             top = max(top, t)
             x += GAP_RES
-        x = self.nmos_row(nseq, x, y_nact, ch["nb"], ch["nt"])
+        x = self.nmos_row(nseq, x, y_nact, ch["nb"], ch["nt"], tie_n)
         for r in res.get("n", [])[::-1]:
             x, t = self.res(r, x + GAP_RES, y_nact, ch["nb"], ch["nt"])
             top = max(top, t)
         if rseq_n:
-            x = self.nmos_row(rseq_n, x + GAP_RES, y_nact, ch["nb"], ch["nt"])
+            x = self.nmos_row(rseq_n, x + GAP_RES, y_nact, ch["nb"], ch["nt"], tie_r)
         for r in chain:
             x, t = self.res(r, x + GAP_RES, y_nact, ch["nb"], ch["nt"])
             top = max(top, t)

@@ -39,6 +39,6 @@ def render(cell, png, width=1000, zoom=None):
 
 if __name__ == "__main__":
     for cell, name in (("lavrin_int1", "layout_int1.png"), ("lavrin_int2", "layout_int2.png")):
-        out = os.path.join(ROOT, "docs", name)
+        out = os.path.join(ROOT, "doc", name)
         render(cell, out)
         print(f"{out}: {os.path.getsize(out) // 1024} kB")
