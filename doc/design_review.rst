@@ -133,7 +133,7 @@ Runs named in the table:
        overload run
      - rows offset_mismatch, startup, startup_mismatch, overload_recovery. Start-up 0..44
        clocks at every corner, 22..45 over 30 seeds; overload 30..50 clocks; offset
-       -0.058..+0.699 %FS over 30 seeds (CI ea4df0b)
+       -0.076..+0.774 %FS over 30 seeds (CI 043cfc0; -0.058..+0.699 in CI ea4df0b)
    * - R17
      - DAC mirrors the bias noise by 9: about 225 nV/rtHz against 37
      - high (sndr)

@@ -49,7 +49,7 @@ Not met:
   second of CPU with the step aid that keeps every run from stopping (pending ci_time).
 - Power: 29.91 uW at tt, met by 0.09 uW.
 
-Figures below are from the clean-clone run of `.ci/run` at commit ea4df0b (`signoff run
+Figures below are from the clean-clone run of `.ci/run` at commit 043cfc0 (`signoff run
 signoff/lavrin.toml`, folders build/signoff/lavrin/spec/BENCH/CORNER). No transient of that
 run stopped: every whole-modulator run, at every corner and seed, gave its figure, with
 the step aid of design review R24 at each CLK rise and fall (benches/modulator.inc;
@@ -59,10 +59,10 @@ schematic; sndr and model_match use the loop model.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|
-| offset (dc.offset_pct) | -1..+1 %FS | 0.060 | -0.105 | 0.211 | 0.048 | -0.025 |
-| gain_error (dc.gain_error_pct) | reported | -0.21 | -7.96 | +6.46 | +0.50 | +0.70 |
-| linearity (dc.inl_pct) | <= 0.5 %FS | 0.103 | 0.407 | 0.198 | 0.198 | 0.289 |
-| offset_mismatch (30 seeds at tt) | -1..+1 %FS | -0.058..+0.699 | | | | |
+| offset (dc.offset_pct) | -1..+1 %FS | 0.058 | -0.105 | 0.273 | -0.020 | -0.025 |
+| gain_error (dc.gain_error_pct) | reported | -0.21 | -7.80 | +6.46 | +0.49 | +0.65 |
+| linearity (dc.inl_pct) | <= 0.5 %FS | 0.183 | 0.328 | 0.163 | 0.265 | 0.241 |
+| offset_mismatch (30 seeds at tt) | -1..+1 %FS | -0.076..+0.774 | | | | |
 | int1_gain (intgain, extracted int1) | >= 40 dB | 46.6 | 43.0 | 42.9 | 44.7 | 44.3 |
 | gnet (gnet.gnet_min_ns) | > 0 nS | 67.9 | 98.5 | 94.5 | 89.7 | 94.6 |
 | gnet_mismatch (30 seeds) | > 0 nS | 54.7..79.5 | 80.2..121.5 | 79.6..101.2 | 63.6..99.8 | 80.8..110.1 |
@@ -72,7 +72,7 @@ schematic; sndr and model_match use the loop model.
 | power (power.power_uw) | <= 30 uW at tt | 29.91 | | | | |
 | power_stretch | <= 15 uW | 29.91, not met | | | | |
 | decision (decision.decision_ns) | <= 10 ns at ss_cold | | 4.66 | | | |
-| model_match (model_error_pct) | <= 1.5 %FS | 0.282 | 0.545 | 1.142 | 0.317 | 0.291 |
+| model_match (model_error_pct) | <= 1.5 %FS | 0.284 | 0.545 | 1.115 | 0.385 | 0.291 |
 | decimator (failures) | 0 | 0 | | | | |
 
 The project's own rows (every corner unless said):
@@ -90,7 +90,7 @@ The project's own rows (every corner unless said):
 | noise_front / dac_white (nV/rtHz) | <= 80 / <= 45 | 99.5 / 74.8 | 98.0 / 79.6 | 103.4 / 70.6 | 94.4 / 73.3 | 93.8 / 73.4 |
 | dac_gain_noise (ppm) | <= 30 | 541 | 583 | 490 | 528 | 539 |
 | noise_band | <= 94 nV/rtHz | 1285 | 1383 | 1167 | 1254 | 1280 |
-| cancel_tt, gnet_tran_tt, gain_error_tt, offset_tt, linearity_tt | as set, at tt | 0.518, 42.2 nS, -0.21 %, 0.060 %FS, 0.103 %FS | | | | |
+| cancel_tt, gnet_tran_tt, gain_error_tt, offset_tt, linearity_tt | as set, at tt | 0.518, 42.3 nS, -0.21 %, 0.058 %FS, 0.183 %FS | | | | |
 | polarity (dc.dx1_sign_d1) | -1 | -1 | -1 | -1 | -1 | -1 |
 | decimator_reset, flow (setup, hold, violations) | 0; >= 0 ns; 0 | 0; 60.75 ns, 0.111 ns, 0 | | | | |
 
@@ -141,6 +141,21 @@ noise 1.4; gm_hd 0.6; decimator 0.3; gm_loop, gm_vsb_loop, decision, gain_loop,
 decimator_reset 0.2 or less. Each bench of more than a minute took 1.5 to 2.7 times its
 minutes above with the same benches and figures, so that machine was slower per core; on it CI's 120 minutes
 would stop the run (pending ci_time).
+
+The clean-clone run of `.ci/run` at commit 043cfc0 (the integrators drawn with ptap columns
+between their NMOS units; `/usr/bin/time -v`, empty HOME, CI=true, 8 cores) exited 0 with
+SIGNOFF OPEN for lavrin (35 of 40 rows; the five that fail are pending; faults 3 of 3
+caught) and SIGNOFF PASS for lavrin_int1 and lavrin_int2; 71 pytest cases passed and no
+transient stopped. Its figures are in the tables above: the rows read from the dc
+transients moved with the new layout (offset, offset_mismatch, gain_error, linearity,
+model_match, offset_tt, linearity_tt) and gnet_tran_tt read 42.3 nS against 42.2; every
+other row that the datasheet lists read as in CI ea4df0b at the datasheet's precision. It
+took 120 minutes 25 s and 878 CPU-minutes (52,426 s user, 256 s system): over CI's 120
+minutes on that machine (pending ci_time). Run-folder minutes by bench, as above: offset
+296.0; dc 163.0; model_match 144.7; gnet 74.1; overload 66.8; startup 66.1; latch 23.1;
+sndr 6.5; gnet_tran 5.6; int1_cm_loop 4.6; flow 2.9; dac_iso 2.8; power 2.8; intgain 2.3;
+noise 1.0; gm_hd 0.4; decimator 0.2; gm_loop, gm_vsb_loop, decision, gain_loop,
+decimator_reset 0.1 or less.
 
 Accuracy of the transient setting (design review R11), the offset deck at tt, zero input,
 with the step aid of R24: the corrected mean reads 0.0599 %FS with the benches' setting

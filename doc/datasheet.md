@@ -28,8 +28,9 @@ Every figure names its source and its run:
   every whole-modulator bench and the gnet benches simulate them extracted, the other
   blocks as schematics.
 
-Runs: *CI ea4df0b* is the clean-clone run of `.ci/run` at commit ea4df0b (`signoff run
-signoff/lavrin.toml`); *CI b020b65* the same at commit b020b65, with the step aid at the
+Runs: *CI 043cfc0* is the clean-clone run of `.ci/run` at commit 043cfc0 (`signoff run
+signoff/lavrin.toml`; the integrators drawn with ptap columns between their NMOS units);
+*CI ea4df0b* the same at commit ea4df0b, before those columns; *CI b020b65* the same at commit b020b65, with the step aid at the
 CLK rise only; *CI 18b9059* the same at commit 18b9059, before the step aid; *sndr eae10c8* is `signoff sim signoff/lavrin.toml sndr --corner
 tt,ss_cold,ff_hot,sf_cold,fs_cold` at commit eae10c8 (`make datasheet-sndr`); *dc5* is
 `make datasheet-dc` at commit eae10c8 (doc/datasheet.py: `signoff sim signoff/lavrin.toml
@@ -67,17 +68,17 @@ Polarity: x1 = v1p - v1n; the transconductor is non-inverting; D = 1 lowers x1.
 
 ## Binding rows of the specification
 
-Figures of *CI ea4df0b*, the clean-clone run of `.ci/run` at commit ea4df0b (`signoff run
+Figures of *CI 043cfc0*, the clean-clone run of `.ci/run` at commit 043cfc0 (`signoff run
 signoff/lavrin.toml`, every corner and seed; int1 and int2 extracted, the other blocks
 schematic; the whole-modulator benches with the step aid of design review R24). No
 transient of that run stopped.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_cold | Seeds | Source |
 |---|---|---|---|---|---|---|---|---|
-| offset (%FS) | -1..+1 | 0.060 | -0.105 | 0.211 | 0.048 | -0.025 | nominal | extracted |
-| offset_mismatch (%FS) | -1..+1 | -0.058..+0.699 | | | | | 30 at tt | extracted |
-| gain_error (%, reported) | | -0.21 | -7.96 | +6.46 | +0.50 | +0.70 | nominal | extracted |
-| linearity (%FS) | <= 0.5 | 0.103 | 0.407 | 0.198 | 0.198 | 0.289 | nominal | extracted |
+| offset (%FS) | -1..+1 | 0.058 | -0.105 | 0.273 | -0.020 | -0.025 | nominal | extracted |
+| offset_mismatch (%FS) | -1..+1 | -0.076..+0.774 | | | | | 30 at tt | extracted |
+| gain_error (%, reported) | | -0.21 | -7.80 | +6.46 | +0.49 | +0.65 | nominal | extracted |
+| linearity (%FS) | <= 0.5 | 0.183 | 0.328 | 0.163 | 0.265 | 0.241 | nominal | extracted |
 | int1_gain (dB) | >= 40 | 46.6 | 43.0 | 42.9 | 44.7 | 44.3 | nominal | extracted |
 | gnet (nS, least over +-40 mV) | > 0 | 67.9 | 98.5 | 94.5 | 89.7 | 94.6 | nominal | extracted |
 | gnet_mismatch (nS) | > 0 | 54.7..79.5 | 80.2..121.5 | 79.6..101.2 | 63.6..99.8 | 80.8..110.1 | 30 a corner | extracted |
@@ -86,29 +87,30 @@ transient of that run stopped.
 | sndr (dB, -6 dBFS) | >= 78 | 68.5 | 68.6 | 69.2 | 68.7 | 68.5 | nominal | model (not met) |
 | power (uW) | <= 30 at tt | 29.91 | | | | | nominal | extracted |
 | decision (ns) | <= 10 at ss_cold | | 4.66 | | | | nominal | schematic |
-| model_match (%FS) | <= 1.5 | 0.282 | 0.545 | 1.142 | 0.317 | 0.291 | nominal | model and extracted |
+| model_match (%FS) | <= 1.5 | 0.284 | 0.545 | 1.115 | 0.385 | 0.291 | nominal | model and extracted |
 | decimator (failures) | 0 | 0 | | | | | | logic (Icarus) |
 
 Stretch rows (printed, gating nothing): sndr_stretch (>= 85 dB, model) 68.5 dB at the worst
 corner; power_stretch (<= 15 uW) 29.91 uW.
 
-The project's own rows of CI ea4df0b, every corner unless said: gm_hd3 -100.4..-95.4 dBc;
+The project's own rows of CI 043cfc0, every corner unless said: gm_hd3 -100.4..-95.4 dBc;
 gm_loop_pm 70.9..79.1 deg; gm_vsb_loop_pm 49.8..80.4 deg; int1_cm_loop_pm 53.7..66.1 deg;
 gain_loop_pm 57.3..62.2 deg; dac_iso_rz/d1/d0 at most 0.060 nS; dac_headroom 50.7..80.4 mV;
 v1_cm 0.479..0.568 V; latch_valid 0 invalid clocks at every corner (slowest decision
 1.67..4.24 ns); overload_recovery 43 (tt), 49 (ss_cold), 30 (ff_hot), 44 (sf_cold), 50
 (fs_cold) clocks; sndr_noiseless 92.3..98.9 dB (model); noise_front 93.8..103.4,
 dac_white 70.6..79.6 nV/rtHz, dac_gain_noise 490..583 ppm (not met); cancel_tt 0.518;
-gnet_tran_tt 42.2 nS; gain_error_tt -0.21 %; offset_tt 0.060 %FS; linearity_tt 0.103 %FS;
+gnet_tran_tt 42.3 nS; gain_error_tt -0.21 %; offset_tt 0.058 %FS; linearity_tt 0.183 %FS;
 decimator_reset 0 unknown outputs; flow: setup slack 60.75 ns, hold slack 0.111 ns, 0
 violations.
 
-Corrected mean at each DC input (transistors, int1 and int2 extracted; dc5, commit
-eae10c8; every one of the 25 transients ran through), with offset, gain error and
+Corrected mean at each DC input (transistors, int1 and int2 extracted as drawn before the
+ptap columns of commit 043cfc0; dc5, commit eae10c8; every one of the 25 transients ran
+through), with offset, gain error and
 linearity read from -0.2, 0 and +0.2 V as the dc bench reads them (`python3
 doc/datasheet.py figures`, lavrin.measure.dc_figures). These are other transients than the
 dc bench's, so the figures differ from its rows by the run-to-run spread of a 512-clock
-mean (0.103 in CI ea4df0b against 0.191 here, linearity at tt):
+mean (0.183 in CI 043cfc0 and 0.103 in CI ea4df0b against 0.191 here, linearity at tt):
 
 | Corner | -0.2 V | -0.1 V | 0 V | +0.1 V | +0.2 V | offset (%FS) | gain error (%) | linearity (%FS) |
 |---|---|---|---|---|---|---|---|---|

@@ -397,7 +397,7 @@ The conveyor (sim gm_hd, gm_loop unless scratch):
   runs flags only N+Activ that no tie reaches at all, and passed. Cause: the one ptap strip
   of each NMOS row ran below it, and the turned units stand 26.8 and 51.8 um tall. Fix: a
   ptap column (Activ 0.3 um, a contact row, VSS on the drain channel) in the gap right of
-  each unit of a row whose units reach beyond 20 um from the strip.
+  each unit of a row whose units reach beyond 20 um from the strip (commit 043cfc0).
 
 ### Decimator benches and flow
 - The reset bench first read 454 unknown outputs: the bench left d unknown at the first edge
