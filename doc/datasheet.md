@@ -30,16 +30,17 @@ Every figure names its source and its run:
 
 Runs: *CI 043cfc0* is the clean-clone run of `.ci/run` at commit 043cfc0 (`signoff run
 signoff/lavrin.toml`; the integrators drawn with ptap columns between their NMOS units);
-*CI ea4df0b* the same at commit ea4df0b, before those columns; *CI b020b65* the same at commit b020b65, with the step aid at the
-CLK rise only; *CI 18b9059* the same at commit 18b9059, before the step aid; *sndr eae10c8* is `signoff sim signoff/lavrin.toml sndr --corner
-tt,ss_cold,ff_hot,sf_cold,fs_cold` at commit eae10c8 (`make datasheet-sndr`); *dc5* is
-`make datasheet-dc` at commit eae10c8 (doc/datasheet.py: `signoff sim signoff/lavrin.toml
-offset --corner C --samples 0 --at vin=-0.2,-0.1,0,0.1,0.2 -j 2`, one corner a process,
-the five corners side by side; the step aid of R24 at each CLK rise and, as a 0.5 ns
-pulse window, at each fall, where the benches of commit ea4df0b use a Gaussian 0.15 ns wide
-at the fall: doc/failures.md, R24). Corners: tt (1.2 V,
-27 C); ss_cold (ss, 1.08 V, 0 C, passives wcs); ff_hot (ff, 1.32 V, 70 C, passives bcs);
-sf_cold and fs_cold (1.08 V, 0 C).
+*CI ea4df0b* the same at commit ea4df0b, before those columns; *CI b020b65* the same at
+commit b020b65, with the step aid at the CLK rise only; *CI 18b9059* the same at commit
+18b9059, before the step aid; *sndr eae10c8* is `signoff sim signoff/lavrin.toml sndr
+--corner tt,ss_cold,ff_hot,sf_cold,fs_cold` at commit eae10c8 (`make datasheet-sndr`);
+*dc5* is `make datasheet-dc` at commit eae10c8 (doc/datasheet.py: `signoff sim
+signoff/lavrin.toml offset --corner C --samples 0 --at vin=-0.2,-0.1,0,0.1,0.2 -j 2`, one
+corner a process, the five corners side by side; the step aid of R24 at each CLK rise and,
+as a 0.5 ns pulse window, at each fall, where the benches of commit ea4df0b use a Gaussian
+0.15 ns wide at the fall: doc/failures.md, R24). Corners: tt (1.2 V, 27 C); ss_cold (ss,
+1.08 V, 0 C, passives wcs); ff_hot (ff, 1.32 V, 70 C, passives bcs); sf_cold and fs_cold
+(1.08 V, 0 C).
 
 ## Pins
 
