@@ -17,13 +17,14 @@ chain (xrref01, xrref02, ...; each piece upright as Re, its inner nets on the ch
 band is, bottom to top: NMOS gate and source channel, ptap strip, NMOS row, NMOS drain
 channel, PMOS source/drain channel, ntap strip, PMOS row, ntap strip, PMOS gate channel. The
 NMOS units stand turned (channel length upward: source at the bottom, drain at the top, gate
-contact at the side), the PMOS units upright. Where a unit's Activ reaches farther than 20 um
-from the ptap strip (LU.b), a ptap column stands in the gap right of each unit of its row,
-from above the gate contact to the Activ top, joined to VSS on the drain channel. In a row the units of both sides stand in
-common centroid (each device's units mirrored about the row's middle; an odd unit in a p/n
-mirror pair at the middle), with a shorted dummy (gate, source and drain on the row's
-supply) at each end; the enhancement resistors (Re, and Rp in A1's PMOS source where a
-block has it) stand upright at the NMOS row's ends beside their side's units.
+contact at the side), the PMOS units upright. Where a unit's Activ reaches farther than 20
+um from the ptap strip (LU.b), a ptap column stands in the gap right of each unit of its
+row, from above the gate contact to the Activ top, joined to VSS on the drain channel. In a
+row the units of both sides stand in common centroid (each device's units mirrored about the
+row's middle; an odd unit in a p/n mirror pair at the middle), with a shorted dummy (gate,
+source and drain on the row's supply) at each end; the enhancement resistors (Re, and Rp in
+A1's PMOS source where a block has it) stand upright at the NMOS row's ends beside their
+side's units.
 Wiring: every vertical run is Metal2 (a stub from a terminal, or a trunk at the left edge),
 every horizontal run is Metal3 (a channel's track), so that no two nets meet on one layer.
 The source node (the sink's drain), which carries every NMOS current of the block, runs on
@@ -65,6 +66,9 @@ LU_B = 20.0        # kit rule LU.b: each part of N+Activ in PWell within 20 um o
 STRIP_GAP = 1.1    # ptap strip to the NMOS row's Activ
 TIE_W = 0.3        # ptap column between NMOS units: one Cont 0.16 and Cnt.c 0.07 a side; its
                    # pSD (0.03 more a side) stays 0.32 from both gates in a 1.0 gap (pSD.j 0.3)
+TIE_LIFT = 0.6     # column bottom above the gate contact centre: poly 0.15 + Gat.d 0.07, and
+                   # its Metal1 (0.11 in) 0.18 (M1.b) over the 0.2 pad, each with room to spare
+TIE_VIA = 0.3      # column's Metal1-Metal2 via below the Activ top: its 0.4 um pad ends 0.1 below
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
@@ -248,8 +252,11 @@ class Block:
     def tall(self, seq):
         """Whether an NMOS unit of seq reaches farther than LU.b from the ptap strip below
         its row."""
-        return any(STRIP_GAP + span(boxes(self.mos_cell(d, rot=1), ACTIV))[3]
-                   - span(boxes(self.mos_cell(d, rot=1), ACTIV))[1] > LU_B for d, _ in seq)
+        for d, _ in seq:
+            _, y0, _, y1 = span(boxes(self.mos_cell(d, rot=1), ACTIV))
+            if STRIP_GAP + y1 - y0 > LU_B:
+                return True
+        return False
 
     def nmos_row(self, seq, x, y_act, chan_b, chan_t, tie=None):
         """Places turned NMOS units (dev, nets d, g, s) from x with their Activ bottom at
@@ -278,12 +285,12 @@ class Block:
             self.lands.append((chan_b, g_net, gx, gy))
             if tie:
                 # Above the gate's poly and Metal1 pad, up to the unit's Activ top.
-                y0, y1 = g5(gy + 0.6), g5(dy + ay1)
+                y0, y1 = g5(gy + TIE_LIFT), g5(dy + ay1)
                 col = self.pc.get("ptap1", {"w": TIE_W * 1e-6, "l": g5(y1 - y0) * 1e-6})
                 cx = g5(dx + ax1 + GAP / 2)
                 self.ref(col, cx - TIE_W / 2, y0)
-                self.via("m1", cx, y1 - 0.3)
-                self.lands.append((chan_t, tie, cx, g5(y1 - 0.3)))
+                self.via("m1", cx, y1 - TIE_VIA)
+                self.lands.append((chan_t, tie, cx, g5(y1 - TIE_VIA)))
             x = g5(dx + ax1 + GAP)
         return x - GAP + GATE_OFF + 0.15
 

@@ -392,12 +392,13 @@ The conveyor (sim gm_hd, gm_loop unless scratch):
 
 ### Integrator layout: substrate ties (LU.b)
 - Failed: the kit's rule LU.b as written (each part of N+Activ in PWell within 20 um of a
-  substrate tie) at 21 NMOS units of lavrin_int1 and 14 of lavrin_int2, every unit and
-  dummy of 25 and 50 um length, in a check of commit 240c833. The kit's deck that `signoff`
-  runs flags only N+Activ that no tie reaches at all, and passed. Cause: the one ptap strip
-  of each NMOS row ran below it, and the turned units stand 26.8 and 51.8 um tall. Fix: a
-  ptap column (Activ 0.3 um, a contact row, VSS on the drain channel) in the gap right of
-  each unit of a row whose units reach beyond 20 um from the strip (commit 043cfc0).
+  substrate tie) at 21 NMOS units of lavrin_int1 and 14 of lavrin_int2, every unit and dummy
+  of 25 and 50 um length, in a check of commit 240c833. The kit's deck that `signoff` runs
+  flags only N+Activ that no tie reaches at all, and passed. Cause: the one ptap strip of
+  each NMOS row ran below it, and the turned units' Activ (25.7 and 50.7 um long) ends 26.8
+  and 51.8 um above it. Fix: a ptap column (Activ 0.3 um, a contact row, VSS on the drain
+  channel) in the gap right of each unit of a row whose units reach beyond 20 um from the
+  strip (commit 043cfc0).
 
 ### Decimator benches and flow
 - The reset bench first read 454 unknown outputs: the bench left d unknown at the first edge
