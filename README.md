@@ -157,6 +157,15 @@ sndr 6.5; gnet_tran 5.6; int1_cm_loop 4.6; flow 2.9; dac_iso 2.8; power 2.8; int
 noise 1.0; gm_hd 0.4; decimator 0.2; gm_loop, gm_vsb_loop, decision, gain_loop,
 decimator_reset 0.1 or less.
 
+The clean-clone run at commit 65689d3 (the same drawn geometry as 043cfc0; same method)
+exited 0 with the same verdicts, faults, pytest count and every row's figure equal to CI
+043cfc0 (build/signoff/lavrin/spec/values.csv identical), no transient stopped, in 106
+minutes 52 s and 772 CPU-minutes (46,100 s user, 231 s system). Run-folder minutes: offset
+249.6; model_match 140.1; dc 122.6; gnet 70.6; overload 59.7; startup 59.2; latch 24.4;
+sndr 7.0; gnet_tran 5.5; int1_cm_loop 4.6; power 3.4; dac_iso 3.1; flow 3.0; intgain 2.3;
+noise 1.0; gm_hd 0.5; decimator 0.3; gm_loop 0.2; decision, gm_vsb_loop, gain_loop,
+decimator_reset 0.1 or less.
+
 Accuracy of the transient setting (design review R11), the offset deck at tt, zero input,
 with the step aid of R24: the corrected mean reads 0.0599 %FS with the benches' setting
 (gear, reltol 1e-3, 1 ns step, the aid at each CLK rise and fall: `signoff sim
